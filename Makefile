@@ -12,7 +12,7 @@ NETLISTS   := $(patsubst %,build/netlist/%.spice,$(BLOCKS))
 
 .PHONY: all netlists logic venv test signoff clean
 
-all: netlists logic
+all: netlists
 
 # -----------------------------------------------------------------------------
 # Netlists from xschem
@@ -27,6 +27,7 @@ build/netlist/%.spice: xschem/%.sch
 	HOME=$(CURDIR)/build/xschem-home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	    --tcl 'set undo_type memory; set top_is_subckt 1' -o build/netlist $< >build/netlist/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; exit 1; }
+	@! grep -nE '\bnet[0-9]+\b' $@ || { echo "netlist of $* has an unconnected pin"; exit 1; }
 
 # -----------------------------------------------------------------------------
 # Logic
@@ -49,14 +50,14 @@ $(VENV)/.done: requirements.txt
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 	touch $@
 
-test: venv netlists logic
+test: venv netlists
 	$(PYTHON) -m pytest -q tests
 
 # -----------------------------------------------------------------------------
 # Sign-off
 # -----------------------------------------------------------------------------
 
-signoff: venv netlists logic
+signoff: venv netlists
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run signoff/edern.toml
 
 clean:

@@ -12,7 +12,7 @@ NETLISTS   := $(patsubst %,build/netlist/%.spice,$(BLOCKS))
 
 .PHONY: all netlists logic venv test signoff clean
 
-all: netlists
+all: netlists logic
 
 # -----------------------------------------------------------------------------
 # Netlists from xschem
@@ -35,9 +35,9 @@ build/netlist/%.spice: xschem/%.sch
 
 logic: build/logic/edern_ctrl.vvp
 
-build/logic/edern_ctrl.vvp: rtl/edern_ctrl.sv
+build/logic/edern_ctrl.vvp: rtl/edern_ctrl_cosim.sv rtl/edern_ctrl.sv
 	@mkdir -p build/logic
-	iverilog -g2012 -o $@ $<
+	iverilog -g2012 -o $@ $^
 
 # -----------------------------------------------------------------------------
 # Python environment and tests
@@ -50,14 +50,14 @@ $(VENV)/.done: requirements.txt
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 	touch $@
 
-test: venv netlists
+test: venv netlists logic
 	$(PYTHON) -m pytest -q tests
 
 # -----------------------------------------------------------------------------
 # Sign-off
 # -----------------------------------------------------------------------------
 
-signoff: venv netlists
+signoff: venv netlists logic
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run signoff/edern.toml
 
 clean:

@@ -1,4 +1,4 @@
-* amp_loop.sp    noise amplifier loop gain and DC levels
+* amp_loop.sp    noise amplifier loop gain, levels and noise
 *******************************************************************************
 
 .param vdd=1.8
@@ -6,113 +6,196 @@
 .include /work/main/build/netlist/bias.spice
 .include /work/main/build/netlist/noise_amp.spice
 .include /work/main/build/netlist/threshold.spice
-.temp 27
 
 *******************************************************************************
-* Supplies and bias
+* Supplies, bias and control
 *******************************************************************************
 
-vdd     vdd   0     {vdd}
-iref    vdd   ibias 10u
-ven     en    0     {vdd}
-vcal    cal_d 0     0
-rcal    cal_d cal   1k
-xbias   vdd 0 ibias en vref vcm ib_amp ib_cmp ib_ota ib_dac ib_ring bias
+vdd     vdd    0      {vdd}
+iref    vdd    ibias  10u
+ven     en_d   0      dc {vdd} pulse(0 {vdd} 1u 1n 1n 1 2)
+ren     en_d   en     1k
+vcal    cal_d  0      dc 0 pulse({vdd} {vdd} 0 1n 1n 1 2)
+rcal    cal_d  cal    1k
+xbias   vdd 0 ibias en vref vrefq vcm ib_amp ib_cmp ib_ota ib_dac ib_ring bias
 
-* unused bias outputs into their diode pfet loads
-xlcmp   ib_cmp  ib_cmp  vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* other consumers' pfet diodes
+xlcmp   ib_cmp  ib_cmp  vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
 xlota   ib_ota  ib_ota  vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xldac   ib_dac  ib_dac  vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlring  ib_ring ib_ring vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 *******************************************************************************
-* Amplifier, threshold and comparator input load
+* Amplifier, threshold and comparator front end
 *******************************************************************************
 
 xamp    vdd 0 vcm ib_amp out noise_amp
-xthr    vdd 0 out vref cal vth threshold
-xcin    vth 0 sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
+xthr    vdd 0 out vref vrefq cal vth vthc threshold
+
+* comparator input pair and tail as its load on VTHC, VREF standing in for VTRI
+xcmpt   ctail ib_cmp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=6 nf=6 ad=0.87 as=1.16 pd=7.74 ps=10.32
+xcmp1   cna vthc ctail vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xcmp2   cnb vref ctail vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xcmp3   cna cna 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcmp4   cnb cnb 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 *******************************************************************************
-* Loop break at the inverting input (Tian)
+* Loop break and signal source
 *******************************************************************************
 
-* The loop closes inside noise_amp, so xamp.xrn2 is opened below and this
-* copy of it (same geometry) feeds the inverting input through the probe.
-* The DC point is kept.
-xrn2b   brk xamp.tap 0 sky130_fd_pr__res_high_po W=0.35 L=79.8 mult=1
-vprobe  xamp.inm brk dc 0 ac 0
-iinj    0 xamp.inm dc 0 ac 0
+* The loop closes inside noise_amp. XR1 and XRN1 are opened in the control
+* block and replaced by copies of the same geometry, so the DC point and the
+* resistor noise are those of the cell. The break sits in R1 because both
+* feedback paths (TAP to the inverting input, and VCM through RN1 to the
+* non-inverting one) start there. The copy of XRN1 sees the signal in series.
+xr1b    xamp.tap brk  0 sky130_fd_pr__res_high_po W=0.35 L=197.5 mult=1
+vprobe  brk out       dc 0 ac 0
+iinj    0 brk         dc 0 ac 0
+xrn1b   vsig xamp.inp 0 sky130_fd_pr__res_high_po W=0.35 L=74.4 mult=1
+vsig    vsig vcm      dc 0 ac 0
 
-* closed-loop gain, current into the non-inverting input
-iinp    0 xamp.inp dc 0 ac 0
+* lone copy of the noise resistor, to check its thermal noise
+xrtest  rtest rtest_g 0 sky130_fd_pr__res_high_po W=0.35 L=74.4 mult=1
+vrtest  rtest_g 0 dc 0 ac 1
 
 .control
 set num_threads=1
-alter r.xamp.xrn2.rbody resistance=1e15
+alter r.xamp.xr1.rbody resistance=1e15
+alter r.xamp.xrn1.rbody resistance=1e15
 
-* operating point
-let out_dc = -1
-let vth_dc = -1
+* Each figure is printed in the plot of its own analysis, and only when its
+* measurement succeeded, because a failed meas leaves no vector there.
+
+* operating point, running
 op
-let out_dc = v(out)
-let vth_dc = v(vth)
-let amp_ua = 1e6*(-vdd#branch)
-print v(out) v(vth) v(vcm) v(vref) v(xamp.n1) v(xamp.nt) amp_ua
+if v(out) > 0.2 and v(out) < 1.6
+  echo "out_dc_v = $&v(out)"
+end
+if v(vth) > 0.1 and v(vth) < 1.6
+  echo "vth_dc_v = $&v(vth)"
+end
+if v(vthc) > 0.1 and v(vthc) < 1.6
+  echo "vthc_dc_v = $&v(vthc)"
+end
+echo "vcm_dc_v = $&v(vcm)"
+echo "vref_dc_v = $&v(vref)"
+echo "vrefq_dc_v = $&v(vrefq)"
 
 * loop gain, voltage then current injection
 alter vprobe acmag=1
-ac dec 40 100 1g
-let vx = v(xamp.inm)
-let iv = vprobe#branch
-
+ac dec 50 100 1g
+let vx1 = v(brk)
+let ix1 = vprobe#branch
 alter vprobe acmag=0
 alter iinj acmag=1
-ac dec 40 100 1g
-let tl = -1/(1-1/(2*(ac1.iv*v(xamp.inm)-ac1.vx*vprobe#branch)+ac1.vx+vprobe#branch))
-let tl_db = db(tl)
-let tl_ph = 180/pi*cph(tl)
-let ugf = -1
-let pm = -1
-let dcg = -1000
-meas ac ugf when tl_db=0 fall=1
-meas ac ph_at find tl_ph at=ugf
-let pm = 180 + ph_at
-meas ac dcg find tl_db at=100
-
-* closed-loop gain
-alter iinj acmag=0
-alter iinp acmag=1
-ac dec 40 100 1g
-let cl = v(out)/v(xamp.inp)
-let cl_db = db(cl)
-let clg = -1000
-let clbw = -1
-meas ac clg find cl_db at=1k
-let cl_3db = clg - 3
-meas ac clbw when cl_db=cl_3db fall=1
-
-* figures, none when a measurement failed
-if out_dc > 0.3 and out_dc < 1.5
-  echo "out_dc_v = $&out_dc"
+ac dec 50 100 1g
+let tloop = -1/(1-1/(2*(ac1.ix1*v(brk)-ac1.vx1*vprobe#branch)+ac1.vx1+vprobe#branch))
+let tloop_db = db(tloop)
+let tloop_ph = 180/pi*cph(tloop)
+meas ac tloop_dc find tloop_db at=100
+meas ac ugf      when tloop_db=0 fall=1
+if tloop_dc > 0
+  echo "loop_gain_dc_db = $&tloop_dc"
 end
-if vth_dc > 0.1 and vth_dc < 1.5
-  echo "vth_dc_v = $&vth_dc"
-end
-if ugf > 0 and pm > 0 and pm < 180
+if ugf > 0
+  meas ac ph_ugf find tloop_ph at=ugf
+  let pm = 180+ph_ugf
   let ugf_mhz = ugf/1e6
-  echo "phase_margin_deg = $&pm"
+  if pm > 0 and pm < 180
+    echo "phase_margin_deg = $&pm"
+  end
   echo "unity_gain_mhz = $&ugf_mhz"
 end
-if dcg > -100
-  echo "dc_gain_db = $&dcg"
+
+* closed-loop gain, source in series with RN1
+alter iinj acmag=0
+alter vsig acmag=1
+ac dec 50 100 1g
+let gain_db = db(v(out))
+meas ac gain_mid find gain_db at=100k
+if gain_mid > 0
+  echo "closed_loop_gain_db = $&gain_mid"
+  let gain_3db = gain_mid-3
+  meas ac bw_cl when gain_db=gain_3db fall=last
+  if bw_cl > 100k
+    let bw_mhz = bw_cl/1e6
+    echo "closed_loop_bw_mhz = $&bw_mhz"
+  end
 end
-if clg > -100
-  echo "closed_loop_gain_db = $&clg"
+alter vsig acmag=0
+
+* output noise while running, default solver. Both sweeps put 100 kHz
+* at index 40 and 1 MHz at index 60, which is checked before reading.
+noise v(vthc) vsig dec 20 1k 100meg
+setplot previous
+let vthc_nd = onoise_spectrum
+if abs(frequency[60]/1meg-1) < 0.01
+  let n_uv = vthc_nd[60]*1e6
+  echo "vthc_noise_1mhz_uv = $&n_uv"
 end
-if clbw > 0
-  let clbw_mhz = clbw/1e6
-  echo "closed_loop_bw_mhz = $&clbw_mhz"
+if abs(frequency[40]/100k-1) < 0.01
+  let n_uv = vthc_nd[40]*1e6
+  echo "vthc_noise_100khz_uv = $&n_uv"
 end
+
+noise v(out) vsig dec 20 1k 100meg
+setplot previous
+let out_nd = onoise_spectrum
+if abs(frequency[60]/1meg-1) < 0.01
+  let n_uv = out_nd[60]*1e6
+  echo "out_noise_1mhz_uv = $&n_uv"
+end
+if abs(frequency[40]/100k-1) < 0.01
+  let n_uv = out_nd[40]*1e6
+  echo "out_noise_100khz_uv = $&n_uv"
+end
+
+* lone 75k resistor, sqrt(4kTR) expected
+noise v(rtest) vrtest dec 20 1k 10meg
+setplot previous
+let rt_nd = onoise_spectrum
+if abs(frequency[40]/100k-1) < 0.01
+  let n_nv = rt_nd[40]*1e9
+  echo "rn_noise_nv = $&n_nv"
+end
+
+* power-up settling to 0.5%, EN rising at 1 us. The CAL source is low for
+* the small-signal runs and high through the transient, as at start-up.
+save vcm vref vrefq vth out vdd#branch
+tran 5n 10u
+meas tran vcm_end   find v(vcm)   at=9.9u
+meas tran vref_end  find v(vref)  at=9.9u
+meas tran vrefq_end find v(vrefq) at=9.9u
+meas tran vth_end   find v(vth)   at=9.9u
+let vcm_err   = abs(v(vcm)-vcm_end)/vcm_end
+let vref_err  = abs(v(vref)-vref_end)/vref_end
+let vrefq_err = abs(v(vrefq)-vrefq_end)/vrefq_end
+let vth_err   = abs(v(vth)-vth_end)/vth_end
+meas tran vcm_done   when vcm_err=0.005   fall=last
+meas tran vref_done  when vref_err=0.005  fall=last
+meas tran vrefq_done when vrefq_err=0.005 fall=last
+meas tran vth_done   when vth_err=0.005   fall=last
+meas tran idd_off avg vdd#branch from=0.5u to=0.9u
+meas tran idd_on  avg vdd#branch from=9u   to=9.9u
+if vcm_done > 1u
+  let t_us = (vcm_done-1u)*1e6
+  echo "vcm_settle_us = $&t_us"
+end
+if vref_done > 1u
+  let t_us = (vref_done-1u)*1e6
+  echo "vref_settle_us = $&t_us"
+end
+if vrefq_done > 1u
+  let t_us = (vrefq_done-1u)*1e6
+  echo "vrefq_settle_us = $&t_us"
+end
+if vth_done > 1u
+  let t_us = (vth_done-1u)*1e6
+  echo "vth_settle_us = $&t_us"
+end
+let i_ua = -1e6*idd_off
+echo "idd_off_ua = $&i_ua"
+let i_ua = -1e6*idd_on
+echo "idd_on_ua = $&i_ua"
 .endc
 .end

@@ -1,0 +1,53 @@
+* whole.sp    Edern whole circuit from power-up to raw bits
+* =============================================================================
+* whole.sp    whole circuit with the logic in d_cosim
+* =============================================================================
+
+.param vdd=1.8
+.param ten=2u
+.include $ROOT/spice/relax_loop.spice
+.include $ROOT/spice/edern_core.spice
+.include $ROOT/spice/edern_trng.spice
+.model edern_ctrl_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/edern_ctrl.vvp"]
+
+* -----------------------------------------------------------------------------
+* Supply ramp, bias current and reference clock
+* -----------------------------------------------------------------------------
+VDD      vdd      0        pwl(0 0 0.5u {vdd})
+IBIAS    vdd      ibias    10u
+VCLK     clk_src  0        pulse(0 {vdd} 1u 1n 1n 14.625n 31.25n)
+RCLK     clk_src  clk_ref  1k
+CCLK     clk_ref  0        5f
+
+* EN is held low while VDD ramps, as the chip's power-on reset does.
+VEN      en_src   0        pwl(0 0 {ten} 0 {ten + 2n} {vdd})
+REN      en_src   en       1k
+CEN      en       0        5f
+
+* -----------------------------------------------------------------------------
+* Edern and its output loads
+* -----------------------------------------------------------------------------
+XTRNG    vdd 0 ibias clk_ref en bit valid cal_done cal_fail code4 code3 code2 code1 code0  edern_trng
+CBIT     bit       0  10f
+CVALID   valid     0  10f
+CDONE    cal_done  0  10f
+CFAIL    cal_fail  0  10f
+CC4      code4     0  10f
+CC3      code3     0  10f
+CC2      code2     0  10f
+CC1      code1     0  10f
+CC0      code0     0  10f
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option noinit
+save v(vdd) v(en) v(bit) v(valid) v(cal_done) v(xtrng.slow) v(xtrng.xcore.slow_int) v(xtrng.xcore.tff_q)
++ v(xtrng.ctl_bias_en) v(xtrng.ctl_pre) v(xtrng.ctl_cal) v(xtrng.ctl_ring_en) v(xtrng.xcore.vtri) i(vdd)
+* stop at EN + 55 us
+tran 0.2n 57u 0 0.2n
+wrdata whole.txt v(vdd) v(en) v(bit) v(valid) v(cal_done) v(xtrng.xcore.slow_int) v(xtrng.xcore.tff_q)
++ v(xtrng.ctl_bias_en) v(xtrng.ctl_pre) v(xtrng.ctl_cal) v(xtrng.ctl_ring_en) v(xtrng.xcore.vtri) i(vdd)
+.endc
+.end

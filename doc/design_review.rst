@@ -1,0 +1,117 @@
+..
+   =============================================================================
+   design_review.rst    faults found in the plan, their fixes and tests
+   =============================================================================
+
+Edern design review
+===================
+
+1. Findings
+-----------
+
+The plan of Edern was read against the specification before design work, by readers with no part in it, and again after its first fixes. Each finding below was a case worked through the plan that failed. The table gives the case, its severity, the fix now in the design and the bench or run that covers it. A "not built" entry names a part that stands in signoff/pending. The cases of the second reading of the plan (CAL_FAIL at codes 0 and 31, the whole-circuit rows passing with the ring stopped or the noise shorted, and noise in the calibration counts) are findings 14 to 16.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Op-amp offset times 100 pins the threshold outside the loop's range
+     - blocking
+     - Amplifier at VCM = 0.5 VDD with a large nfet pair; its output reaches VTH through a high-pass network to VREF (threshold cell)
+     - amp_loop prints out_dc_v and vth_dc_v at every corner; whole bench. The 20-sample mismatch run is not built
+   * - 2
+     - One-period SAR counts carry the jitter
+     - serious
+     - CAL shorts VTH to VREF during the search
+     - whole bench (CAL held through calibration); the jittered logic bench waits for the SAR, not built
+   * - 3
+     - PMOS input pairs lack headroom at ss_cold
+     - serious
+     - Loop input pairs are pfet_01v8_lvt, VREF = 0.28 VDD
+     - ota_loop and loop at ss_cold; the crossings run is not built
+   * - 4
+     - Jitter formula and T_S miss the fast-noise and delay terms
+     - serious
+     - Two poles in the noise path, T_S = 2 (VH/s + 2 t_d)
+     - jitter bench; the seeded-noise transient is not built
+   * - 5
+     - Whole bench stops before the first bit can come
+     - serious
+     - Stop at EN + 55 us, window end printed
+     - whole bench prints stop_us and window_end_us
+   * - 6
+     - Start-up budget omits the first ramp and the reset code
+     - serious
+     - PRE holds the capacitor at VREF while EN is low, CODE resets to 16
+     - whole bench first_bit_us
+   * - 7
+     - DAC unit mismatch breaks the step limit at the carry
+     - serious
+     - Steered unit cells, sigma(unit) under 3 %
+     - trim bench over 20 samples, worst_step_code printed
+   * - 8
+     - Trim range used up by the corners
+     - serious
+     - Low bits weigh 1.5 with bit 4 set
+     - trim bench; ss and 105 C crossing not built
+   * - 9
+     - Calibration residual one-sided, noise shifts the mean
+     - serious
+     - Bit kept at a count of 64 or more; two-pole noise path
+     - not built (SAR, seeded-noise transient, model)
+   * - 10
+     - T flip-flop duty budget twice the bit-bias limit
+     - serious
+     - Complementary tff outputs and a symmetric sampler, 80 ps in all
+     - duty bench at every corner
+   * - 11
+     - EN released asynchronously, no reset at power-up
+     - serious
+     - EN is the reset, held low by the chip while VDD ramps, released through two flip-flops; unused states decode to reset
+     - whole bench (VDD ramp, EN released at 2 us); the Icarus reset test is not built
+   * - 12
+     - The ring has six inversions and latches
+     - blocking
+     - Four starved inverters and one starved NAND
+     - ring bench prints start_periods and still_mv
+   * - 13
+     - Supply table does not add up
+     - minor
+     - Table resummed; the logic's share comes from the flow
+     - whole bench idd_ua at typical; flow not built
+   * - 14
+     - CAL_FAIL at codes 0 and 31 rejects good parts, since code 0 is never counted
+     - serious
+     - A search ending at 0 or 31 counts one more period there
+     - not built (SAR and CAL_FAIL)
+   * - 15
+     - Whole-circuit rows pass with the ring stopped or the noise shorted out
+     - serious
+     - A bit counts only if the tff toggled ten times since the last bit and BIT equals the tff state at the SLOW edge; jitter .noise on edern_core at run-mode levels
+     - whole bench bits; jitter bench on edern_core
+   * - 16
+     - Shorting VTH to VREF leaves amplified noise in the calibration counts
+     - serious
+     - During CAL the comparator takes VREFQ, a divider that no amplifier drives
+     - jitter bench prints count_jitter_ns from .noise in CAL mode
+   * - 17
+     - The CAL_FAIL window rejects good parts that end at code 0
+     - serious
+     - Only the lower bound is checked at code 0, only the upper at 31
+     - not built (SAR and CAL_FAIL)
+   * - 18
+     - whole.bits counts bits from a stuck sampler
+     - serious
+     - whole.bits is zero unless every delivered bit is true; bits within 0.2 ns of a tff edge are skipped
+     - whole bench; tests/test_whole.py (stuck BIT high and low)
+   * - 19
+     - CAL swapped between the logic and the analog top passes every row
+     - serious
+     - whole.bits is zero unless CAL, PRE, RING_EN and BIAS_EN stand at run-mode levels at edern_core's pins through the bit window
+     - whole bench; tests/test_whole.py (CAL left high)

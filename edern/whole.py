@@ -1,0 +1,133 @@
+# =============================================================================
+# whole.py    raw bits, period, first bit and current of the whole bench
+# =============================================================================
+"""Figures of the whole-circuit bench from the table that benches/whole.sp
+writes.  Run as `python3 -m edern.whole [TABLE]`; the table defaults to
+whole.txt in $SIGNOFF_DIR.
+"""
+
+import os
+import sys
+
+import numpy as np
+
+from edern.waves import crossings, mean_between, read_table, value_at
+
+# A bit is judged only where the tff has toggled this often since the
+# previous bit, and its SLOW edge lies this far from every tff edge.
+MIN_TOGGLES = 10
+EDGE_GUARD_S = 0.2e-9
+
+# VALID follows its SLOW edge by the synchroniser and the read delay, six
+# CLK_REF cycles, so a longer gap means the two are not paired.
+MAX_VALID_LAG_S = 400e-9
+
+SIGNALS = {
+    "vdd":      "v(vdd)",
+    "en":       "v(en)",
+    "bit":      "v(bit)",
+    "valid":    "v(valid)",
+    "slow":     "v(xtrng.xcore.slow_int)",
+    "tff":      "v(xtrng.xcore.tff_q)",
+    "bias_en":  "v(xtrng.ctl_bias_en)",
+    "pre":      "v(xtrng.ctl_pre)",
+    "cal":      "v(xtrng.ctl_cal)",
+    "ring_en":  "v(xtrng.ctl_ring_en)",
+    "idd":      "i(vdd)",
+}
+
+# Run-mode level of each control at edern_core's pins: True is high.
+RUN_LEVELS = {"bias_en": True, "pre": False, "cal": False, "ring_en": True}
+
+
+def judge(table):
+    """Return the bench's figures as a dict; a figure that can't be had is left out."""
+    missing = [name for name in SIGNALS.values() if name not in table]
+    if missing:
+        raise ValueError(f"table lacks {', '.join(missing)}")
+    time = table["time"]
+    wave = {key: table[name] for key, name in SIGNALS.items()}
+    supply = float(np.max(wave["vdd"]))
+    level = supply / 2
+
+    figures = {}
+    en_rise = crossings(time, wave["en"], level, "rise")
+    if en_rise.size == 0:
+        raise ValueError("EN never rises")
+    t_en = en_rise[0]
+    t_end = time[-1]
+    figures["stop_us"] = (t_end - t_en) * 1e6
+
+    slow_rise = crossings(time, wave["slow"], level, "rise")
+    valid_rise = crossings(time, wave["valid"], level, "rise")
+    valid_fall = crossings(time, wave["valid"], level, "fall")
+    tff_edges = crossings(time, wave["tff"], level, "both")
+    valid_rise = valid_rise[valid_rise > t_en]
+
+    figures["bits_delivered"] = len(valid_rise)
+    if valid_rise.size == 0:
+        figures["bits"] = 0
+        return figures
+    figures["first_bit_us"] = (valid_rise[0] - t_en) * 1e6
+
+    # pair each VALID with its SLOW edge and judge its bit
+    true_bits = 0
+    false_bits = 0
+    skipped = 0
+    bit_edges = []
+    previous_edge = None
+    for rise in valid_rise:
+        earlier = slow_rise[slow_rise < rise]
+        if earlier.size == 0 or rise - earlier[-1] > MAX_VALID_LAG_S:
+            false_bits += 1
+            continue
+        edge = earlier[-1]
+        bit_edges.append(edge)
+        after = valid_fall[valid_fall > rise]
+        read_time = after[0] if after.size else t_end
+        bit_value = value_at(time, wave["bit"], read_time) > level
+        tff_value = value_at(time, wave["tff"], edge) > level
+        start = previous_edge if previous_edge is not None else (earlier[-2] if earlier.size > 1 else t_en)
+        toggles = np.count_nonzero((tff_edges > start) & (tff_edges <= edge))
+        previous_edge = edge
+        if np.any(np.abs(tff_edges - edge) < EDGE_GUARD_S):
+            skipped += 1
+        elif toggles >= MIN_TOGGLES and bit_value == tff_value:
+            true_bits += 1
+        else:
+            false_bits += 1
+
+    # controls at run-mode levels over the bit window
+    window = time >= bit_edges[0] if bit_edges else time >= valid_rise[0]
+    controls_ok = True
+    for key, high in RUN_LEVELS.items():
+        samples = wave[key][window]
+        if high and np.min(samples) < level or not high and np.max(samples) > level:
+            controls_ok = False
+    figures["bits_true"] = true_bits
+    figures["bits_false"] = false_bits
+    figures["bits_skipped"] = skipped
+    figures["controls_ok"] = int(controls_ok)
+    figures["bits"] = true_bits if false_bits == 0 and controls_ok else 0
+
+    # four periods from the first bit's SLOW edge
+    if bit_edges:
+        following = slow_rise[slow_rise >= bit_edges[0]]
+        if following.size >= 5:
+            figures["ts_mean_us"] = (following[4] - following[0]) / 4 * 1e6
+            close = max(following[4], valid_rise[min(3, valid_rise.size - 1)])
+            figures["window_end_us"] = (close - t_en) * 1e6
+        figures["idd_ua"] = -mean_between(time, wave["idd"], bit_edges[0], t_end) * 1e6
+    return figures
+
+
+def main(argv):
+    path = argv[1] if len(argv) > 1 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "whole.txt")
+    figures = judge(read_table(path))
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -15,8 +15,8 @@ C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} 20 30 0 0 {name=l2 lab=IB}
 C {lab_pin.sym} -20 0 0 0 {name=l3 lab=IB}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=MPB1 L=2.0 W=4.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=MPB1 L=2.0 W=8.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 320 -30 0 0 {name=l5 lab=VDD}
 C {lab_pin.sym} 320 30 0 0 {name=l6 lab=VBN}
 C {lab_pin.sym} 280 0 0 0 {name=l7 lab=IB}
@@ -30,8 +30,8 @@ C {lab_pin.sym} 620 0 0 0 {name=l12 lab=VSS}
 C {devices/capa.sym} 900 0 0 0 {name=CW_VBN m=1 value=3f}
 C {lab_pin.sym} 900 -30 0 0 {name=l13 lab=VBN}
 C {lab_pin.sym} 900 30 0 0 {name=l14 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=MPS1 L=2.0 W=4.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=MPS1 L=2.0 W=8.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1220 -30 0 0 {name=l15 lab=VDD}
 C {lab_pin.sym} 1220 30 0 0 {name=l16 lab=PS1}
 C {lab_pin.sym} 1180 0 0 0 {name=l17 lab=IB}
@@ -63,8 +63,8 @@ C {lab_pin.sym} 300 230 0 0 {name=l34 lab=VSS}
 C {devices/capa.sym} 600 200 0 0 {name=CW_NS1 m=1 value=2f}
 C {lab_pin.sym} 600 170 0 0 {name=l35 lab=NS1}
 C {lab_pin.sym} 600 230 0 0 {name=l36 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 900 200 0 0 {name=MPS2 L=2.0 W=4.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 900 200 0 0 {name=MPS2 L=2.0 W=8.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 920 170 0 0 {name=l37 lab=VDD}
 C {lab_pin.sym} 920 230 0 0 {name=l38 lab=PS2}
 C {lab_pin.sym} 880 200 0 0 {name=l39 lab=IB}
@@ -96,8 +96,8 @@ C {lab_pin.sym} 0 430 0 0 {name=l56 lab=VSS}
 C {devices/capa.sym} 300 400 0 0 {name=CW_NS2 m=1 value=2f}
 C {lab_pin.sym} 300 370 0 0 {name=l57 lab=NS2}
 C {lab_pin.sym} 300 430 0 0 {name=l58 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 600 400 0 0 {name=MPS3 L=2.0 W=4.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 600 400 0 0 {name=MPS3 L=2.0 W=8.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 620 370 0 0 {name=l59 lab=VDD}
 C {lab_pin.sym} 620 430 0 0 {name=l60 lab=PS3}
 C {lab_pin.sym} 580 400 0 0 {name=l61 lab=IB}
@@ -129,8 +129,8 @@ C {lab_pin.sym} 2100 430 0 0 {name=l78 lab=VSS}
 C {devices/capa.sym} 0 600 0 0 {name=CW_NS3 m=1 value=2f}
 C {lab_pin.sym} 0 570 0 0 {name=l79 lab=NS3}
 C {lab_pin.sym} 0 630 0 0 {name=l80 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 300 600 0 0 {name=MPS4 L=2.0 W=4.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 300 600 0 0 {name=MPS4 L=2.0 W=8.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 320 570 0 0 {name=l81 lab=VDD}
 C {lab_pin.sym} 320 630 0 0 {name=l82 lab=PS4}
 C {lab_pin.sym} 280 600 0 0 {name=l83 lab=IB}
@@ -162,8 +162,8 @@ C {lab_pin.sym} 1800 630 0 0 {name=l100 lab=VSS}
 C {devices/capa.sym} 2100 600 0 0 {name=CW_NS4 m=1 value=2f}
 C {lab_pin.sym} 2100 570 0 0 {name=l101 lab=NS4}
 C {lab_pin.sym} 2100 630 0 0 {name=l102 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=MPS5 L=2.0 W=4.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=MPS5 L=2.0 W=8.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 770 0 0 {name=l103 lab=VDD}
 C {lab_pin.sym} 20 830 0 0 {name=l104 lab=PS5}
 C {lab_pin.sym} -20 800 0 0 {name=l105 lab=IB}
@@ -238,10 +238,10 @@ C {devices/capa.sym} 1800 1000 0 0 {name=CW_OB m=1 value=2f}
 C {lab_pin.sym} 1800 970 0 0 {name=l151 lab=OB}
 C {lab_pin.sym} 1800 1030 0 0 {name=l152 lab=VSS}
 T {ring.sch  current-starved five-stage ring oscillator} -400 -700 0 0 0.4 0.4 {}
-T {diode at IB, same size as the starving pfets} 40 -60 0 0 0.15 0.15 {}
-T {1:1 copy of IB for the nfet diode} 340 -60 0 0 0.15 0.15 {}
-T {diode for the nfet starving gates} 640 -60 0 0 0.15 0.15 {}
-T {starving source, long for matching} 1240 -60 0 0 0.15 0.15 {}
+T {diode at IB, 5 uA, half a starving pfet} 40 -60 0 0 0.15 0.15 {}
+T {2:1 copy of IB, 10 uA into the nfet diode} 340 -60 0 0 0.15 0.15 {}
+T {diode for the nfet starving gates, 1:1} 640 -60 0 0 0.15 0.15 {}
+T {starving source, 2:1 to IB, 10 uA} 1240 -60 0 0 0.15 0.15 {}
 T {long switch, its gate is the stage load} 1540 -60 0 0 0.15 0.15 {}
 T {long switch, its gate is the stage load} 1840 -60 0 0 0.15 0.15 {}
 T {starving sink} 2140 -60 0 0 0.15 0.15 {}

@@ -148,8 +148,8 @@ C {lab_pin.sym} 1820 370 0 0 {name=l89 lab=Q}
 C {lab_pin.sym} 1820 430 0 0 {name=l90 lab=VSS}
 C {lab_pin.sym} 1780 400 0 0 {name=l91 lab=SF}
 C {lab_pin.sym} 1820 400 0 0 {name=l92 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 400 0 0 {name=MPQ L=0.15 W=2.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 400 0 0 {name=MPQ L=0.15 W=1.6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad=0.464 as=0.464 pd=3.78 ps=3.78 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 2120 370 0 0 {name=l93 lab=VDD}
 C {lab_pin.sym} 2120 430 0 0 {name=l94 lab=Q}
 C {lab_pin.sym} 2080 400 0 0 {name=l95 lab=SF}
@@ -158,13 +158,13 @@ C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MNQB L=0.15 W=0.84 nf=1 mult=1 mo
 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 570 0 0 {name=l97 lab=QB}
 C {lab_pin.sym} 20 630 0 0 {name=l98 lab=VSS}
-C {lab_pin.sym} -20 600 0 0 {name=l99 lab=SB}
+C {lab_pin.sym} -20 600 0 0 {name=l99 lab=SBT}
 C {lab_pin.sym} 20 600 0 0 {name=l100 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 300 600 0 0 {name=MPQB L=0.15 W=2.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 320 570 0 0 {name=l101 lab=VDD}
 C {lab_pin.sym} 320 630 0 0 {name=l102 lab=QB}
-C {lab_pin.sym} 280 600 0 0 {name=l103 lab=SB}
+C {lab_pin.sym} 280 600 0 0 {name=l103 lab=SBT}
 C {lab_pin.sym} 320 600 0 0 {name=l104 lab=VDD}
 C {devices/capa.sym} 600 600 0 0 {name=CW_CKB m=1 value=2f}
 C {lab_pin.sym} 600 570 0 0 {name=l105 lab=CKB}
@@ -202,5 +202,21 @@ T {slave forward NOR with RST} 1840 140 0 0 0.15 0.15 {}
 T {reset pulls SB low} 2140 140 0 0 0.15 0.15 {}
 T {series pfets twice as wide} 40 340 0 0 0.15 0.15 {}
 T {slave feedback and Q driver} 640 340 0 0 0.15 0.15 {}
-T {P/N ratio trimmed for equal high and low times} 1840 340 0 0 0.15 0.15 {}
-T {same as the Q driver} 40 540 0 0 0.15 0.15 {}
+T {P/N ratio trimmed for equal sampled high and low} 1840 340 0 0 0.15 0.15 {}
+T {QB driver, wider pfet than Q to match the pass-gate delay} 40 540 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 800 0 0 {name=MNTG L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 920 770 0 0 {name=l123 lab=SB}
+C {lab_pin.sym} 920 830 0 0 {name=l124 lab=SBT}
+C {lab_pin.sym} 880 800 0 0 {name=l125 lab=VDD}
+C {lab_pin.sym} 920 800 0 0 {name=l126 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 800 0 0 {name=MPTG L=0.15 W=1.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1220 770 0 0 {name=l127 lab=SB}
+C {lab_pin.sym} 1220 830 0 0 {name=l128 lab=SBT}
+C {lab_pin.sym} 1180 800 0 0 {name=l129 lab=VSS}
+C {lab_pin.sym} 1220 800 0 0 {name=l130 lab=VDD}
+C {devices/capa.sym} 1500 800 0 0 {name=CW_SBT m=1 value=2f}
+C {lab_pin.sym} 1500 770 0 0 {name=l131 lab=SBT}
+C {lab_pin.sym} 1500 830 0 0 {name=l132 lab=VSS}
+T {always-on pass gate, sized as the SF inverter, so QB and Q each lie two stages after SB} 940 740 0 0 0.15 0.15 {}

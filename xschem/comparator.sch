@@ -4,132 +4,140 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -400 -650 0 0 {name=p1 lab=VDD}
-C {iopin.sym} -280 -650 0 0 {name=p2 lab=VSS}
-C {ipin.sym} -160 -650 0 0 {name=p3 lab=INP}
-C {ipin.sym} -40 -650 0 0 {name=p4 lab=INM}
-C {iopin.sym} 80 -650 0 0 {name=p5 lab=IB}
-C {opin.sym} 200 -650 0 0 {name=p6 lab=OUT}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MPB L=1 W=2 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
-ad=0.29 as=0.58 pd=2.58 ps=5.16 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=VDD}
-C {lab_pin.sym} 20 30 0 0 {name=l2 lab=IB}
-C {lab_pin.sym} -20 0 0 0 {name=l3 lab=IB}
-C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=MPT L=1 W=6 nf=6 mult=1 model=pfet_01v8 spiceprefix=X
-ad=0.87 as=1.16 pd=7.74 ps=10.32 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {lab_pin.sym} 420 -30 0 0 {name=l5 lab=VDD}
-C {lab_pin.sym} 420 30 0 0 {name=l6 lab=TAIL}
-C {lab_pin.sym} 380 0 0 0 {name=l7 lab=IB}
-C {lab_pin.sym} 420 0 0 0 {name=l8 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 0 0 0 {name=M1 L=0.5 W=10 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X
-ad=1.45 as=2.9 pd=10.58 ps=21.16 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {lab_pin.sym} 820 -30 0 0 {name=l9 lab=TAIL}
-C {lab_pin.sym} 820 30 0 0 {name=l10 lab=NA}
-C {lab_pin.sym} 780 0 0 0 {name=l11 lab=INP}
-C {lab_pin.sym} 820 0 0 0 {name=l12 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 0 0 0 {name=M2 L=0.5 W=10 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X
-ad=1.45 as=2.9 pd=10.58 ps=21.16 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1220 -30 0 0 {name=l13 lab=TAIL}
-C {lab_pin.sym} 1220 30 0 0 {name=l14 lab=NB}
-C {lab_pin.sym} 1180 0 0 0 {name=l15 lab=INM}
-C {lab_pin.sym} 1220 0 0 0 {name=l16 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=M3 L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1620 -30 0 0 {name=l17 lab=NA}
-C {lab_pin.sym} 1620 30 0 0 {name=l18 lab=VSS}
-C {lab_pin.sym} 1580 0 0 0 {name=l19 lab=NA}
-C {lab_pin.sym} 1620 0 0 0 {name=l20 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 0 0 0 {name=M4 L=0.5 W=1.9 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad=0.551 as=0.551 pd=4.38 ps=4.38 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2020 -30 0 0 {name=l21 lab=NA}
-C {lab_pin.sym} 2020 30 0 0 {name=l22 lab=VSS}
-C {lab_pin.sym} 1980 0 0 0 {name=l23 lab=NB}
-C {lab_pin.sym} 2020 0 0 0 {name=l24 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 0 0 0 {name=M5 L=0.5 W=1.9 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad=0.551 as=0.551 pd=4.38 ps=4.38 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2420 -30 0 0 {name=l25 lab=NB}
-C {lab_pin.sym} 2420 30 0 0 {name=l26 lab=VSS}
-C {lab_pin.sym} 2380 0 0 0 {name=l27 lab=NA}
-C {lab_pin.sym} 2420 0 0 0 {name=l28 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 0 0 0 {name=M6 L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2820 -30 0 0 {name=l29 lab=NB}
-C {lab_pin.sym} 2820 30 0 0 {name=l30 lab=VSS}
-C {lab_pin.sym} 2780 0 0 0 {name=l31 lab=NB}
-C {lab_pin.sym} 2820 0 0 0 {name=l32 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=M7 L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {lab_pin.sym} 20 270 0 0 {name=l33 lab=X}
-C {lab_pin.sym} 20 330 0 0 {name=l34 lab=VSS}
-C {lab_pin.sym} -20 300 0 0 {name=l35 lab=NA}
-C {lab_pin.sym} 20 300 0 0 {name=l36 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=M8 L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {lab_pin.sym} 420 270 0 0 {name=l37 lab=Y}
-C {lab_pin.sym} 420 330 0 0 {name=l38 lab=VSS}
-C {lab_pin.sym} 380 300 0 0 {name=l39 lab=NB}
-C {lab_pin.sym} 420 300 0 0 {name=l40 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 800 300 0 0 {name=M9 L=0.3 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {comparator.sch    Schmitt comparator, cross-coupled loads} -400 -800 0 0 0.4 0.4 {}
+C {devices/iopin.sym} -400 -650 0 0 {name=p1 lab=VDD}
+C {devices/iopin.sym} -280 -650 0 0 {name=p2 lab=VSS}
+C {devices/ipin.sym} -160 -650 0 0 {name=p3 lab=INP}
+C {devices/ipin.sym} -40 -650 0 0 {name=p4 lab=INM}
+C {devices/iopin.sym} 80 -650 0 0 {name=p5 lab=IB}
+C {devices/opin.sym} 200 -650 0 0 {name=p6 lab=OUT}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MPB L=2 W=4 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
+ad=0.58 as=1.16 pd=4.58 ps=9.16 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=VDD}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=IB}
+C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=IB}
+C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=VDD}
+T {diode for IB, L=2 for mirror accuracy} 40 -80 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 420 0 0 0 {name=MPT L=2 W=8 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
+ad=1.16 as=1.74 pd=9.16 ps=13.74 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 440 -30 0 0 {name=l5 lab=VDD}
+C {devices/lab_pin.sym} 400 0 0 0 {name=l6 lab=IB}
+C {devices/lab_pin.sym} 440 30 0 0 {name=l7 lab=TAIL}
+C {devices/lab_pin.sym} 440 0 0 0 {name=l8 lab=VDD}
+T {tail 2 x IB = 10 uA} 460 -80 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 0 0 0 {name=M1 L=0.6 W=8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 860 -30 0 0 {name=l9 lab=TAIL}
+C {devices/lab_pin.sym} 820 0 0 0 {name=l10 lab=INP}
+C {devices/lab_pin.sym} 860 30 0 0 {name=l11 lab=NA}
+C {devices/lab_pin.sym} 860 0 0 0 {name=l12 lab=TAIL}
+T {lvt pair, well on TAIL for headroom} 880 -80 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1260 0 0 0 {name=M2 L=0.6 W=8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1280 -30 0 0 {name=l13 lab=TAIL}
+C {devices/lab_pin.sym} 1240 0 0 0 {name=l14 lab=INM}
+C {devices/lab_pin.sym} 1280 30 0 0 {name=l15 lab=NB}
+C {devices/lab_pin.sym} 1280 0 0 0 {name=l16 lab=TAIL}
+T {near weak inversion, VH ~ n UT ln(ratio)} 1300 -80 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 0 0 0 {name=M3 L=1.5 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {lab_pin.sym} 820 270 0 0 {name=l41 lab=VDD}
-C {lab_pin.sym} 820 330 0 0 {name=l42 lab=Y}
-C {lab_pin.sym} 780 300 0 0 {name=l43 lab=Y}
-C {lab_pin.sym} 820 300 0 0 {name=l44 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 300 0 0 {name=M10 L=0.3 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 1700 -30 0 0 {name=l17 lab=NA}
+C {devices/lab_pin.sym} 1660 0 0 0 {name=l18 lab=NA}
+C {devices/lab_pin.sym} 1700 30 0 0 {name=l19 lab=VSS}
+C {devices/lab_pin.sym} 1700 0 0 0 {name=l20 lab=VSS}
+T {diode load} 1720 -80 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 0 0 0 {name=M4 L=1.5 W=3.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad=0.957 as=0.957 pd=7.18 ps=7.18 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2120 -30 0 0 {name=l21 lab=NA}
+C {devices/lab_pin.sym} 2080 0 0 0 {name=l22 lab=NB}
+C {devices/lab_pin.sym} 2120 30 0 0 {name=l23 lab=VSS}
+C {devices/lab_pin.sym} 2120 0 0 0 {name=l24 lab=VSS}
+T {cross load, W ratio to diode sets VH} 2140 -80 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2520 0 0 0 {name=M5 L=1.5 W=3.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad=0.957 as=0.957 pd=7.18 ps=7.18 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2540 -30 0 0 {name=l25 lab=NB}
+C {devices/lab_pin.sym} 2500 0 0 0 {name=l26 lab=NA}
+C {devices/lab_pin.sym} 2540 30 0 0 {name=l27 lab=VSS}
+C {devices/lab_pin.sym} 2540 0 0 0 {name=l28 lab=VSS}
+T {cross load, W ratio to diode sets VH} 2560 -80 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2940 0 0 0 {name=M6 L=1.5 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1220 270 0 0 {name=l45 lab=VDD}
-C {lab_pin.sym} 1220 330 0 0 {name=l46 lab=X}
-C {lab_pin.sym} 1180 300 0 0 {name=l47 lab=Y}
-C {lab_pin.sym} 1220 300 0 0 {name=l48 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 300 0 0 {name=MO1N L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 2960 -30 0 0 {name=l29 lab=NB}
+C {devices/lab_pin.sym} 2920 0 0 0 {name=l30 lab=NB}
+C {devices/lab_pin.sym} 2960 30 0 0 {name=l31 lab=VSS}
+C {devices/lab_pin.sym} 2960 0 0 0 {name=l32 lab=VSS}
+T {diode load} 2980 -80 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=M7 L=1.5 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 20 270 0 0 {name=l33 lab=X}
+C {devices/lab_pin.sym} -20 300 0 0 {name=l34 lab=NA}
+C {devices/lab_pin.sym} 20 330 0 0 {name=l35 lab=VSS}
+C {devices/lab_pin.sym} 20 300 0 0 {name=l36 lab=VSS}
+T {copy of the NA diode} 40 220 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 300 0 0 {name=M8 L=1.5 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 440 270 0 0 {name=l37 lab=Y}
+C {devices/lab_pin.sym} 400 300 0 0 {name=l38 lab=NB}
+C {devices/lab_pin.sym} 440 330 0 0 {name=l39 lab=VSS}
+C {devices/lab_pin.sym} 440 300 0 0 {name=l40 lab=VSS}
+T {copy of the NB diode} 460 220 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 840 300 0 0 {name=M9 L=0.6 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 860 270 0 0 {name=l41 lab=VDD}
+C {devices/lab_pin.sym} 820 300 0 0 {name=l42 lab=Y}
+C {devices/lab_pin.sym} 860 330 0 0 {name=l43 lab=Y}
+C {devices/lab_pin.sym} 860 300 0 0 {name=l44 lab=VDD}
+T {output mirror, short for speed} 880 220 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 300 0 0 {name=M10 L=0.6 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1280 270 0 0 {name=l45 lab=VDD}
+C {devices/lab_pin.sym} 1240 300 0 0 {name=l46 lab=Y}
+C {devices/lab_pin.sym} 1280 330 0 0 {name=l47 lab=X}
+C {devices/lab_pin.sym} 1280 300 0 0 {name=l48 lab=VDD}
+T {output mirror, short for speed} 1300 220 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 300 0 0 {name=MO1N L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1620 270 0 0 {name=l49 lab=XB}
-C {lab_pin.sym} 1620 330 0 0 {name=l50 lab=VSS}
-C {lab_pin.sym} 1580 300 0 0 {name=l51 lab=X}
-C {lab_pin.sym} 1620 300 0 0 {name=l52 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 300 0 0 {name=MO1P L=0.15 W=1.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2020 270 0 0 {name=l53 lab=VDD}
-C {lab_pin.sym} 2020 330 0 0 {name=l54 lab=XB}
-C {lab_pin.sym} 1980 300 0 0 {name=l55 lab=X}
-C {lab_pin.sym} 2020 300 0 0 {name=l56 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 300 0 0 {name=MO2N L=0.15 W=1.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2420 270 0 0 {name=l57 lab=OUT}
-C {lab_pin.sym} 2420 330 0 0 {name=l58 lab=VSS}
-C {lab_pin.sym} 2380 300 0 0 {name=l59 lab=XB}
-C {lab_pin.sym} 2420 300 0 0 {name=l60 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2800 300 0 0 {name=MO2P L=0.15 W=2.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 1700 270 0 0 {name=l49 lab=XB}
+C {devices/lab_pin.sym} 1660 300 0 0 {name=l50 lab=X}
+C {devices/lab_pin.sym} 1700 330 0 0 {name=l51 lab=VSS}
+C {devices/lab_pin.sym} 1700 300 0 0 {name=l52 lab=VSS}
+T {square up X} 1720 220 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 300 0 0 {name=MO1P L=0.15 W=1.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad=0.348 as=0.348 pd=2.98 ps=2.98 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2120 270 0 0 {name=l53 lab=VDD}
+C {devices/lab_pin.sym} 2080 300 0 0 {name=l54 lab=X}
+C {devices/lab_pin.sym} 2120 330 0 0 {name=l55 lab=XB}
+C {devices/lab_pin.sym} 2120 300 0 0 {name=l56 lab=VDD}
+T {square up X} 2140 220 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2520 300 0 0 {name=MO2N L=0.15 W=0.8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad=0.232 as=0.232 pd=2.18 ps=2.18 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2540 270 0 0 {name=l57 lab=OUT}
+C {devices/lab_pin.sym} 2500 300 0 0 {name=l58 lab=XB}
+C {devices/lab_pin.sym} 2540 330 0 0 {name=l59 lab=VSS}
+C {devices/lab_pin.sym} 2540 300 0 0 {name=l60 lab=VSS}
+T {drives SLOW and the pump} 2560 220 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2940 300 0 0 {name=MO2P L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2820 270 0 0 {name=l61 lab=VDD}
-C {lab_pin.sym} 2820 330 0 0 {name=l62 lab=OUT}
-C {lab_pin.sym} 2780 300 0 0 {name=l63 lab=XB}
-C {lab_pin.sym} 2820 300 0 0 {name=l64 lab=VDD}
+C {devices/lab_pin.sym} 2960 270 0 0 {name=l61 lab=VDD}
+C {devices/lab_pin.sym} 2920 300 0 0 {name=l62 lab=XB}
+C {devices/lab_pin.sym} 2960 330 0 0 {name=l63 lab=OUT}
+C {devices/lab_pin.sym} 2960 300 0 0 {name=l64 lab=VDD}
+T {drives SLOW and the pump} 2980 220 0 0 0.15 0.15 {}
 C {devices/capa.sym} 0 600 0 0 {name=CW_TAIL m=1 value=2f}
-C {lab_pin.sym} 0 570 0 0 {name=l65 lab=TAIL}
-C {lab_pin.sym} 0 630 0 0 {name=l66 lab=VSS}
-C {devices/capa.sym} 400 600 0 0 {name=CW_NA m=1 value=2f}
-C {lab_pin.sym} 400 570 0 0 {name=l67 lab=NA}
-C {lab_pin.sym} 400 630 0 0 {name=l68 lab=VSS}
-C {devices/capa.sym} 800 600 0 0 {name=CW_NB m=1 value=2f}
-C {lab_pin.sym} 800 570 0 0 {name=l69 lab=NB}
-C {lab_pin.sym} 800 630 0 0 {name=l70 lab=VSS}
-C {devices/capa.sym} 1200 600 0 0 {name=CW_X m=1 value=2f}
-C {lab_pin.sym} 1200 570 0 0 {name=l71 lab=X}
-C {lab_pin.sym} 1200 630 0 0 {name=l72 lab=VSS}
-C {devices/capa.sym} 1600 600 0 0 {name=CW_Y m=1 value=2f}
-C {lab_pin.sym} 1600 570 0 0 {name=l73 lab=Y}
-C {lab_pin.sym} 1600 630 0 0 {name=l74 lab=VSS}
-C {devices/capa.sym} 2000 600 0 0 {name=CW_XB m=1 value=2f}
-C {lab_pin.sym} 2000 570 0 0 {name=l75 lab=XB}
-C {lab_pin.sym} 2000 630 0 0 {name=l76 lab=VSS}
-T {comparator.sch    hysteresis comparator, cross-coupled loads} -400 -800 0 0 0.4 0.4 {}
-T {diode for the 5 uA reference} 40 -80 0 0 0.15 0.15 {}
-T {tail at three times IB} 440 -80 0 0 0.15 0.15 {}
-T {wide lvt pair near weak inversion} 840 -80 0 0 0.15 0.15 {}
-T {diode load} 1640 -80 0 0 0.15 0.15 {}
-T {cross load, ratio to the diode sets VH} 2040 -80 0 0 0.15 0.15 {}
-T {mirrors of the diode loads} 40 220 0 0 0.15 0.15 {}
-T {output mirror} 840 220 0 0 0.15 0.15 {}
-T {square up the output} 1640 220 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 0 570 0 0 {name=l65 lab=TAIL}
+C {devices/lab_pin.sym} 0 630 0 0 {name=l66 lab=VSS}
+C {devices/capa.sym} 420 600 0 0 {name=CW_NA m=1 value=2f}
+C {devices/lab_pin.sym} 420 570 0 0 {name=l67 lab=NA}
+C {devices/lab_pin.sym} 420 630 0 0 {name=l68 lab=VSS}
+C {devices/capa.sym} 840 600 0 0 {name=CW_NB m=1 value=2f}
+C {devices/lab_pin.sym} 840 570 0 0 {name=l69 lab=NB}
+C {devices/lab_pin.sym} 840 630 0 0 {name=l70 lab=VSS}
+C {devices/capa.sym} 1260 600 0 0 {name=CW_X m=1 value=2f}
+C {devices/lab_pin.sym} 1260 570 0 0 {name=l71 lab=X}
+C {devices/lab_pin.sym} 1260 630 0 0 {name=l72 lab=VSS}
+C {devices/capa.sym} 1680 600 0 0 {name=CW_Y m=1 value=2f}
+C {devices/lab_pin.sym} 1680 570 0 0 {name=l73 lab=Y}
+C {devices/lab_pin.sym} 1680 630 0 0 {name=l74 lab=VSS}
+C {devices/capa.sym} 2100 600 0 0 {name=CW_XB m=1 value=2f}
+C {devices/lab_pin.sym} 2100 570 0 0 {name=l75 lab=XB}
+C {devices/lab_pin.sym} 2100 630 0 0 {name=l76 lab=VSS}

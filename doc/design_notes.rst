@@ -13,3 +13,68 @@ Each failure met while designing Edern is listed below with its cause and its fi
 
 1.1 Whole bench stopped at the first clock edge
    The whole bench at tt stopped 10 ns into the run with "timestep too small" on the supply branch. The reference clock started while VDD was still at 36 mV of its ramp, and its first edge took every d_cosim output from unknown to its reset level, which drove 1.8 V into the control buffers of an unpowered core. The clock now starts 1 us after the ramp ends, while EN is still low, so the logic leaves its unknown state with the supply up.
+
+1.2 Amplifier gain read as 19.8 dB
+   The first amp_loop bench measured 19.8 dB of closed-loop gain with a 10 MHz bandwidth. Its test current went into the non-inverting input and flowed through Rn1 into VCM, whose source resistance is tens of kilohms, so VCM followed the input. The bench now drives the input through a copy of Rn1 in series with a source, and the amplifier measures 41 dB.
+
+1.3 Tian break left a second feedback path closed
+   Breaking the loop at the inverting input gave 0.3 dB of DC loop gain. A second path runs from the output through R1 into VCM and back through Rn1 to the non-inverting input. The loop is now broken inside R1, where both paths start.
+
+1.4 Amplifier loads without headroom
+   The mirror-load node of the first cut sat at 0.57 V at tt. pfet_01v8 has a threshold near 1.0 V in these models, so a 10 uA diode needs about 1.2 V and the input pair would collapse at ss_cold. The loads and output device are pfet_01v8_lvt and the input pair nfet_01v8_lvt.
+
+1.5 References settled in 3.2 us
+   VCM and VREF took 3.2 us to settle after EN. While the amplifier was off its low output pulled VCM down through R1 and R2, and its overshoot at turn-on kicked VREF through the 5 pF coupling capacitor, which CAL ties to VREF. The string now carries 15 uA, with 1 pF on VCM and VREF and lvt pfets in the transmission gates. VREF settles in 1.76 us at tt and 2.07 us at ss_cold (0.5 % band), so the bias block draws about 41 uA against the 32 uA planned.
+
+1.6 Noise vectors read wrongly
+   The first .noise figures were wrong or missing. ngspice's onoise_spectrum is already in V/rtHz, a save list drops the noise vectors, and after the analysis the current plot is the integrated one. The benches now take no square root, run .noise before any save, and select the spectrum plot.
+
+1.7 Deck temperature overrode the corner
+   A `.temp 27` line in a deck held every corner at 27 C. It was removed, so the corner's temperature applies.
+
+1.8 BSIM4 fatal error in the comparator tail
+   The comparator's tail (pfet_01v8, L = 1 um, 1 um fingers) stopped ngspice with negative u0, vsat and pclm. That size lies on a bin corner of the kit's continuous models. Every finger now lies inside a bin, away from W of 0.55, 1, 3, 5 and 7 um and L of 0.5, 1, 2, 4 and 8 um.
+
+1.9 Hysteresis too wide
+   A cross-coupled to diode ratio of 2 gave VH = 110 mV, because the pair runs in moderate inversion. A ratio of 1.65 gives a 79 mV swing at tt and 72 to 73 mV at the corners.
+
+1.10 Trim steps of 28 %
+   The first trim deck reported steps of 28 % at tt. The comparator flips at the operating point or as PRE lets go, and that edge was taken as the first of a period. Edges earlier than PRE release plus 0.15 of the expected period are now ignored.
+
+1.11 Ring current halved
+   The first ring mirrored its IB input one to one, so at the 5 uA that the bias block gives T_F would have doubled. The starving pfets and the bias copy are now twice the IB diode, giving 10 uA a stage.
+
+1.12 Sampled duty 0.2 % high
+   The sampled duty error was +0.20 % at tt and +0.26 % at ss_cold. QB came one inverter after the tff's internal node and Q two, so both outputs were low at the rising data edge and the sampler decided late. A pass gate now delays QB by the same two stages, leaving +0.03 to +0.09 %.
+
+1.13 DAC reference took 50 us to start
+   In the whole bench the relaxation loop never turned after PRE released. The DAC's reference node NREF drives about 17 pF of unit gates (40 units and I0 at L = 16 um) from a 0.22 uA copy, so from power-down it needed about 50 us to reach 0.45 V, against 2 us allowed. The jitter bench had not shown it, because its operating point starts the reference settled.
+   The DAC reference is now fed by a copy of the whole 1 uA of IB (MPR of four fingers like MPD) into a diode of 104 unit fingers, and the units are 1.5/6 um instead of 1.5/16 um. The gate line then settles about 3 us after BIAS_EN at tt, before the first counted period. The units' estimated sigma rises from 1.5 % to about 2.4 %, inside the 3 % that the step limit allows. The trim rows were run again on this DAC (section 2).
+
+1.14 Stacked DAC sinks slowed the start further
+   A DAC with every sink as a series pair of 1.5/16 um devices met the trim rows at every corner (code 0 at ff_hot no lower than 2.117 us), but its gate line needed more than 50 us to settle after BIAS_EN. It was set aside for the design of section 1.13, because the whole circuit must deliver bits within 40 us of EN.
+
+1.15 Scratch decks stopped with BSIM4 fatal errors
+   Decks run with plain ngspice outside signoff stopped with "Vsat is not positive" on pfets that signoff simulates without complaint. signoff starts ngspice with its own start-up file (ngbehavior=hsa, model checks off). Scratch runs now use a copy of that file.
+
+2. Attempts at missed limits
+----------------------------
+
+The table below records each attempt at a limit that a run missed, with the run that showed it. Trim figures are over 20 fixed-seed mismatch samples.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 40 48
+
+   * - Row
+     - Attempt
+     - Result
+   * - trim_code0
+     - 1: first DAC (units 1.5/16 um, reference copy of one 1.8 um finger)
+     - ff_hot: code 0 from 1.962 to 2.505 us, missed (signoff sim trim at ff_hot)
+   * - trim_code0
+     - 2: reference ratio set by whole fingers (MPD and MPR at L = 18 um), larger charge-pump mirrors
+     - ff_hot: 2.024 to 2.477 us, met (signoff sim trim at ff_hot)
+   * - trim_code0
+     - 3: every DAC sink a series pair
+     - tt 2.854, ss_cold 3.108, ff_hot 2.117 us at the lowest, met; set aside for its start-up (section 1.14)

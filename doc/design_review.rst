@@ -9,7 +9,7 @@ Edern design review
 1. Findings
 -----------
 
-The plan of Edern was read against the specification before design work, by readers with no part in it, and again after its first fixes. Each finding below was a case worked through the plan that failed. The table gives the case, its severity, the fix now in the design and the bench or run that covers it. A "not built" entry names a part that stands in signoff/pending. The cases of the second reading of the plan (CAL_FAIL at codes 0 and 31, the whole-circuit rows passing with the ring stopped or the noise shorted, and noise in the calibration counts) are findings 14 to 16.
+The plan of Edern was read against the specification before design work, by readers with no part in it, and again after its first fixes. Each finding below was a case worked through the plan that failed. The table gives the case, its severity, the fix now in the design and the bench or run that covers it. A "not built" entry names a part that stands in signoff/pending. The cases of the second reading of the plan (CAL_FAIL at codes 0 and 31, the whole-circuit rows passing with the ring stopped or the noise shorted, and noise in the calibration counts) are findings 14 to 16. Finding 20 came later, from the first run of the whole bench, and changed the DAC that the plan sized.
 
 .. list-table::
    :header-rows: 1
@@ -115,3 +115,8 @@ The plan of Edern was read against the specification before design work, by read
      - serious
      - whole.bits is zero unless CAL, PRE, RING_EN and BIAS_EN stand at run-mode levels at edern_core's pins through the bit window
      - whole bench; tests/test_whole.py (CAL left high)
+   * - 20
+     - The DAC's 10 nA units, sized for sigma under 3 %, load the reference with about 17 pF of gate, so from power-down the reference needs about 50 us against the 64-cycle settling of the sequence (found in the whole bench at tt)
+     - blocking
+     - The reference takes the whole 1 uA of IB into a diode of 104 unit fingers, and the units are 1.5/6 um (estimated sigma 2.4 %); the gate line settles about 3 us after BIAS_EN
+     - whole bench at every corner; trim bench over 20 samples at every corner

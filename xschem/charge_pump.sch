@@ -12,41 +12,41 @@ C {devices/ipin.sym} -40 -650 0 0 {name=p4 lab=SLOW}
 C {devices/ipin.sym} 80 -650 0 0 {name=p5 lab=PRE}
 C {devices/iopin.sym} 200 -650 0 0 {name=p6 lab=VREF}
 C {devices/iopin.sym} 320 -650 0 0 {name=p7 lab=OUT}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MPD L=6 W=4 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MPD L=18 W=4 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
 ad=0.58 as=1.16 pd=4.58 ps=9.16 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=VDD}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=IIN}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=IIN}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=VDD}
-T {diode for the DAC current} 40 -80 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 420 0 0 0 {name=MPU L=6 W=4 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
+T {diode for the DAC current, 2 um fingers, L=18 for matching} 40 -80 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 420 0 0 0 {name=MPU L=18 W=4 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
 ad=0.58 as=1.16 pd=4.58 ps=9.16 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 440 -30 0 0 {name=l5 lab=VDD}
 C {devices/lab_pin.sym} 400 0 0 0 {name=l6 lab=IIN}
 C {devices/lab_pin.sym} 440 30 0 0 {name=l7 lab=UPS}
 C {devices/lab_pin.sym} 440 0 0 0 {name=l8 lab=VDD}
-T {up source, 1:1, long for output resistance} 460 -80 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 0 0 0 {name=MPR L=6 W=4 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
+T {up source, 1:1 by fingers} 460 -80 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 840 0 0 0 {name=MPR L=18 W=4 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
 ad=0.58 as=1.16 pd=4.58 ps=9.16 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 860 -30 0 0 {name=l9 lab=VDD}
 C {devices/lab_pin.sym} 820 0 0 0 {name=l10 lab=IIN}
 C {devices/lab_pin.sym} 860 30 0 0 {name=l11 lab=NDN}
 C {devices/lab_pin.sym} 860 0 0 0 {name=l12 lab=VDD}
 T {copy feeding the down mirror} 880 -80 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 0 0 0 {name=MND L=6 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 0 0 0 {name=MND L=18 W=4 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+ad=0.58 as=1.16 pd=4.58 ps=9.16 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1280 -30 0 0 {name=l13 lab=NDN}
 C {devices/lab_pin.sym} 1240 0 0 0 {name=l14 lab=NDN}
 C {devices/lab_pin.sym} 1280 30 0 0 {name=l15 lab=VSS}
 C {devices/lab_pin.sym} 1280 0 0 0 {name=l16 lab=VSS}
-T {down mirror diode} 1300 -80 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 0 0 0 {name=MNS L=6 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+T {down mirror diode, same area as the pfets} 1300 -80 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 0 0 0 {name=MNS L=18 W=4 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+ad=0.58 as=1.16 pd=4.58 ps=9.16 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1700 -30 0 0 {name=l17 lab=DNS}
 C {devices/lab_pin.sym} 1660 0 0 0 {name=l18 lab=NDN}
 C {devices/lab_pin.sym} 1700 30 0 0 {name=l19 lab=VSS}
 C {devices/lab_pin.sym} 1700 0 0 0 {name=l20 lab=VSS}
-T {down sink, 1:1} 1720 -80 0 0 0.15 0.15 {}
+T {down sink, 1:1 by fingers} 1720 -80 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 0 0 0 {name=MSU L=0.6 W=1.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad=0.348 as=0.348 pd=2.98 ps=2.98 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 2120 -30 0 0 {name=l21 lab=UPS}

@@ -18,7 +18,7 @@ Edern is a true random bit source for the cryptographic processor of a SKY130 sm
 
 The table below holds every row of the specification (signoff/edern.limits.toml), with its figure at each corner where a bench ran. "Schematic" figures come from transistor-level netlists of the xschem cells with estimated wire capacitance; no block is drawn yet, so no figure comes from an extracted layout. The calibration search is not built: the whole circuit runs with CODE held at 16 for the seven periods that the search will take, so its period is the uncalibrated T_S at code 16. sigma(T_S) is an estimate from .noise, because ngspice devices are silent in transient. Every row that is not met stands in signoff/pending with its reason.
 
-The figures come from `signoff sim signoff/edern.toml BENCH --corner CORNER`, run on 2026-12-22 on the sources committed with this table. Trim rows give the worst of 20 fixed-seed mismatch samples at each corner.
+The figures come from `signoff sim signoff/edern.toml BENCH --corner CORNER`, run on 2026-12-22 on the sources committed with this table. Trim rows give the worst of 20 fixed-seed mismatch samples at each corner; `signoff run` judges them at tt, where the specification sets the mismatch runs, and the other two corners were run with `signoff sim` alone. The whole of .ci/run on a clean clone gave the same figures at the corners that it judges, ending SIGNOFF OPEN in 17.5 minutes on 8 cores (67 CPU-minutes).
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |-----|-------|----|---------|--------|--------|--------|

@@ -12,7 +12,7 @@ Edern design notes
 Each failure met while designing Edern is listed below with its cause and its fix, in the order in which it was met.
 
 1.1 Whole bench stopped at the first clock edge
-   The whole bench at tt stopped 10 ns into the run with "timestep too small" on the supply branch. The reference clock started while VDD was still at 36 mV of its ramp, and its first edge took every d_cosim output from unknown to its reset level, which drove 1.8 V into the control buffers of an unpowered core. The clock now starts 1 us after the ramp ends, while EN is still low, so the logic leaves its unknown state with the supply up.
+   The whole bench at tt stopped 10 ns into the run with "timestep too small" on the supply branch. The reference clock had started while VDD was still at 36 mV of its ramp. The clock now starts 1 us after the ramp ends, while EN is still low, and the failure is gone. Its exact mechanism was not traced.
 
 1.2 Amplifier gain read as 19.8 dB
    The first amp_loop bench measured 19.8 dB of closed-loop gain with a 10 MHz bandwidth. Its test current went into the non-inverting input and flowed through Rn1 into VCM, whose source resistance is tens of kilohms, so VCM followed the input. The bench now drives the input through a copy of Rn1 in series with a source, and the amplifier measures 41 dB.
@@ -78,3 +78,6 @@ The table below records each attempt at a limit that a run missed, with the run 
    * - trim_code0
      - 3: every DAC sink a series pair
      - tt 2.854, ss_cold 3.108, ff_hot 2.117 us at the lowest, met; set aside for its start-up (section 1.14)
+   * - trim_code0
+     - 4: the DAC of section 1.13 (units 1.5/6 um, reference of the whole 1 uA into 104 unit fingers, mirrors of attempt 2)
+     - lowest code 0 of 2.754 us at tt, 3.055 us at ss_cold and 2.009 us at ff_hot, met (signoff sim trim at each corner)

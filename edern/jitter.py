@@ -24,8 +24,9 @@ def sigma_ts(freq_hz, density_v_rthz, slope_v_per_s, ts_s):
 
     density_v_rthz is the noise density in V/rtHz on the grid freq_hz, which
     must rise strictly.  The weight oscillates with a period of 2/T_S in
-    frequency, so the grid is resampled linearly onto a grid fine enough
-    to follow it before the trapezoid integral.
+    frequency, so the density is carried onto an evenly spaced grid fine
+    enough to follow it, by log-log interpolation, before the trapezoid
+    integral.
     """
     freq = np.asarray(freq_hz, dtype=float)
     density = np.asarray(density_v_rthz, dtype=float)

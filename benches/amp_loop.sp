@@ -1,15 +1,13 @@
 * amp_loop.sp    noise amplifier loop gain, levels and noise
-*******************************************************************************
+* =============================================================================
+* amp_loop.sp    noise amplifier in its loop, with its real load
+* =============================================================================
 
 .param vdd=1.8
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /work/main/build/netlist/bias.spice
-.include /work/main/build/netlist/noise_amp.spice
-.include /work/main/build/netlist/threshold.spice
 
-*******************************************************************************
+* -----------------------------------------------------------------------------
 * Supplies, bias and control
-*******************************************************************************
+* -----------------------------------------------------------------------------
 
 vdd     vdd    0      {vdd}
 iref    vdd    ibias  10u
@@ -20,39 +18,28 @@ rcal    cal_d  cal    1k
 xbias   vdd 0 ibias en vref vrefq vcm ib_amp ib_cmp ib_ota ib_dac ib_ring bias
 
 * other consumers' pfet diodes
-xlcmp   ib_cmp  ib_cmp  vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
 xlota   ib_ota  ib_ota  vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xldac   ib_dac  ib_dac  vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlring  ib_ring ib_ring vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-*******************************************************************************
-* Amplifier, threshold and comparator front end
-*******************************************************************************
-
-xamp    vdd 0 vcm ib_amp out noise_amp
+* -----------------------------------------------------------------------------
+* Amplifier and its load: threshold network and comparator
+* -----------------------------------------------------------------------------
+xamp    vdd 0 vcm ib_amp out fb en noise_amp
 xthr    vdd 0 out vref vrefq cal vth vthc threshold
 
-* comparator input pair and tail as its load on VTHC, VREF standing in for VTRI
-xcmpt   ctail ib_cmp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=6 nf=6 ad=0.87 as=1.16 pd=7.74 ps=10.32
-xcmp1   cna vthc ctail vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xcmp2   cnb vref ctail vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xcmp3   cna cna 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcmp4   cnb cnb 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* VREF stands in for the buffered ramp at the comparator's other input
+xcmp    vdd 0 vref vthc ib_cmp slow 0 comparator
+cslow   slow 0 10f
 
-*******************************************************************************
-* Loop break and signal source
-*******************************************************************************
-
-* The loop closes inside noise_amp. XR1 and XRN1 are opened in the control
-* block and replaced by copies of the same geometry, so the DC point and the
-* resistor noise are those of the cell. The break sits in R1 because both
-* feedback paths (TAP to the inverting input, and VCM through RN1 to the
-* non-inverting one) start there. The copy of XRN1 sees the signal in series.
-xr1b    xamp.tap brk  0 sky130_fd_pr__res_high_po W=0.35 L=197.5 mult=1
-vprobe  brk out       dc 0 ac 0
-iinj    0 brk         dc 0 ac 0
-xrn1b   vsig xamp.inp 0 sky130_fd_pr__res_high_po W=0.35 L=74.4 mult=1
-vsig    vsig vcm      dc 0 ac 0
+* -----------------------------------------------------------------------------
+* Loop break at the FB pin
+* -----------------------------------------------------------------------------
+* R1's top is the pin FB, joined to OUT in edern_core. Both feedback paths
+* (TAP to the inverting input, and VCM through RN1 to the non-inverting one,
+* since R1's current flows into VCM) start at R1, so the break sits there.
+vprobe  fb out        dc 0 ac 0
+iinj    0 fb          dc 0 ac 0
 
 * lone copy of the noise resistor, to check its thermal noise
 xrtest  rtest rtest_g 0 sky130_fd_pr__res_high_po W=0.35 L=74.4 mult=1
@@ -60,8 +47,6 @@ vrtest  rtest_g 0 dc 0 ac 1
 
 .control
 set num_threads=1
-alter r.xamp.xr1.rbody resistance=1e15
-alter r.xamp.xrn1.rbody resistance=1e15
 
 * Each figure is printed in the plot of its own analysis, and only when its
 * measurement succeeded, because a failed meas leaves no vector there.
@@ -84,12 +69,12 @@ echo "vrefq_dc_v = $&v(vrefq)"
 * loop gain, voltage then current injection
 alter vprobe acmag=1
 ac dec 50 100 1g
-let vx1 = v(brk)
+let vx1 = v(fb)
 let ix1 = vprobe#branch
 alter vprobe acmag=0
 alter iinj acmag=1
 ac dec 50 100 1g
-let tloop = -1/(1-1/(2*(ac1.ix1*v(brk)-ac1.vx1*vprobe#branch)+ac1.vx1+vprobe#branch))
+let tloop = -1/(1-1/(2*(ac1.ix1*v(fb)-ac1.vx1*vprobe#branch)+ac1.vx1+vprobe#branch))
 let tloop_db = db(tloop)
 let tloop_ph = 180/pi*cph(tloop)
 meas ac tloop_dc find tloop_db at=100
@@ -107,26 +92,9 @@ if ugf > 0
   echo "unity_gain_mhz = $&ugf_mhz"
 end
 
-* closed-loop gain, source in series with RN1
-alter iinj acmag=0
-alter vsig acmag=1
-ac dec 50 100 1g
-let gain_db = db(v(out))
-meas ac gain_mid find gain_db at=100k
-if gain_mid > 0
-  echo "closed_loop_gain_db = $&gain_mid"
-  let gain_3db = gain_mid-3
-  meas ac bw_cl when gain_db=gain_3db fall=last
-  if bw_cl > 100k
-    let bw_mhz = bw_cl/1e6
-    echo "closed_loop_bw_mhz = $&bw_mhz"
-  end
-end
-alter vsig acmag=0
-
 * output noise while running, default solver. Both sweeps put 100 kHz
 * at index 40 and 1 MHz at index 60, which is checked before reading.
-noise v(vthc) vsig dec 20 1k 100meg
+noise v(vthc) vrtest dec 20 1k 100meg
 setplot previous
 let vthc_nd = onoise_spectrum
 if abs(frequency[60]/1meg-1) < 0.01
@@ -138,7 +106,7 @@ if abs(frequency[40]/100k-1) < 0.01
   echo "vthc_noise_100khz_uv = $&n_uv"
 end
 
-noise v(out) vsig dec 20 1k 100meg
+noise v(out) vrtest dec 20 1k 100meg
 setplot previous
 let out_nd = onoise_spectrum
 if abs(frequency[60]/1meg-1) < 0.01

@@ -6,10 +6,6 @@
 .param vdd=1.8
 .param slow_delay=10u
 .param slow_period=40n
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /work/main/build/netlist/ring.spice
-.include /work/main/build/netlist/tff.spice
-.include /work/main/build/netlist/sampler.spice
 
 * -----------------------------------------------------------------------------
 * Supply and the 5 uA ring bias, sunk by an nfet mirror
@@ -32,7 +28,7 @@ RSLOW    slow_src slow     1k
 * -----------------------------------------------------------------------------
 * Ring, tff and sampler
 * -----------------------------------------------------------------------------
-XRING    vdd 0 ib en fast           ring
+XRING    vdd 0 ib en fast 0         ring
 XTFF     vdd 0 fast rst q qb        tff
 XSAMP    vdd 0 q qb slow bit        sampler
 CBIT     bit      0        5f

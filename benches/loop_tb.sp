@@ -44,7 +44,7 @@ RPRE    PRES   PRE    1k
 * supply value for the control section
 .csparam vdd_cs = {vdd}
 
-XLOOP   VDD 0 IB_CMP IB_OTA IB_DAC VREF VTH PRE CODE0 CODE1 CODE2 CODE3 CODE4 SLOW VTRI relax_loop
+XLOOP   VDD 0 IB_CMP IB_OTA IB_DAC VREF VTH PRE 0 CODE0 CODE1 CODE2 CODE3 CODE4 SLOW VTRI relax_loop
 CLOAD   SLOW   0      10f
 
 .control

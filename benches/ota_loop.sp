@@ -26,8 +26,8 @@ XMO2    IB_OTA NR 0 0 sky130_fd_pr__nfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.
 * -----------------------------------------------------------------------------
 RTRI    VTH    VTRI   36k
 XCT     VTRI   0      timing_cap
-XOTA    VDD    0      VTRI INM IB_OTA BUF ota
-XCMP    VDD    0      BUF  VTH IB_CMP SLOW comparator
+XOTA    VDD    0      VTRI INM IB_OTA BUF 0 ota
+XCMP    VDD    0      BUF  VTH IB_CMP SLOW 0 comparator
 CW_BUF  BUF    0      3f
 CLOAD   SLOW   0      10f
 VPROBE  BUF    INM    DC 0 AC 0

@@ -4,10 +4,6 @@
 * =============================================================================
 
 .param vdd=1.8
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /work/main/build/netlist/ring.spice
-.include /work/main/build/netlist/tff.spice
-.include /work/main/build/netlist/sampler.spice
 
 * -----------------------------------------------------------------------------
 * Supply, with the ring's current read in series
@@ -35,7 +31,7 @@ RSLOW    slow_src slow     1k
 * -----------------------------------------------------------------------------
 * Ring, tff and sampler
 * -----------------------------------------------------------------------------
-XRING    vdd_ring 0 ib en fast      ring
+XRING    vdd_ring 0 ib en fast 0    ring
 XTFF     vdd 0 fast rst q qb        tff
 XSAMP    vdd 0 q qb slow bit        sampler
 CBIT     bit      0        5f

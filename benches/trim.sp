@@ -47,7 +47,7 @@ RC4     C4S    CODE4  1k
 VPRE    PRES   0      PWL(0 {vdd} {trelease} {vdd} {trelease + 2n} 0)
 RPRE    PRES   PRE    1k
 
-XLOOP   VDD 0 IB_CMP IB_OTA IB_DAC VREF VTH PRE CODE0 CODE1 CODE2 CODE3 CODE4 SLOW VTRI relax_loop
+XLOOP   VDD 0 IB_CMP IB_OTA IB_DAC VREF VTH PRE 0 CODE0 CODE1 CODE2 CODE3 CODE4 SLOW VTRI relax_loop
 CLOAD   SLOW   0      10f
 
 .control

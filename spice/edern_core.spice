@@ -20,23 +20,26 @@ XBC0    CODE0    VSS VSS VDD VDD code0_buf    sky130_fd_sc_hd__buf_2
 * RING_EN is known.
 XIRST   ring_en_buf VSS VSS VDD VDD tff_rst   sky130_fd_sc_hd__inv_1
 
+* power-down, high while the bias is off
+XIPD    bias_en_buf VSS VSS VDD VDD pd        sky130_fd_sc_hd__inv_1
+
 * -----------------------------------------------------------------------------
 * Bias and noise path
 * -----------------------------------------------------------------------------
 XBIAS   VDD VSS IBIAS bias_en_buf VREF VREFQ VCM IB_AMP IB_CMP IB_OTA IB_DAC IB_RING  bias
-XAMP    VDD VSS VCM IB_AMP AMP_OUT                                                      noise_amp
+XAMP    VDD VSS VCM IB_AMP AMP_OUT AMP_OUT bias_en_buf                                  noise_amp
 XTHR    VDD VSS AMP_OUT VREF VREFQ cal_buf VTH VTHC                                     threshold
 
 * -----------------------------------------------------------------------------
 * Relaxation loop
 * -----------------------------------------------------------------------------
-XLOOP   VDD VSS IB_CMP IB_OTA IB_DAC VREF VTHC pre_buf code0_buf code1_buf code2_buf code3_buf code4_buf
+XLOOP   VDD VSS IB_CMP IB_OTA IB_DAC VREF VTHC pre_buf pd code0_buf code1_buf code2_buf code3_buf code4_buf
 +       slow_int VTRI  relax_loop
 
 * -----------------------------------------------------------------------------
 * Ring, tff and sampler
 * -----------------------------------------------------------------------------
-XRING   VDD VSS IB_RING ring_en_buf FAST       ring
+XRING   VDD VSS IB_RING ring_en_buf FAST pd    ring
 XTFF    VDD VSS FAST tff_rst TFF_Q TFF_QB      tff
 XSAMP   VDD VSS TFF_Q TFF_QB slow_int sample_int  sampler
 
@@ -69,6 +72,7 @@ CW_PRE      pre_buf     VSS  5f
 CW_CAL      cal_buf     VSS  5f
 CW_RING     ring_en_buf VSS  5f
 CW_RST      tff_rst     VSS  5f
+CW_PD       pd          VSS  10f
 CW_C4       code4_buf   VSS  5f
 CW_C3       code3_buf   VSS  5f
 CW_C2       code2_buf   VSS  5f

@@ -9,6 +9,8 @@ C {devices/iopin.sym} -400 -560 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} -400 -520 0 0 {name=p3 lab=VCM}
 C {devices/iopin.sym} -400 -480 0 0 {name=p4 lab=IB}
 C {devices/opin.sym} -400 -440 0 0 {name=p5 lab=OUT}
+C {devices/ipin.sym} -400 -400 0 0 {name=p6 lab=FB}
+C {devices/ipin.sym} -400 -360 0 0 {name=p7 lab=EN}
 T {bias} -100 -30 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 100 0 0 {name=MPB L=1 W=10 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad=1.45 as=2.9 pd=10.58 ps=21.16 nrd=0 nrs=0 sa=0 sb=0 sd=0}
@@ -82,6 +84,13 @@ C {devices/lab_pin.sym} 380 900 0 0 {name=l38 lab=NB}
 C {devices/lab_pin.sym} 420 930 0 0 {name=l39 lab=VSS}
 C {devices/lab_pin.sym} 420 900 0 0 {name=l40 lab=VSS}
 T {sink 60 uA, six units} 440 945 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 900 0 0 {name=MPD L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1620 930 0 0 {name=l74 lab=N1}
+C {devices/lab_pin.sym} 1580 900 0 0 {name=l75 lab=EN}
+C {devices/lab_pin.sym} 1620 870 0 0 {name=l76 lab=VDD}
+C {devices/lab_pin.sym} 1620 900 0 0 {name=l77 lab=VDD}
+T {power-down: holds MPO off, N1 has no other path while IB is off} 1640 945 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 800 900 0 0 {name=RZ W=1.41 L=6 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 800 870 0 0 {name=l41 lab=N1}
 C {devices/lab_pin.sym} 800 930 0 0 {name=l42 lab=NZ}
@@ -103,10 +112,10 @@ C {devices/lab_pin.sym} 400 1330 0 0 {name=l50 lab=TAP}
 C {devices/lab_pin.sym} 380 1300 0 0 {name=l51 lab=VSS}
 T {75k, equal source resistance on both inputs} 440 1345 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 800 1300 0 0 {name=R1 W=0.35 L=197.5 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 800 1270 0 0 {name=l52 lab=OUT}
+C {devices/lab_pin.sym} 800 1270 0 0 {name=l52 lab=FB}
 C {devices/lab_pin.sym} 800 1330 0 0 {name=l53 lab=TAP}
 C {devices/lab_pin.sym} 780 1300 0 0 {name=l54 lab=VSS}
-T {R1 = 99 R2 for 40 dB} 840 1345 0 0 0.2 0.2 {}
+T {R1 = 99 R2 for 40 dB, top on FB so a bench can break the loop at the pins} 840 1345 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1200 1300 0 0 {name=R2 W=1.41 L=7.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1200 1270 0 0 {name=l55 lab=TAP}
 C {devices/lab_pin.sym} 1200 1330 0 0 {name=l56 lab=VCM}

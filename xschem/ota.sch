@@ -11,6 +11,7 @@ C {devices/ipin.sym} -160 -650 0 0 {name=p3 lab=INP}
 C {devices/ipin.sym} -40 -650 0 0 {name=p4 lab=INM}
 C {devices/iopin.sym} 80 -650 0 0 {name=p5 lab=IB}
 C {devices/opin.sym} 200 -650 0 0 {name=p6 lab=OUT}
+C {devices/ipin.sym} 320 -650 0 0 {name=p7 lab=PD}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MPB L=2 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=VDD}
@@ -63,3 +64,11 @@ C {devices/lab_pin.sym} 2940 30 0 0 {name=l28 lab=VSS}
 C {devices/capa.sym} 0 300 0 0 {name=CW_NM m=1 value=2f}
 C {devices/lab_pin.sym} 0 270 0 0 {name=l29 lab=NM}
 C {devices/lab_pin.sym} 0 330 0 0 {name=l30 lab=VSS}
+T {power-down} -100 170 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MNPD L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 20 270 0 0 {name=l_MNPD_D lab=OUT}
+C {devices/lab_pin.sym} -20 300 0 0 {name=l_MNPD_G lab=PD}
+C {devices/lab_pin.sym} 20 330 0 0 {name=l_MNPD_S lab=VSS}
+C {devices/lab_pin.sym} 20 300 0 0 {name=l_MNPD_B lab=VSS}
+T {holds the output low while the bias is off} 40 345 0 0 0.2 0.2 {}

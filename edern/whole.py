@@ -22,6 +22,12 @@ EDGE_GUARD_S = 0.2e-9
 # CLK_REF cycles, so a longer gap means the two are not paired.
 MAX_VALID_LAG_S = 400e-9
 
+# The bench's IBIAS source hangs on VDD, so it is taken out of the
+# power-down current, which is averaged over the last half microsecond
+# before EN rises and after VDD has settled.
+BENCH_IBIAS_A = 10e-6
+POWER_DOWN_WINDOW_S = 0.5e-6
+
 SIGNALS = {
     "vdd":      "v(vdd)",
     "en":       "v(en)",
@@ -58,7 +64,27 @@ def judge(table):
     t_end = time[-1]
     figures["stop_us"] = (t_end - t_en) * 1e6
 
+    # power-down, EN low and VDD settled
+    settled = time[wave["vdd"] >= 0.99 * supply]
+    if settled.size == 0 or settled[0] >= t_en:
+        raise ValueError("VDD does not settle before EN rises")
+    start = max(settled[0], t_en - POWER_DOWN_WINDOW_S)
+    figures["idd_pd_ua"] = (-mean_between(time, wave["idd"], start, t_en) - BENCH_IBIAS_A) * 1e6
+    slow_all = crossings(time, wave["slow"], level, "both")
+    figures["slow_edges_pd"] = int(np.count_nonzero(slow_all < t_en))
+
+    # start-up: PRE release, first ramp and the discarded period
     slow_rise = crossings(time, wave["slow"], level, "rise")
+    pre_fall = crossings(time, wave["pre"], level, "fall")
+    pre_fall = pre_fall[pre_fall > t_en]
+    if pre_fall.size:
+        t_pre = pre_fall[0]
+        figures["pre_release_us"] = (t_pre - t_en) * 1e6
+        after_pre = slow_rise[slow_rise > t_pre]
+        if after_pre.size:
+            figures["first_slow_us"] = (after_pre[0] - t_pre) * 1e6
+        if after_pre.size >= 2:
+            figures["discard_period_us"] = (after_pre[1] - after_pre[0]) * 1e6
     valid_rise = crossings(time, wave["valid"], level, "rise")
     valid_fall = crossings(time, wave["valid"], level, "fall")
     tff_edges = crossings(time, wave["tff"], level, "both")

@@ -19,7 +19,7 @@ module edern_ctrl (
     output logic       cal_fail
 );
 
-    localparam int SETTLE_CYCLES = 64;
+    localparam int SETTLE_CYCLES = 320;
     localparam int CAL_PERIODS   = 7;
     localparam int BIT_DELAY     = 3;
     localparam logic [4:0] CODE_RESET = 5'd16;
@@ -66,7 +66,7 @@ module edern_ctrl (
     // -------------------------------------------------------------------------
 
     state_t     state;
-    logic [6:0] settle_count;
+    logic [8:0] settle_count;
     logic [2:0] period_count;
 
     always_ff @(posedge clk_ref or negedge rst_n)
@@ -80,7 +80,7 @@ module edern_ctrl (
 
                 SETTLE:
                     if (settle_count == SETTLE_CYCLES - 1) state <= DISCARD;
-                    else settle_count <= settle_count + 7'd1;
+                    else settle_count <= settle_count + 9'd1;
 
                 // The first rising edge ends the ramp from VREF and starts no
                 // whole period.

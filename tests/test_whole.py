@@ -14,6 +14,8 @@ T_RUN = 10e-6
 T_S = 2e-6
 T_TFF = 43.3e-9
 LAG = 190e-9
+T_PRE = T_EN + 4e-6
+I_PD = 10.4e-6
 
 
 def square(time, period, start, phase=0.0):
@@ -31,9 +33,12 @@ def pulse(time, starts, width):
     return wave
 
 
-def make_table(stuck_bit=None, cal_level=0.0, first_edge=T_RUN + 0.3e-6, stop=T_RUN + 11e-6):
+def make_table(stuck_bit=None, cal_level=0.0, first_edge=T_RUN + 0.3e-6, stop=T_RUN + 11e-6,
+               glitch=None):
     time = np.arange(0, stop, STEP)
     slow = square(time, T_S, first_edge)
+    if glitch is not None:
+        slow[(time >= glitch) & (time < glitch + 50e-9)] = VDD
     tff = square(time, T_TFF, T_RUN, phase=0.13)
     slow_edges = crossings(time, slow, VDD / 2, "rise")
     valid_starts = slow_edges[1:] + LAG
@@ -54,10 +59,10 @@ def make_table(stuck_bit=None, cal_level=0.0, first_edge=T_RUN + 0.3e-6, stop=T_
         SIGNALS["slow"]: slow,
         SIGNALS["tff"]: tff,
         SIGNALS["bias_en"]: np.full_like(time, VDD),
-        SIGNALS["pre"]: np.zeros_like(time),
+        SIGNALS["pre"]: np.where(time < T_PRE, VDD, 0.0),
         SIGNALS["cal"]: np.where(time >= T_RUN, cal_level, VDD),
         SIGNALS["ring_en"]: run,
-        SIGNALS["idd"]: np.where(time >= T_RUN, -300e-6, -100e-6),
+        SIGNALS["idd"]: np.where(time >= T_RUN, -300e-6, np.where(time >= T_EN, -100e-6, -I_PD)),
     }
     return table
 
@@ -86,6 +91,27 @@ def test_true_bits_counted():
     assert figures["ts_mean_us"] == pytest.approx(2.0, abs=1e-3)
     assert figures["first_bit_us"] == pytest.approx((T_RUN + 0.3e-6 + T_S + LAG - T_EN) * 1e6, abs=1e-3)
     assert figures["idd_ua"] == pytest.approx(300, rel=1e-3)
+
+
+def test_start_up_figures():
+    figures = judge(make_table())
+    assert figures["pre_release_us"] == pytest.approx(4.0, abs=1e-3)
+    assert figures["first_slow_us"] == pytest.approx(4.3, abs=1e-3)
+    assert figures["discard_period_us"] == pytest.approx(2.0, abs=1e-3)
+
+
+def test_power_down_current_and_edges():
+    figures = judge(make_table())
+    assert figures["idd_pd_ua"] == pytest.approx(0.4, abs=0.01)
+    assert figures["slow_edges_pd"] == 0
+    assert judge(make_table(glitch=1e-6))["slow_edges_pd"] == 2
+
+
+def test_supply_not_settled_fails():
+    table = make_table()
+    table[SIGNALS["vdd"]] = np.where(table["time"] < T_EN + 1e-6, VDD / 2, VDD)
+    with pytest.raises(ValueError):
+        judge(table)
 
 
 @pytest.mark.parametrize("stuck", [0, 1])

@@ -144,39 +144,39 @@ C {devices/lab_pin.sym} 400 2330 0 0 {name=l69 lab=VSS}
 C {devices/capa.sym} 800 2300 0 0 {name=CW_NTOPQ m=1 value=2f}
 C {devices/lab_pin.sym} 800 2270 0 0 {name=l70 lab=NTOPQ}
 C {devices/lab_pin.sym} 800 2330 0 0 {name=l71 lab=VSS}
-T {power-down of the mirror lines} -100 2470 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2600 0 0 {name=MPOFF1 L=0.15 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {power-down of the mirror lines} -100 2530 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2660 0 0 {name=MPOFF1 L=0.15 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 2570 0 0 {name=l_MPOFF1_S lab=VDD}
-C {devices/lab_pin.sym} -20 2600 0 0 {name=l_MPOFF1_G lab=EN}
-C {devices/lab_pin.sym} 20 2630 0 0 {name=l_MPOFF1_D lab=IB_AMP}
-C {devices/lab_pin.sym} 20 2600 0 0 {name=l_MPOFF1_B lab=VDD}
-T {pulls the block's pfet diode to VDD while EN is low} 40 2645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 2600 0 0 {name=MPOFF2 L=0.15 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 20 2630 0 0 {name=l_MPOFF1_S lab=VDD}
+C {devices/lab_pin.sym} -20 2660 0 0 {name=l_MPOFF1_G lab=EN}
+C {devices/lab_pin.sym} 20 2690 0 0 {name=l_MPOFF1_D lab=IB_AMP}
+C {devices/lab_pin.sym} 20 2660 0 0 {name=l_MPOFF1_B lab=VDD}
+T {pulls the block's pfet diode to VDD while EN is low} 40 2705 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 2660 0 0 {name=MPOFF2 L=0.15 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 420 2570 0 0 {name=l_MPOFF2_S lab=VDD}
-C {devices/lab_pin.sym} 380 2600 0 0 {name=l_MPOFF2_G lab=EN}
-C {devices/lab_pin.sym} 420 2630 0 0 {name=l_MPOFF2_D lab=IB_CMP}
-C {devices/lab_pin.sym} 420 2600 0 0 {name=l_MPOFF2_B lab=VDD}
-T {same} 440 2645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 2600 0 0 {name=MPOFF3 L=0.15 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 420 2630 0 0 {name=l_MPOFF2_S lab=VDD}
+C {devices/lab_pin.sym} 380 2660 0 0 {name=l_MPOFF2_G lab=EN}
+C {devices/lab_pin.sym} 420 2690 0 0 {name=l_MPOFF2_D lab=IB_CMP}
+C {devices/lab_pin.sym} 420 2660 0 0 {name=l_MPOFF2_B lab=VDD}
+T {same} 440 2705 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 2660 0 0 {name=MPOFF3 L=0.15 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 820 2570 0 0 {name=l_MPOFF3_S lab=VDD}
-C {devices/lab_pin.sym} 780 2600 0 0 {name=l_MPOFF3_G lab=EN}
-C {devices/lab_pin.sym} 820 2630 0 0 {name=l_MPOFF3_D lab=IB_OTA}
-C {devices/lab_pin.sym} 820 2600 0 0 {name=l_MPOFF3_B lab=VDD}
-T {same} 840 2645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 2600 0 0 {name=MPOFF4 L=0.15 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 820 2630 0 0 {name=l_MPOFF3_S lab=VDD}
+C {devices/lab_pin.sym} 780 2660 0 0 {name=l_MPOFF3_G lab=EN}
+C {devices/lab_pin.sym} 820 2690 0 0 {name=l_MPOFF3_D lab=IB_OTA}
+C {devices/lab_pin.sym} 820 2660 0 0 {name=l_MPOFF3_B lab=VDD}
+T {same} 840 2705 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 2660 0 0 {name=MPOFF4 L=0.15 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1220 2570 0 0 {name=l_MPOFF4_S lab=VDD}
-C {devices/lab_pin.sym} 1180 2600 0 0 {name=l_MPOFF4_G lab=EN}
-C {devices/lab_pin.sym} 1220 2630 0 0 {name=l_MPOFF4_D lab=IB_DAC}
-C {devices/lab_pin.sym} 1220 2600 0 0 {name=l_MPOFF4_B lab=VDD}
-T {same} 1240 2645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 2600 0 0 {name=MPOFF5 L=0.15 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 1220 2630 0 0 {name=l_MPOFF4_S lab=VDD}
+C {devices/lab_pin.sym} 1180 2660 0 0 {name=l_MPOFF4_G lab=EN}
+C {devices/lab_pin.sym} 1220 2690 0 0 {name=l_MPOFF4_D lab=IB_DAC}
+C {devices/lab_pin.sym} 1220 2660 0 0 {name=l_MPOFF4_B lab=VDD}
+T {same} 1240 2705 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 2660 0 0 {name=MPOFF5 L=0.15 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1620 2570 0 0 {name=l_MPOFF5_S lab=VDD}
-C {devices/lab_pin.sym} 1580 2600 0 0 {name=l_MPOFF5_G lab=EN}
-C {devices/lab_pin.sym} 1620 2630 0 0 {name=l_MPOFF5_D lab=IB_RING}
-C {devices/lab_pin.sym} 1620 2600 0 0 {name=l_MPOFF5_B lab=VDD}
-T {same} 1640 2645 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1620 2630 0 0 {name=l_MPOFF5_S lab=VDD}
+C {devices/lab_pin.sym} 1580 2660 0 0 {name=l_MPOFF5_G lab=EN}
+C {devices/lab_pin.sym} 1620 2690 0 0 {name=l_MPOFF5_D lab=IB_RING}
+C {devices/lab_pin.sym} 1620 2660 0 0 {name=l_MPOFF5_B lab=VDD}
+T {same} 1640 2705 0 0 0.2 0.2 {}

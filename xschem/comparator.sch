@@ -142,11 +142,11 @@ C {devices/lab_pin.sym} 1680 630 0 0 {name=l74 lab=VSS}
 C {devices/capa.sym} 2100 600 0 0 {name=CW_XB m=1 value=2f}
 C {devices/lab_pin.sym} 2100 570 0 0 {name=l75 lab=XB}
 C {devices/lab_pin.sym} 2100 630 0 0 {name=l76 lab=VSS}
-T {power-down} -100 470 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MNPD L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {power-down} -100 830 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 960 0 0 {name=MNPD L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 570 0 0 {name=l_MNPD_D lab=X}
-C {devices/lab_pin.sym} -20 600 0 0 {name=l_MNPD_G lab=PD}
-C {devices/lab_pin.sym} 20 630 0 0 {name=l_MNPD_S lab=VSS}
-C {devices/lab_pin.sym} 20 600 0 0 {name=l_MNPD_B lab=VSS}
-T {holds X and SLOW low while the bias is off} 40 645 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 20 930 0 0 {name=l_MNPD_D lab=X}
+C {devices/lab_pin.sym} -20 960 0 0 {name=l_MNPD_G lab=PD}
+C {devices/lab_pin.sym} 20 990 0 0 {name=l_MNPD_S lab=VSS}
+C {devices/lab_pin.sym} 20 960 0 0 {name=l_MNPD_B lab=VSS}
+T {holds X and SLOW low while the bias is off} 40 1005 0 0 0.2 0.2 {}

@@ -64,11 +64,11 @@ C {devices/lab_pin.sym} 2940 30 0 0 {name=l28 lab=VSS}
 C {devices/capa.sym} 0 300 0 0 {name=CW_NM m=1 value=2f}
 C {devices/lab_pin.sym} 0 270 0 0 {name=l29 lab=NM}
 C {devices/lab_pin.sym} 0 330 0 0 {name=l30 lab=VSS}
-T {power-down} -100 170 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MNPD L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {power-down} -100 530 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 660 0 0 {name=MNPD L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 270 0 0 {name=l_MNPD_D lab=OUT}
-C {devices/lab_pin.sym} -20 300 0 0 {name=l_MNPD_G lab=PD}
-C {devices/lab_pin.sym} 20 330 0 0 {name=l_MNPD_S lab=VSS}
-C {devices/lab_pin.sym} 20 300 0 0 {name=l_MNPD_B lab=VSS}
-T {holds the output low while the bias is off} 40 345 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 20 630 0 0 {name=l_MNPD_D lab=OUT}
+C {devices/lab_pin.sym} -20 660 0 0 {name=l_MNPD_G lab=PD}
+C {devices/lab_pin.sym} 20 690 0 0 {name=l_MNPD_S lab=VSS}
+C {devices/lab_pin.sym} 20 660 0 0 {name=l_MNPD_B lab=VSS}
+T {holds the output low while the bias is off} 40 705 0 0 0.2 0.2 {}

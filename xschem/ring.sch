@@ -254,39 +254,39 @@ T {enable, wide so the stack stays fast} 1240 740 0 0 0.15 0.15 {}
 T {starving sink} 1540 740 0 0 0.15 0.15 {}
 T {small and long to limit crowbar on slow edges} 640 940 0 0 0.15 0.15 {}
 T {drives the tff clock input} 1240 940 0 0 0.15 0.15 {}
-T {power-down} -100 1170 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1300 0 0 {name=MNPD1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {power-down} -100 1230 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1360 0 0 {name=MNPD1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 1270 0 0 {name=l_MNPD1_D lab=N1}
-C {devices/lab_pin.sym} -20 1300 0 0 {name=l_MNPD1_G lab=PD}
-C {devices/lab_pin.sym} 20 1330 0 0 {name=l_MNPD1_S lab=VSS}
-C {devices/lab_pin.sym} 20 1300 0 0 {name=l_MNPD1_B lab=VSS}
-T {stage held low while the bias is off} 40 1345 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 1300 0 0 {name=MNPD2 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 20 1330 0 0 {name=l_MNPD1_D lab=N1}
+C {devices/lab_pin.sym} -20 1360 0 0 {name=l_MNPD1_G lab=PD}
+C {devices/lab_pin.sym} 20 1390 0 0 {name=l_MNPD1_S lab=VSS}
+C {devices/lab_pin.sym} 20 1360 0 0 {name=l_MNPD1_B lab=VSS}
+T {stage held low while the bias is off} 40 1405 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1360 0 0 {name=MNPD2 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 320 1270 0 0 {name=l_MNPD2_D lab=N2}
-C {devices/lab_pin.sym} 280 1300 0 0 {name=l_MNPD2_G lab=PD}
-C {devices/lab_pin.sym} 320 1330 0 0 {name=l_MNPD2_S lab=VSS}
-C {devices/lab_pin.sym} 320 1300 0 0 {name=l_MNPD2_B lab=VSS}
-T {same} 340 1345 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 1300 0 0 {name=MNPD3 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 320 1330 0 0 {name=l_MNPD2_D lab=N2}
+C {devices/lab_pin.sym} 280 1360 0 0 {name=l_MNPD2_G lab=PD}
+C {devices/lab_pin.sym} 320 1390 0 0 {name=l_MNPD2_S lab=VSS}
+C {devices/lab_pin.sym} 320 1360 0 0 {name=l_MNPD2_B lab=VSS}
+T {same} 340 1405 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1360 0 0 {name=MNPD3 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 620 1270 0 0 {name=l_MNPD3_D lab=N3}
-C {devices/lab_pin.sym} 580 1300 0 0 {name=l_MNPD3_G lab=PD}
-C {devices/lab_pin.sym} 620 1330 0 0 {name=l_MNPD3_S lab=VSS}
-C {devices/lab_pin.sym} 620 1300 0 0 {name=l_MNPD3_B lab=VSS}
-T {same} 640 1345 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 1300 0 0 {name=MNPD4 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 620 1330 0 0 {name=l_MNPD3_D lab=N3}
+C {devices/lab_pin.sym} 580 1360 0 0 {name=l_MNPD3_G lab=PD}
+C {devices/lab_pin.sym} 620 1390 0 0 {name=l_MNPD3_S lab=VSS}
+C {devices/lab_pin.sym} 620 1360 0 0 {name=l_MNPD3_B lab=VSS}
+T {same} 640 1405 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1360 0 0 {name=MNPD4 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 920 1270 0 0 {name=l_MNPD4_D lab=N4}
-C {devices/lab_pin.sym} 880 1300 0 0 {name=l_MNPD4_G lab=PD}
-C {devices/lab_pin.sym} 920 1330 0 0 {name=l_MNPD4_S lab=VSS}
-C {devices/lab_pin.sym} 920 1300 0 0 {name=l_MNPD4_B lab=VSS}
-T {same} 940 1345 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1300 0 0 {name=MNPD5 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 920 1330 0 0 {name=l_MNPD4_D lab=N4}
+C {devices/lab_pin.sym} 880 1360 0 0 {name=l_MNPD4_G lab=PD}
+C {devices/lab_pin.sym} 920 1390 0 0 {name=l_MNPD4_S lab=VSS}
+C {devices/lab_pin.sym} 920 1360 0 0 {name=l_MNPD4_B lab=VSS}
+T {same} 940 1405 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1360 0 0 {name=MNPD5 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1220 1270 0 0 {name=l_MNPD5_D lab=N5}
-C {devices/lab_pin.sym} 1180 1300 0 0 {name=l_MNPD5_G lab=PD}
-C {devices/lab_pin.sym} 1220 1330 0 0 {name=l_MNPD5_S lab=VSS}
-C {devices/lab_pin.sym} 1220 1300 0 0 {name=l_MNPD5_B lab=VSS}
-T {same} 1240 1345 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1220 1330 0 0 {name=l_MNPD5_D lab=N5}
+C {devices/lab_pin.sym} 1180 1360 0 0 {name=l_MNPD5_G lab=PD}
+C {devices/lab_pin.sym} 1220 1390 0 0 {name=l_MNPD5_S lab=VSS}
+C {devices/lab_pin.sym} 1220 1360 0 0 {name=l_MNPD5_B lab=VSS}
+T {same} 1240 1405 0 0 0.2 0.2 {}

@@ -12,7 +12,7 @@ NETLISTS   := $(patsubst %,build/netlist/%.spice,$(BLOCKS))
 
 .PHONY: all netlists logic venv test signoff clean
 
-all: netlists logic
+all: netlists logic layout
 
 # -----------------------------------------------------------------------------
 # Netlists from xschem
@@ -40,6 +40,28 @@ build/logic/edern_ctrl.vvp: rtl/edern_ctrl_cosim.sv rtl/edern_ctrl.sv
 	iverilog -g2012 -o $@ $^
 
 # -----------------------------------------------------------------------------
+# Layout
+# -----------------------------------------------------------------------------
+
+MAGICRC     := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+KLAYOUT_LYP := $(PDK_ROOT)/$(PDK)/libs.tech/klayout/tech/$(PDK).lyp
+
+.PHONY: layout layout-png
+
+layout: build/layout/noise_amp.mag
+
+# Magic reads commands from stdin after a script error, so stdin is closed.
+build/layout/noise_amp.mag: layout/noise_amp.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/noise_amp.tcl </dev/null >build/layout/noise_amp.log 2>&1
+	@grep -q ', 0 routing conflicts' build/layout/noise_amp.log || \
+	    { rm -f $@; echo "layout of noise_amp failed, see build/layout/noise_amp.log"; exit 1; }
+
+layout-png: layout
+	klayout -zz -rd gds=build/layout/noise_amp.gds -rd png=doc/noise_amp_layout.png \
+	    -rd lyp=$(KLAYOUT_LYP) -r layout/draw_png.py
+
+# -----------------------------------------------------------------------------
 # Python environment and tests
 # -----------------------------------------------------------------------------
 
@@ -57,8 +79,38 @@ test: venv netlists logic
 # Sign-off
 # -----------------------------------------------------------------------------
 
-signoff: venv netlists logic
+signoff: venv netlists logic layout
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run signoff/edern.toml
+
+# -----------------------------------------------------------------------------
+# Review cases, outside CI
+# -----------------------------------------------------------------------------
+
+# Each patch of tests/cases/review is applied to a copy of the committed tree,
+# and its bench is run once at tt. The figures land in build/review/NAME.log.
+REVIEW_WHOLE  := ring_en_inverted sampler_data_low cal_done_swapped
+REVIEW_JITTER := cal_inverted
+
+.PHONY: review-cases
+review-cases: venv
+	@for name in $(REVIEW_WHOLE) $(REVIEW_JITTER); do \
+	    rm -rf build/review/$$name && mkdir -p build/review/$$name && \
+	    git archive HEAD | tar -x -C build/review/$$name && \
+	    patch -d build/review/$$name -p1 < tests/cases/review/$$name.patch >/dev/null || exit 1; \
+	done
+	@for name in $(REVIEW_WHOLE); do \
+	    echo "build/review/$$name.log"; \
+	    ( cd build/review/$$name && $(MAKE) -s netlists logic >/dev/null && \
+	      PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/edern.toml whole --corner tt ) \
+	      > build/review/$$name.log 2>&1 & \
+	done; \
+	for name in $(REVIEW_JITTER); do \
+	    echo "build/review/$$name.log"; \
+	    ( cd build/review/$$name && $(MAKE) -s netlists logic >/dev/null && \
+	      PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/edern.toml jitter --corner tt ) \
+	      > build/review/$$name.log 2>&1 & \
+	done; \
+	wait
 
 clean:
 	rm -rf build

@@ -121,28 +121,3 @@ C {devices/lab_pin.sym} 1200 1270 0 0 {name=l55 lab=TAP}
 C {devices/lab_pin.sym} 1200 1330 0 0 {name=l56 lab=VCM}
 C {devices/lab_pin.sym} 1180 1300 0 0 {name=l57 lab=VSS}
 T {2k, low noise, over 5 um long} 1240 1345 0 0 0.2 0.2 {}
-T {estimated wire loads} -100 1570 0 0 0.3 0.3 {}
-C {devices/capa.sym} 0 1700 0 0 {name=CW_NB m=1 value=2f}
-C {devices/lab_pin.sym} 0 1670 0 0 {name=l58 lab=NB}
-C {devices/lab_pin.sym} 0 1730 0 0 {name=l59 lab=VSS}
-C {devices/capa.sym} 400 1700 0 0 {name=CW_NT m=1 value=2f}
-C {devices/lab_pin.sym} 400 1670 0 0 {name=l60 lab=NT}
-C {devices/lab_pin.sym} 400 1730 0 0 {name=l61 lab=VSS}
-C {devices/capa.sym} 800 1700 0 0 {name=CW_ND m=1 value=2f}
-C {devices/lab_pin.sym} 800 1670 0 0 {name=l62 lab=ND}
-C {devices/lab_pin.sym} 800 1730 0 0 {name=l63 lab=VSS}
-C {devices/capa.sym} 1200 1700 0 0 {name=CW_N1 m=1 value=2f}
-C {devices/lab_pin.sym} 1200 1670 0 0 {name=l64 lab=N1}
-C {devices/lab_pin.sym} 1200 1730 0 0 {name=l65 lab=VSS}
-C {devices/capa.sym} 1600 1700 0 0 {name=CW_NZ m=1 value=2f}
-C {devices/lab_pin.sym} 1600 1670 0 0 {name=l66 lab=NZ}
-C {devices/lab_pin.sym} 1600 1730 0 0 {name=l67 lab=VSS}
-C {devices/capa.sym} 0 2000 0 0 {name=CW_INP m=1 value=2f}
-C {devices/lab_pin.sym} 0 1970 0 0 {name=l68 lab=INP}
-C {devices/lab_pin.sym} 0 2030 0 0 {name=l69 lab=VSS}
-C {devices/capa.sym} 400 2000 0 0 {name=CW_INM m=1 value=2f}
-C {devices/lab_pin.sym} 400 1970 0 0 {name=l70 lab=INM}
-C {devices/lab_pin.sym} 400 2030 0 0 {name=l71 lab=VSS}
-C {devices/capa.sym} 800 2000 0 0 {name=CW_TAP m=1 value=2f}
-C {devices/lab_pin.sym} 800 1970 0 0 {name=l72 lab=TAP}
-C {devices/lab_pin.sym} 800 2030 0 0 {name=l73 lab=VSS}

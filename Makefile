@@ -100,13 +100,13 @@ review-cases: venv
 	done
 	@for name in $(REVIEW_WHOLE); do \
 	    echo "build/review/$$name.log"; \
-	    ( cd build/review/$$name && $(MAKE) -s netlists logic >/dev/null && \
+	    ( cd build/review/$$name && $(MAKE) -s netlists logic layout >/dev/null && \
 	      PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/edern.toml whole --corner tt ) \
 	      > build/review/$$name.log 2>&1 & \
 	done; \
 	for name in $(REVIEW_JITTER); do \
 	    echo "build/review/$$name.log"; \
-	    ( cd build/review/$$name && $(MAKE) -s netlists logic >/dev/null && \
+	    ( cd build/review/$$name && $(MAKE) -s netlists logic layout >/dev/null && \
 	      PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/edern.toml jitter --corner tt ) \
 	      > build/review/$$name.log 2>&1 & \
 	done; \
@@ -114,3 +114,43 @@ review-cases: venv
 
 clean:
 	rm -rf build
+
+# -----------------------------------------------------------------------------
+# Crossings, outside CI
+# -----------------------------------------------------------------------------
+
+CROSSINGS        := ss_hot,ff_lowv,ss_passive_low,ff_passive_high
+CROSSING_BENCHES := amp_loop ota_loop loop ring duty startup
+SIGNOFF_SIM      := PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim
+SIM_CORES        ?= 3
+
+.PHONY: crossings mismatch
+
+# Each step records its exit status, so that the table is written even when
+# a run misses a row, and the target fails afterwards.
+crossings: venv netlists logic layout
+	@mkdir -p build/crossings
+	$(SIGNOFF_SIM) crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) \
+	    --samples 0 -j $(SIM_CORES) --out build/crossings/benches; echo $$? >build/crossings/benches.status
+	$(SIGNOFF_SIM) crossings/crossings.toml trim --corner $(CROSSINGS) \
+	    --samples 20 -j $(SIM_CORES) --out build/crossings/trim; echo $$? >build/crossings/trim.status
+	$(PYTHON) -m edern.sweeps crossings build/crossings/benches build/crossings/trim \
+	    >build/crossings/table.md; echo $$? >build/crossings/table.status
+	cat build/crossings/benches/spec/table.md build/crossings/trim/spec/table.md >>build/crossings/table.md
+	cat build/crossings/table.md
+	@! grep -qvx 0 build/crossings/*.status || { echo "crossings: a run failed or missed a row"; exit 1; }
+
+# -----------------------------------------------------------------------------
+# Mismatch sweeps at typical, outside CI
+# -----------------------------------------------------------------------------
+
+mismatch: venv netlists logic layout
+	@mkdir -p build/mismatch
+	$(SIGNOFF_SIM) signoff/edern.toml amp_loop --corner tt --samples 20 -j $(SIM_CORES) \
+	    --out build/mismatch/amp_loop; echo $$? >build/mismatch/amp_loop.status
+	$(SIGNOFF_SIM) signoff/edern.toml jitter --corner tt --samples 20 -j $(SIM_CORES) \
+	    --out build/mismatch/jitter; echo $$? >build/mismatch/jitter.status
+	$(PYTHON) -m edern.sweeps mismatch build/mismatch/amp_loop build/mismatch/jitter \
+	    --netlists build/netlist >build/mismatch/table.md; echo $$? >build/mismatch/table.status
+	cat build/mismatch/table.md
+	@! grep -qvx 0 build/mismatch/*.status || { echo "mismatch: a run failed or missed a row"; exit 1; }

@@ -57,6 +57,21 @@ Each failure met while designing Edern is listed below with its cause and its fi
 1.15 Scratch decks stopped with BSIM4 fatal errors
    Decks run with plain ngspice outside signoff stopped with "Vsat is not positive" on pfets that signoff simulates without complaint. signoff starts ngspice with its own start-up file (ngbehavior=hsa, model checks off). Scratch runs now use a copy of that file.
 
+1.16 Benches held the checkout's own paths
+   `signoff run` on a clean clone in another folder ended SIGNOFF FAIL on amp_phase_margin, because amp_loop.sp, duty.sp and ring_tb.sp included the netlists and the kit's library by the absolute path of the checkout where they were written. Those lines are gone, since signoff supplies models and cells, and other project files are reached through $ROOT.
+
+1.17 Loop-gain bench reached inside the amplifier
+   amp_loop broke the loop by altering R1 and Rn1 inside noise_amp, which an extracted netlist renumbers, and loaded the amplifier with a hand copy of the comparator's pair at other sizes. R1's top is now the pin FB, joined to OUT in edern_core, so the loop is broken at the cell's pins, and the load is the threshold and comparator cells themselves. The closed-loop gain figure needed a source inside the cell and was dropped from the bench. The phase margin moved from 82.3 to 81.8 deg at tt on the schematic (`signoff sim signoff/edern.toml amp_loop --corner tt`).
+
+1.18 Nodes floated in power-down
+   With EN low and VDD settled the whole bench drew 14 to 38 uA over the corners, 10 uA of it the bench's IBIAS, and SLOW toggled. The bias block only pulled the nfet mirror gates low, so every pfet diode of the blocks drifted, N1 of the amplifier could turn its 60 um output device on into R1 and the string, the comparator's X node and the ring's stages floated, and so did the OTA's output. The bias block now pulls each mirror line to VDD while EN is low, noise_amp holds N1 at VDD, and a power-down signal PD (an inverter on BIAS_EN in edern_core) holds the comparator's X node, the OTA's output and every ring stage low. Gate nodes are then at a rail or on a diode at zero current; the diffusion nodes inside stacks of two off devices stay at leakage levels and drive no gate. A scratch transient of edern_core with BIAS_EN low gave 0.19 uA beside IBIAS at tt.
+
+1.19 PRE released before the references and pump current settled
+   PRE was released 64 CLK_REF cycles (2.0 us) after EN, while VREF needed 2.07 us at ss_cold and the pump current later still, so the discarded period at ff_hot was 1.994 us against 1.496 us steady. The start-up bench (benches/startup.sp) now measures each reference to 0.5 % and both pump currents to 1 %, the currents through small replicas of the pump's up source and down sink on the same gates. The pump current is the slowest: its L = 18 um mirror gates slew from VDD on a fraction of a microampere. VREF also moves by about 10 mV when the pump current comes on, because PRE holds the capacitor at VREF and the pump's current then flows into VREF. The sequencer's wait is now 320 cycles (10.1 us after EN), against a worst settling of 7.17 us at ss_cold (section 3).
+
+1.20 Layout of the noise amplifier
+   The first layouts failed as follows, each fixed in layout/noise_amp.tcl. LVS refused the schematic's estimated wire capacitors, which are ideal elements, so they were removed now that extraction gives the wiring. Guard rings of neighbouring devices overlapped exactly and their tap contacts fell too close (licon.2); the devices now leave 0.6 um between their boxes. The gaps between pfet wells were too narrow (nwell.2a); each gap is filled with nwell, one VDD well. The capacitor's terminal vias sat within 1.2 to 1.34 um of its metal3 plate (capm.2b_a, capm.11); both terminals now leave the plate on metal4 first. Port labels placed on via3 were moved by Magic off metal4; each port now has a short stub.
+
 2. Attempts at missed limits
 ----------------------------
 

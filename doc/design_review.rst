@@ -9,7 +9,7 @@ Edern design review
 1. Findings
 -----------
 
-The plan of Edern was read against the specification before design work, by readers with no part in it, and again after its first fixes. Each finding below was a case worked through the plan that failed. The table gives the case, its severity, the fix now in the design and the bench or run that covers it. A "not built" entry names a part that stands in signoff/pending. The cases of the second reading of the plan (CAL_FAIL at codes 0 and 31, the whole-circuit rows passing with the ring stopped or the noise shorted, and noise in the calibration counts) are findings 14 to 16. Finding 20 came later, from the first run of the whole bench, and changed the DAC that the plan sized.
+The plan of Edern was read against the specification before design work, by readers with no part in it, and again after its first fixes. Each finding below was a case worked through the plan that failed. The table gives the case, its severity, the fix now in the design and the bench or run that covers it. A "not built" entry names a part that stands in signoff/pending. The cases of the second reading of the plan (CAL_FAIL at codes 0 and 31, the whole-circuit rows passing with the ring stopped or the noise shorted, and noise in the calibration counts) are findings 14 to 16. Finding 20 came later, from the first run of the whole bench, and changed the DAC that the plan sized. Findings 21 to 25 came from the review of the first circuit, read as netlists and waveforms and run on a clean clone, and findings 26 and 27 from a reading of the plan for the second and third releases.
 
 .. list-table::
    :header-rows: 1
@@ -120,3 +120,38 @@ The plan of Edern was read against the specification before design work, by read
      - blocking
      - The reference takes the whole 1 uA of IB into a diode of 104 unit fingers, and the units are 1.5/6 um (estimated sigma 2.4 %); the gate line settles about 3 us after BIAS_EN
      - whole bench at every corner; trim bench over 20 samples at every corner
+   * - 21
+     - CI passes only in the checkout where it was written, because three benches include netlists by an absolute path
+     - blocking
+     - No deck includes what signoff supplies; other project files are reached through $ROOT
+     - .ci/run on a clean clone in a fresh folder with an empty HOME
+   * - 22
+     - PRE is released 2.0 us after EN, before VREF (2.07 us at ss_cold) and the pump current settle, so the discarded period at ff_hot is 1.994 us against 1.496 us steady
+     - serious
+     - The sequencer waits 320 CLK_REF cycles (10.1 us after EN); the worst settling, the down current of the pump at ss_cold, is 7.17 us
+     - startup bench at every corner (and at the crossings by make crossings) prints each settling time beside the wait; whole bench prints pre_release_us, first_slow_us and discard_period_us
+   * - 23
+     - Nodes float in power-down: 14 to 38 uA with EN low and SLOW toggling
+     - serious
+     - Mirror lines pulled to VDD by the bias block, N1 of the amplifier held at VDD, and the comparator's X node, the OTA's output and every ring stage held low by PD
+     - whole bench prints idd_pd_ua (beside IBIAS) and slow_edges_pd at every corner
+   * - 24
+     - The trim range has 0.4 % of margin at ff_hot (code 0 at 2.009 us)
+     - serious
+     - Design aim of T(0) at least 2.10 us and T(31) at most 1.90 us in every sample at every corner and crossing, steps within 5 %
+     - trim bench over 20 samples at each corner, and at the crossings by make crossings
+   * - 25
+     - The loop-gain bench breaks the loop inside noise_amp, which an extracted netlist renumbers, and loads it with a hand copy of the comparator's pair
+     - serious
+     - R1's top is the pin FB, joined to OUT in edern_core; the loop is broken there and loaded by the threshold and comparator cells
+     - amp_loop on the extracted amplifier in signoff/edern.toml and noise_amp_loop in signoff/noise_amp.toml; the open Miller capacitor fault fails the latter
+   * - 26
+     - The OTA mirror-diode fault can't fail ota_phase_margin, because a diode-loaded buffer has a loop gain near 1
+     - serious
+     - The fault is aimed at trim_code31 (VTRI then follows the capacitor with a gain near 0.55 and T_S grows)
+     - [[fault]] ota_mirror_diode in signoff/edern.toml, caught by signoff run
+   * - 27
+     - The sampler-from-ring fault fails bit_bias only for a lopsided ring
+     - serious
+     - The fault is aimed at function_typical, since BIT then leaves the tff state
+     - [[fault]] sampler_from_ring in signoff/edern.toml, caught by signoff run

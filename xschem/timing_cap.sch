@@ -4,10 +4,11 @@ K {}
 V {}
 S {}
 E {}
-T {timing_cap.sch    5 pF MiM timing capacitor} -400 -800 0 0 0.4 0.4 {}
+T {timing_cap.sch    5.08 pF MiM timing capacitor} -400 -800 0 0 0.4 0.4 {}
 C {devices/iopin.sym} -400 -650 0 0 {name=p1 lab=TOP}
 C {devices/iopin.sym} -280 -650 0 0 {name=p2 lab=BOT}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C1 model=cap_mim_m3_1 W=49.85 L=49.85 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C1 model=cap_mim_m3_1 W=50.2 L=50.2 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 lab=TOP}
 C {devices/lab_pin.sym} 0 30 0 0 {name=l2 lab=BOT}
-T {2 fF/um2 over 50 x 50 um, 5.0 pF} 40 -80 0 0 0.15 0.15 {}
+T {one plate keeps the perimeter share, and so the corner spread, low} 40 -100 0 0 0.15 0.15 {}
+T {50.2 um square, 5.08 pF, sets equal margins for T(0) at ff_hot and T(31) at ss_hot} 40 -80 0 0 0.15 0.15 {}

@@ -80,7 +80,9 @@ test: venv netlists logic
 # -----------------------------------------------------------------------------
 
 signoff: venv netlists logic layout
-	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run signoff/edern.toml
+	for config in edern noise_amp; do \
+	    PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run signoff/$$config.toml || exit 1; \
+	done
 
 # -----------------------------------------------------------------------------
 # Review cases, outside CI
@@ -154,3 +156,13 @@ mismatch: venv netlists logic layout
 	    --netlists build/netlist >build/mismatch/table.md; echo $$? >build/mismatch/table.status
 	cat build/mismatch/table.md
 	@! grep -qvx 0 build/mismatch/*.status || { echo "mismatch: a run failed or missed a row"; exit 1; }
+
+# -----------------------------------------------------------------------------
+# Seeded-noise check of the jitter estimate at typical, outside CI
+# -----------------------------------------------------------------------------
+
+.PHONY: noise-check
+
+noise-check: venv netlists
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim checks/noise_check.toml noise_check \
+	    --corner tt -j 1 --out build/noise_check/sim

@@ -5,13 +5,21 @@
 threshold input.
 
 Each threshold crossing moves by v_N / s, and the next ramp starts from the
-moved level, so one period carries 2 v_N(t1) - v_N(t0) - v_N(t2).  For a
-one-sided density S_N(f) in V^2/Hz this gives
+moved level, so one period carries 2 v_N(t1) - v_N(t0) - v_N(t2).  The
+comparator sees the threshold through its own input response, taken as one
+pole at f_C.  For a one-sided density S_N(f) in V^2/Hz this gives
 
-    sigma(T_S)^2 = (1 / s^2) * integral S_N(f) 16 sin^4(pi f T_S / 2) df
+    sigma(T_S)^2 = (1 / s^2) * integral S_N(f) 16 sin^4(pi f T_S / 2) / (1 + (f / f_C)^2) df
 """
 
 import numpy as np
+
+# The comparator decides on its input averaged over its own settling, so fast
+# threshold noise hardly moves a crossing.  Without this pole the kT/C noise
+# of the threshold node, flat to beyond 1 GHz, more than doubles the count
+# jitter in calibration.  A loop transient at tt with seeded white noise of
+# 3 to 250 MHz at the threshold gives the pole.
+COMPARATOR_POLE_HZ = 4.4e6
 
 
 def period_weight(freq_hz, ts_s):
@@ -19,7 +27,18 @@ def period_weight(freq_hz, ts_s):
     return 16.0 * np.sin(np.pi * np.asarray(freq_hz, dtype=float) * ts_s / 2.0) ** 4
 
 
-def sigma_ts(freq_hz, density_v_rthz, slope_v_per_s, ts_s):
+def comparator_response(freq_hz, pole_hz=COMPARATOR_POLE_HZ):
+    """Power gain from the threshold to the comparator's decision; None
+    leaves the threshold unfiltered."""
+    freq = np.asarray(freq_hz, dtype=float)
+    if pole_hz is None:
+        return np.ones_like(freq)
+    if not pole_hz > 0:
+        raise ValueError("comparator pole must be positive")
+    return 1.0 / (1.0 + (freq / pole_hz) ** 2)
+
+
+def sigma_ts(freq_hz, density_v_rthz, slope_v_per_s, ts_s, pole_hz=COMPARATOR_POLE_HZ):
     """Standard deviation of one slow period, in seconds.
 
     density_v_rthz is the noise density in V/rtHz on the grid freq_hz, which
@@ -47,7 +66,8 @@ def sigma_ts(freq_hz, density_v_rthz, slope_v_per_s, ts_s):
     # Log-log interpolation keeps a power-law density exact between points
     # of a coarse decade grid.
     psd = np.exp(np.interp(np.log(grid), np.log(freq), np.log(np.maximum(density, 1e-30) ** 2)))
-    variance = np.trapezoid(psd * period_weight(grid, ts_s), grid) / slope_v_per_s ** 2
+    weight = period_weight(grid, ts_s) * comparator_response(grid, pole_hz)
+    variance = np.trapezoid(psd * weight, grid) / slope_v_per_s ** 2
     return float(np.sqrt(variance))
 
 

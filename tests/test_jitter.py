@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from edern.jitter import period_weight, read_noise_table, sigma_ts
+from edern.jitter import COMPARATOR_POLE_HZ, comparator_response, period_weight, read_noise_table, sigma_ts
 
 TS = 2.0e-6
 SLOPE = 83e3
@@ -16,7 +16,36 @@ def test_white_noise_averages_six():
     band = 50e6
     freq = np.logspace(3, np.log10(band), 400)
     expected = np.sqrt(6 * density**2 * band) / SLOPE
-    assert sigma_ts(freq, np.full_like(freq, density), SLOPE, TS) == pytest.approx(expected, rel=0.02)
+    assert sigma_ts(freq, np.full_like(freq, density), SLOPE, TS, pole_hz=None) == pytest.approx(expected, rel=0.02)
+
+
+def test_comparator_pole_limits_white_noise():
+    # Far above 1/T_S the weight averages 6, and the pole leaves a noise
+    # bandwidth of f_C atan(f_max / f_C).
+    density = 3e-9
+    freq = np.logspace(4, 9, 400)
+    pole = 8e6
+    expected = np.sqrt(6 * density**2 * pole * np.arctan(1e9 / pole)) / SLOPE
+    assert sigma_ts(freq, np.full_like(freq, density), SLOPE, TS, pole_hz=pole) == pytest.approx(expected, rel=0.02)
+    assert sigma_ts(freq, np.full_like(freq, density), SLOPE, TS) == pytest.approx(
+        np.sqrt(6 * density**2 * COMPARATOR_POLE_HZ * np.arctan(1e9 / COMPARATOR_POLE_HZ)) / SLOPE, rel=0.02)
+
+
+def test_comparator_pole_halves_power_at_its_frequency():
+    pole = 8e6
+    assert comparator_response(pole, pole) == pytest.approx(0.5)
+    assert comparator_response(pole / 100, pole) == pytest.approx(1.0, rel=1e-3)
+    assert comparator_response(1e9, None) == 1.0
+    freq = np.linspace(pole - 5e3, pole + 5e3, 101)
+    density = np.full_like(freq, 1e-6)
+    assert sigma_ts(freq, density, SLOPE, TS, pole_hz=pole) == pytest.approx(
+        sigma_ts(freq, density, SLOPE, TS, pole_hz=None) / np.sqrt(2), rel=0.01)
+
+
+@pytest.mark.parametrize("pole", [0.0, -8e6, float("nan")])
+def test_bad_pole_fails(pole):
+    with pytest.raises(ValueError):
+        sigma_ts([1e4, 1e5], [1e-6, 1e-6], SLOPE, TS, pole_hz=pole)
 
 
 def test_weight_at_one_over_period_is_sixteen():

@@ -66,10 +66,12 @@ while code < 32
   alterparam c3 = $&b3
   alterparam c4 = $&b4
 
-  * window from the expected period, room for 1.6 times it
+  * Window from the expected period. A first edge that comes just before the
+  * release guard is ignored, and the two counted edges then end near 2.7
+  * periods at the slow corners, so the window holds 3.2 of them.
   let weight = 1 + 0.04*(16*b4 + (1 + 0.5*b4)*(code % 16))
   let expect = 3.3e-6/weight
-  let stop = trelease_cs + 0.1e-6 + 2.6*expect
+  let stop = trelease_cs + 0.1e-6 + 3.2*expect
   reset
   tran 4n $&stop 0 4n
 

@@ -45,8 +45,10 @@ set wr_vecnames
 option noinit
 save v(vdd) v(en) v(bit) v(valid) v(cal_done) v(xtrng.slow) v(xtrng.xcore.slow_int) v(xtrng.xcore.tff_q)
 + v(xtrng.ctl_bias_en) v(xtrng.ctl_pre) v(xtrng.ctl_cal) v(xtrng.ctl_ring_en) v(xtrng.xcore.vtri) i(vdd)
-* stop at EN + 55 us
-tran 0.2n 57u 0 0.2n
+* Stop at EN + 50 us, which holds the first bit and four periods after it
+* at every corner. The step cap of 0.4 ns bounds the steps between edges,
+* and the edges themselves are resolved far finer by the step control.
+tran 0.4n 52u 0 0.4n
 wrdata whole.txt v(vdd) v(en) v(bit) v(valid) v(cal_done) v(xtrng.xcore.slow_int) v(xtrng.xcore.tff_q)
 + v(xtrng.ctl_bias_en) v(xtrng.ctl_pre) v(xtrng.ctl_cal) v(xtrng.ctl_ring_en) v(xtrng.xcore.vtri) i(vdd)
 .endc

@@ -72,6 +72,21 @@ Each failure met while designing Edern is listed below with its cause and its fi
 1.20 Layout of the noise amplifier
    The first layouts failed as follows, each fixed in layout/noise_amp.tcl. LVS refused the schematic's estimated wire capacitors, which are ideal elements, so they were removed now that extraction gives the wiring. Guard rings of neighbouring devices overlapped exactly and their tap contacts fell too close (licon.2); the devices now leave 0.6 um between their boxes. The gaps between pfet wells were too narrow (nwell.2a); each gap is filled with nwell, one VDD well. The capacitor's terminal vias sat within 1.2 to 1.34 um of its metal3 plate (capm.2b_a, capm.11); both terminals now leave the plate on metal4 first. Port labels placed on via3 were moved by Magic off metal4; each port now has a short stub.
 
+1.21 Comparator hysteresis collapsed at ff, 1.62 V and 105 C
+   At the ff, 1.62 V, 105 C crossing the loop's swing fell to 30 mV and T(16) to 0.65 us, and a DC sweep of the comparator alone gave a hysteresis of 13.8 mV against 56 to 68 mV elsewhere. The nfet diode loads (W = 2 um, L = 1.5 um) sat at 0.66 V there, while the lvt pair's sources stood at 0.77 V with their gates at VREF (0.45 V), so the pair ran in triode with 0.11 V across it and the latch lost its gain. The loads are now three times wider (diodes 6 um, cross-coupled devices 9.3 um) and run deeper in weak inversion, which lowers the load nodes by about 80 mV, and the cross-coupled ratio fell from 1.65 to 1.55 to keep the hysteresis at tt. The DC hysteresis is then 51 mV at the crossing, 65 mV at tt, 58 mV at ss_cold and 65 mV at ff_hot (scratch DC sweeps of the comparator alone). The power-down device on X was not the cause; the crossing gave the same figure without it.
+
+1.22 Trim bench lost a period at the slow corners
+   At ss_cold and at the ss, 105 C crossing some mismatch samples gave no period at a few codes. A first SLOW edge just before the release guard (0.15 of the expected period) was ignored, the next came about 1.2 periods later, and the second counted edge then fell after the window closed at 2.6 expected periods. The window now holds 3.2 expected periods. The rows that CI judges at tt were not affected.
+
+1.23 Start-up bench read a settling of 22 to 30 us at 105 C
+   The replicas of the pump currents, read through zero-volt sources, alternated by several percent from one time step to the next once their gates were still, and the last point of the run jumped as well, so the 1 % band was left again and again. This is the ringing of the trapezoidal rule on a capacitive branch current. The bench now integrates with Gear and reads its final values at 20 us, inside the run.
+
+1.24 Jitter estimate 58 % high in calibration mode
+   The seeded-noise check (section 5) measured a count jitter of 1.39 ns in calibration mode against 3.27 ns from the integral. In that mode the density at VTHC is flat at about 3 nV/rtHz from 30 MHz to beyond 1 GHz, the kT/C noise of the switch on VTHC, and about 80 % of the old estimate came from above 25 MHz, which the comparator can't follow. Flat noise of 30 nV/rtHz over 3 to 250 MHz at the threshold gave 1.92 ns of period jitter against 14.9 ns unfiltered. The period weight in edern/jitter.py is now multiplied by a one-pole comparator response, 1/(1 + (f/f_C)^2), with f_C = 4.4 MHz fitted from that run at tt. The pole is a tt figure; the comparator is slower at ss_cold, so the estimate there may read a few percent high.
+
+1.25 Seeded-noise deck
+   ngspice refuses `PWL file=`, so the noise waveform is read by an XSPICE filesource. wrdata keeps the case of node names as the deck writes them, so every node of the deck is lower case. With the default reltol of 1e-3 and a 2 ns step the silent loop showed 1.45 ns rms of period jitter from the simulator alone, as large as the calibration-mode signal; reltol = 1e-4 and a 1 ns step bring it to 0.008 ns. Comparator kickback through the 36 k source inflated the measured rms at VTH, which is now taken away from the turns.
+
 2. Attempts at missed limits
 ----------------------------
 

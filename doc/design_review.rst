@@ -24,7 +24,7 @@ The plan of Edern was read against the specification before design work, by read
      - Op-amp offset times 100 pins the threshold outside the loop's range
      - blocking
      - Amplifier at VCM = 0.5 VDD with a large nfet pair; its output reaches VTH through a high-pass network to VREF (threshold cell)
-     - amp_loop prints out_dc_v and vth_dc_v at every corner; whole bench. The 20-sample mismatch run is not built
+     - amp_loop prints out_dc_v and vth_dc_v at every corner; make mismatch runs amp_loop and jitter over 20 samples at tt (design notes, section 6); whole bench
    * - 2
      - One-period SAR counts carry the jitter
      - serious
@@ -34,16 +34,16 @@ The plan of Edern was read against the specification before design work, by read
      - PMOS input pairs lack headroom at ss_cold
      - serious
      - Loop input pairs are pfet_01v8_lvt, VREF = 0.28 VDD
-     - ota_loop and loop at ss_cold; the crossings run is not built
+     - ota_loop and loop at ss_cold; make crossings at the four crossings (design notes, section 4), where the comparator's pair was found in triode at ff, 1.62 V, 105 C and mended (design notes, 1.21)
    * - 4
      - Jitter formula and T_S miss the fast-noise and delay terms
      - serious
      - Two poles in the noise path, T_S = 2 (VH/s + 2 t_d)
-     - jitter bench; the seeded-noise transient is not built
+     - jitter bench; make noise-check, the seeded-noise transient of the loop over 300 periods at tt against the estimate (design notes, section 5), which added the comparator pole to the estimate
    * - 5
      - Whole bench stops before the first bit can come
      - serious
-     - Stop at EN + 55 us, window end printed
+     - Stop at EN + 50 us, window end printed
      - whole bench prints stop_us and window_end_us
    * - 6
      - Start-up budget omits the first ramp and the reset code
@@ -64,7 +64,7 @@ The plan of Edern was read against the specification before design work, by read
      - Calibration residual one-sided, noise shifts the mean
      - serious
      - Bit kept at a count of 64 or more; two-pole noise path
-     - not built (SAR, seeded-noise transient, model)
+     - make noise-check prints the shift of mean T_S when the noise reaches the threshold (design notes, section 5); the SAR and the model are not built
    * - 10
      - T flip-flop duty budget twice the bit-bias limit
      - serious
@@ -94,7 +94,7 @@ The plan of Edern was read against the specification before design work, by read
      - Whole-circuit rows pass with the ring stopped or the noise shorted out
      - serious
      - A bit counts only if the tff toggled ten times since the last bit and BIT equals the tff state at the SLOW edge; jitter .noise on edern_core at run-mode levels
-     - whole bench bits; jitter bench on edern_core
+     - whole bench bits; jitter bench on edern_core; make review-cases runs copies with RING_EN inverted and with the sampler's data tied low (design notes, section 7)
    * - 16
      - Shorting VTH to VREF leaves amplified noise in the calibration counts
      - serious
@@ -109,12 +109,12 @@ The plan of Edern was read against the specification before design work, by read
      - whole.bits counts bits from a stuck sampler
      - serious
      - whole.bits is zero unless every delivered bit is true; bits within 0.2 ns of a tff edge are skipped
-     - whole bench; tests/test_whole.py (stuck BIT high and low)
+     - whole bench; tests/test_whole.py (stuck BIT high and low); make review-cases, sampler's data tied low (design notes, section 7)
    * - 19
      - CAL swapped between the logic and the analog top passes every row
      - serious
      - whole.bits is zero unless CAL, PRE, RING_EN and BIAS_EN stand at run-mode levels at edern_core's pins through the bit window
-     - whole bench; tests/test_whole.py (CAL left high)
+     - whole bench; tests/test_whole.py (CAL left high); make review-cases, CAL and CAL_DONE swapped, and CAL inverted in the jitter bench (design notes, section 7)
    * - 20
      - The DAC's 10 nA units, sized for sigma under 3 %, load the reference with about 17 pF of gate, so from power-down the reference needs about 50 us against the 64-cycle settling of the sequence (found in the whole bench at tt)
      - blocking

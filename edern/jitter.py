@@ -38,15 +38,8 @@ def comparator_response(freq_hz, pole_hz=COMPARATOR_POLE_HZ):
     return 1.0 / (1.0 + (freq / pole_hz) ** 2)
 
 
-def sigma_ts(freq_hz, density_v_rthz, slope_v_per_s, ts_s, pole_hz=COMPARATOR_POLE_HZ):
-    """Standard deviation of one slow period, in seconds.
-
-    density_v_rthz is the noise density in V/rtHz on the grid freq_hz, which
-    must rise strictly.  The weight oscillates with a period of 2/T_S in
-    frequency, so the density is carried onto an evenly spaced grid fine
-    enough to follow it, by log-log interpolation, before the trapezoid
-    integral.
-    """
+def density_on_grid(freq_hz, density_v_rthz):
+    """Frequency grid and noise density as float arrays, checked."""
     freq = np.asarray(freq_hz, dtype=float)
     density = np.asarray(density_v_rthz, dtype=float)
     if freq.ndim != 1 or freq.shape != density.shape or freq.size < 2:
@@ -57,6 +50,19 @@ def sigma_ts(freq_hz, density_v_rthz, slope_v_per_s, ts_s, pole_hz=COMPARATOR_PO
         raise ValueError("frequency grid must rise strictly")
     if np.any(density < 0):
         raise ValueError("noise density is negative")
+    return freq, density
+
+
+def sigma_ts(freq_hz, density_v_rthz, slope_v_per_s, ts_s, pole_hz=COMPARATOR_POLE_HZ):
+    """Standard deviation of one slow period, in seconds.
+
+    density_v_rthz is the noise density in V/rtHz on the grid freq_hz, which
+    must rise strictly.  The weight oscillates with a period of 2/T_S in
+    frequency, so the density is carried onto an evenly spaced grid fine
+    enough to follow it, by log-log interpolation, before the trapezoid
+    integral.
+    """
+    freq, density = density_on_grid(freq_hz, density_v_rthz)
     if not slope_v_per_s > 0 or not ts_s > 0:
         raise ValueError("slope and period must be positive")
 

@@ -17,7 +17,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 from scipy.optimize import brentq
 
-from edern.jitter import COMPARATOR_POLE_HZ, sigma_ts
+from edern.jitter import COMPARATOR_POLE_HZ, density_on_grid, sigma_ts
 from edern.jitter_bench import noise_density
 from edern.loop import period_and_slope
 from edern.spice import SimulationError, run_deck, signoff_paths
@@ -63,16 +63,9 @@ def noise_waveform(freq_hz, density_v_rthz, seed_name, duration_s, step_s=SAMPLE
     the filesource does, takes sinc^2 off the amplitude, so the shaping
     gives that back.
     """
-    freq = np.asarray(freq_hz, dtype=float)
-    density = np.asarray(density_v_rthz, dtype=float)
-    if freq.ndim != 1 or freq.shape != density.shape or freq.size < 2:
-        raise ValueError("frequency and density must be equal 1-D arrays of two points or more")
-    if not np.all(np.isfinite(freq)) or not np.all(np.isfinite(density)):
-        raise ValueError("frequency or density holds a value that is not finite")
-    if np.any(np.diff(freq) <= 0) or freq[0] <= 0:
-        raise ValueError("frequency grid must be positive and rise strictly")
-    if np.any(density < 0):
-        raise ValueError("noise density is negative")
+    freq, density = density_on_grid(freq_hz, density_v_rthz)
+    if freq[0] <= 0:
+        raise ValueError("frequency grid must be positive")
     low, high = band_hz
     if not 0 < low < high or high * step_s > 0.25 + 1e-9:
         raise ValueError(f"band {low:g} to {high:g} Hz does not fit a {step_s:g} s step")

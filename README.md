@@ -77,13 +77,13 @@ The IP's top level, edern_trng (spice/edern_trng.spice), has the ports below. ed
 | CAL_FAIL  | out | held low; the search that drives it is not built |
 | CODE[4:0] | out | DAC code, held at 16 |
 
-After EN rises the sequencer waits 64 CLK_REF cycles for the references, releases PRE, discards the first rising SLOW edge and lets seven slow periods pass in calibration mode. It then releases CAL, raises RING_EN and CAL_DONE, and from the second rising SLOW edge after that delivers one bit per slow period, read three cycles after the synchronised edge.
+After EN rises the sequencer waits 320 CLK_REF cycles (10.1 us) for the references and the pump current, releases PRE, discards the first rising SLOW edge and lets seven slow periods pass in calibration mode. It then releases CAL, raises RING_EN and CAL_DONE, and from the second rising SLOW edge after that delivers one bit per slow period, read three cycles after the synchronised edge.
 
 ## 3. Set-up and use
 
-The project needs the `signoff` command, ngspice 45, xschem, Icarus Verilog, Magic and Netgen from the machine image, and the SKY130 PDK under PDK_ROOT (default /opt/pdk). Only `SIGNOFF PASS` on the last line of `signoff run` means signed off; `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending.
+The project needs the `signoff` command, ngspice 45, xschem, Icarus Verilog, Magic, Netgen and KLayout from the machine image, and the SKY130 PDK under PDK_ROOT (default /opt/pdk). Only `SIGNOFF PASS` on the last line of `signoff run` means signed off; `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending.
 
-On a fresh machine, this installs the Python packages into .venv and builds the netlists and the logic:
+On a fresh machine, this installs the Python packages into .venv and builds the netlists, the logic and the layout of noise_amp (build/layout, never committed):
 
     make all venv
 
@@ -91,8 +91,18 @@ This runs the tests:
 
     make test
 
-This runs the sign-off:
+This runs the sign-off of both configurations, signoff/edern.toml (the whole circuit, kind models) and signoff/noise_amp.toml (the drawn amplifier, kind analog):
 
     make signoff
+
+These run longer checks outside CI, each writing its figures under build/:
+
+| Target | What it runs |
+|--------|--------------|
+| make crossings | each block's shortest bench at the four crossings, trim over 20 samples at each |
+| make mismatch | amp_loop and jitter over 20 fixed-seed samples at tt |
+| make noise-check | the seeded-noise transient of the relaxation loop against the jitter estimate |
+| make review-cases | the whole bench at tt on copies patched with the review cases of tests/cases/review |
+| make layout-png | doc/noise_amp_layout.png from the built layout |
 
 .ci/run does all three from a clean tree and prints signoff/pending.

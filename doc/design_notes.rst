@@ -111,3 +111,244 @@ The table below records each attempt at a limit that a run missed, with the run 
    * - trim_code0
      - 4: the DAC of section 1.13 (units 1.5/6 um, reference of the whole 1 uA into 104 unit fingers, mirrors of attempt 2)
      - lowest code 0 of 2.754 us at tt, 3.055 us at ss_cold and 2.009 us at ff_hot, met (signoff sim trim at each corner)
+   * - trim_code0, trim_code31 (design margins of 2.10 and 1.90 us)
+     - 5: timing capacitor from 5.01 to 5.08 pF (one 50.2 um plate), on the comparator of section 1.9
+     - on the tree of the power-down ties the 5.01 pF capacitor already gave 2.162 us at code 0 at ff_hot in the worst of 20 samples, against 2.009 us before them; with 5.08 pF, worst of 20 samples: code 0 at 2.196 us at ff_hot, code 31 at 1.775 us at the ss, 105 C crossing and 1.754 us at ss_cold (19 of 20 samples measured before the window fix of section 1.22); steps at most 4.10 %
+   * - trim_code0, trim_code31 (design margins)
+     - 6: the comparator of section 1.21 and a 4.65 pF capacitor (one 48 um plate), which centres the range between the ff, 1.62 V, 105 C crossing and the ss, 105 C one
+     - nominal: code 0 at 2.886 / 2.983 / 2.661 us and code 31 at 1.349 / 1.423 / 1.244 us at tt / ss_cold / ff_hot, code 0 at 2.525 us at ff, 1.62 V, 105 C and code 31 at 1.638 us at ss, 105 C, steps at most 3.75 % (signoff sim trim --samples 0 at each corner and crossing); 20 samples at the crossings in section 4
+
+3. Start-up and power-down
+--------------------------
+
+The start-up bench runs edern_core with the control levels of the sequencer's SETTLE state and BIAS_EN rising 1.5 us after VDD. It prints the settling of each reference to 0.5 % and of both pump currents to 1 %, counted from EN, beside the sequencer's wait of 323 CLK_REF cycles from EN (10.09 us). The table below gives them in microseconds, from `signoff sim signoff/edern.toml startup` (corners) and `make crossings` (crossings), on the sources of commit fa21215 for the corners and of commit 23e10f1 for the crossings. The slowest settling at every corner and crossing is the pump's down current, and the margin is at least 41 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VREF
+     - VREFQ
+     - VCM
+     - Pump up
+     - Pump down
+     - Margin of the wait
+   * - tt
+     - 5.96
+     - 1.31
+     - 5.69
+     - 6.00
+     - 6.31
+     - 60 %
+   * - ss_cold
+     - 6.95
+     - 1.57
+     - 6.66
+     - 6.72
+     - 7.12
+     - 42 %
+   * - ff_hot
+     - 5.17
+     - 1.07
+     - 4.89
+     - 5.42
+     - 5.71
+     - 77 %
+   * - ss, 105 C
+     - 6.08
+     - 1.70
+     - 5.77
+     - 6.13
+     - 6.47
+     - 56 %
+   * - ff, 1.62 V, 105 C
+     - 5.38
+     - 1.07
+     - 5.12
+     - 5.60
+     - 5.91
+     - 71 %
+   * - ss, passives low
+     - 6.73
+     - 0.93
+     - 6.47
+     - 6.72
+     - 7.12
+     - 42 %
+   * - ff, passives high
+     - 5.41
+     - 1.80
+     - 5.09
+     - 5.42
+     - 5.71
+     - 77 %
+
+VREF settles late only because it moves by about 10 mV when the pump current comes on (section 1.19). Without that step it settles in about 3 us at tt.
+
+The whole bench prints the power-down current (the supply current with EN low and VDD settled, less the bench's 10 uA IBIAS, over the last 0.5 us before EN) and the SLOW edges seen while EN is low. The figures at each corner are in section 7 of README.md, from the run named there. A first transient of the whole bench at tt, stopped at 10 us, gave 0.012 uA beside IBIAS and no SLOW edge before EN (scratch run on commit 18b48e6).
+
+4. Crossings
+------------
+
+`make crossings` runs each block's shortest bench once at the four crossings below, and trim over 20 fixed-seed samples at each, through crossings/crossings.toml, a configuration kept outside signoff/ so that CI does not run it. The noise amplifier is its extracted layout there too. The table gives the worst figure of each bench from one run of `make crossings` on the sources of commit 23e10f1 (its table is build/crossings/table.md). Every block works at every crossing, and every row and design margin is met there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss, 1.62 V, 105 C, passives high
+     - ff, 1.62 V, 105 C, passives low
+     - ss, 1.62 V, -40 C, passives low
+     - ff, 1.98 V, 105 C, passives high
+   * - Amplifier phase margin (deg)
+     - 82.06
+     - 82.02
+     - 80.19
+     - 81.73
+   * - OTA phase margin (deg)
+     - 85.35
+     - 84.55
+     - 83.80
+     - 85.60
+   * - Comparator tail VSD (V)
+     - 0.703
+     - 0.865
+     - 0.458
+     - 1.137
+   * - Loop T_S at code 16 (us) and swing (mV)
+     - 2.330, 86.2
+     - 1.701, 83.3
+     - 1.649, 71.8
+     - 2.123, 86.7
+   * - T_F (ns)
+     - 20.28
+     - 19.10
+     - 23.38
+     - 19.47
+   * - Sampled duty error (%)
+     - 0.107
+     - 0.058
+     - 0.058
+     - 0.047
+   * - Worst settling against the 10.09 us wait (us)
+     - 6.47
+     - 5.90
+     - 7.12
+     - 5.71
+   * - T(0), lowest of 20 samples (us)
+     - 3.316
+     - 2.377
+     - 2.301
+     - 3.093
+   * - T(31), highest of 20 samples (us)
+     - 1.778
+     - 1.345
+     - 1.276
+     - 1.606
+   * - Largest step, worst of 20 samples (%)
+     - 3.48
+     - 3.66
+     - 4.75
+     - 4.08
+
+Before the comparator of section 1.21, the ff, 1.62 V, 105 C crossing gave a loop swing of 30 mV and T(16) of 0.65 us, and T(0) of 0.80 us nominal (scratch runs of the same configuration).
+
+5. Seeded-noise check of the jitter estimate
+--------------------------------------------
+
+`make noise-check` drives the relaxation loop alone at tt, biased as in the loop bench, with an XSPICE filesource at VTH through 36 k. Its waveform is seeded white Gaussian noise, shaped in frequency to the .noise density at VTHC of edern_core (run mode, then CAL mode) from 10 kHz to 250 MHz and sampled every 1 ns. A search on the silent loop picks the code nearest 2.0 us (16, 2.026 us), and each run covers over 300 slow periods. A silent run of the same deck gives the reference mean, and a run with flat noise of 30 nV/rtHz over 3 to 250 MHz fits the comparator pole of section 1.24. The seeds are named and hashed with SHA-256: edern-noise-check-run-1, edern-noise-check-cal-1 and edern-noise-check-white-1. The figures below come from one run of `make noise-check` at tt on the sources of commit 42cd3dd, with the comparator of section 1.9 and the 5.08 pF timing capacitor. It was not run again on the comparator of section 1.21.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Run mode
+     - CAL mode
+   * - Periods
+     - 338
+     - 332
+   * - sigma(T_S) in the transient
+     - 180.9 ns (+/- 7.2)
+     - 1.388 ns (+/- 0.055)
+   * - Estimate of edern/jitter.py with the comparator pole
+     - 175.4 ns
+     - 1.339 ns
+   * - Transient against estimate
+     - +3.1 %
+     - +3.7 %
+   * - Estimate without the pole
+     - 183.1 ns
+     - 3.270 ns
+   * - Mean T_S (silent run 2.0261 us)
+     - 1.9960 us
+     - 2.0261 us
+   * - Shift of the mean
+     - -1.49 %
+     - +0.001 %
+
+Both sigma figures agree with the estimate within 10 %, and the noise shifts the mean by 1.49 %, inside 3 %, so the noise path was left as it is. The CAL-mode figure is the count jitter of the search, 1.39 ns per counted period.
+
+6. Mismatch at typical
+----------------------
+
+`make mismatch` runs amp_loop and jitter over 20 fixed-seed mismatch samples at tt, on the extracted amplifier. The figures below come from one run of it on the sources of commit 23e10f1. The amp_loop sweep finished; the jitter sweep was stopped after 17 of its 20 samples, to free the machine for a CI run, so its figures cover samples 1 to 17. Every matched device is its own instance in the netlists of build/netlist and in the extracted amplifier; none carries m or MF above 1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Nominal
+     - Least
+     - Greatest
+     - Sigma
+   * - Amplifier phase margin (deg)
+     - 80.52
+     - 79.53
+     - 81.80
+     - 0.49
+   * - Amplifier output level (V)
+     - 0.894
+     - 0.758
+     - 1.191
+     - 0.125
+   * - VTH DC level (V)
+     - 0.504
+     - 0.491
+     - 0.526
+     - 0.010
+   * - sigma(T_S)/T_F, 17 samples
+     - 7.77
+     - 7.30
+     - 8.16
+     - 0.28
+
+The amplifier's output spreads by 0.125 V (sigma) with its offset times 100, while VTH, behind the high-pass network, spreads by 10 mV, so the offset never reaches the loop (review finding 1).
+
+7. Review cases
+---------------
+
+`make review-cases` applies each patch of tests/cases/review to a copy of the committed tree and runs one bench at tt. Each patch is a deliberate slip of the kind that review findings 15, 18 and 19 name, and each must leave the rows that it targets failing. The figures below come from one run of `make review-cases` on commit 19f463c.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Bench
+     - Figure
+     - Expected
+   * - RING_EN inverted at the ring
+     - whole
+     - whole.bits 0 (12 bits delivered, none true)
+     - 0 bits
+   * - Sampler's data input tied low
+     - whole
+     - SAMPLER_RESULT
+     - 0 bits
+   * - CAL and CAL_DONE swapped at the logic's outputs
+     - whole
+     - CALDONE_RESULT
+     - 0 bits
+   * - CAL inverted by its control buffer
+     - jitter
+     - sigma_ratio 0.064 (count jitter 155.6 ns)
+     - far below 2

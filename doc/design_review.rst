@@ -38,7 +38,7 @@ The plan of Edern was read against the specification before design work, by read
    * - 4
      - Jitter formula and T_S miss the fast-noise and delay terms
      - serious
-     - Two poles in the noise path, T_S = 2 (VH/s + 2 t_d)
+     - Two poles in the noise path, T_S = 2 (VH/s + 2 t_d); the estimate weights the noise by the comparator's own input pole (4.4 MHz), which the seeded-noise transient showed
      - jitter bench; make noise-check, the seeded-noise transient of the loop over 300 periods at tt against the estimate (design notes, section 5), which added the comparator pole to the estimate
    * - 5
      - Whole bench stops before the first bit can come
@@ -128,7 +128,7 @@ The plan of Edern was read against the specification before design work, by read
    * - 22
      - PRE is released 2.0 us after EN, before VREF (2.07 us at ss_cold) and the pump current settle, so the discarded period at ff_hot is 1.994 us against 1.496 us steady
      - serious
-     - The sequencer waits 320 CLK_REF cycles (10.1 us after EN); the worst settling, the down current of the pump at ss_cold, is 7.17 us
+     - The sequencer waits 320 CLK_REF cycles (10.1 us after EN); the worst settling, the down current of the pump at ss_cold and at ss with the passives low, is 7.12 us
      - startup bench at every corner (and at the crossings by make crossings) prints each settling time beside the wait; whole bench prints pre_release_us, first_slow_us and discard_period_us
    * - 23
      - Nodes float in power-down: 14 to 38 uA with EN low and SLOW toggling

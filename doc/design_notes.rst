@@ -86,6 +86,12 @@ Each failure met while designing Edern is listed below with its cause and its fi
 
 1.25 Seeded-noise deck
    ngspice refuses `PWL file=`, so the noise waveform is read by an XSPICE filesource. wrdata keeps the case of node names as the deck writes them, so every node of the deck is lower case. With the default reltol of 1e-3 and a 2 ns step the silent loop showed 1.45 ns rms of period jitter from the simulator alone, as large as the calibration-mode signal; reltol = 1e-4 and a 1 ns step bring it to 0.008 ns. Comparator kickback through the 36 k source inflated the measured rms at VTH, which is now taken away from the turns.
+1.26 Planted sampler fault was not caught
+   The first patch of the fault sampler_from_ring fed the sampler's data pair FAST and TFF_QB. In the CI run of commit 735a627 the whole bench with that patch still gave 12 true bits at tt, because the sense latch is decided by TFF_QB whenever the two inputs agree, so BIT still followed the tff. The patch now feeds the pair FAST and an inverted copy of FAST, which is the slip of wiring the sampler to the ring, so BIT follows the ring's output at the SLOW edge.
+
+1.27 Power-down current at ff_hot above its aim
+   With EN low the whole bench draws 0.014 uA beside IBIAS at tt and 0.006 uA at ss_cold, but 2.80 uA at ff_hot (CI run of commit 735a627), against an aim of 1 uA. No SLOW edge comes while EN is low at any corner. The excess at ff_hot was not traced to a device; subthreshold and junction leakage of the off mirror and starving devices at 105 C is the likely part. It is left as it is, because no row limits it.
+
 
 2. Attempts at missed limits
 ----------------------------
@@ -185,7 +191,7 @@ The start-up bench runs edern_core with the control levels of the sequencer's SE
 
 VREF settles late only because it moves by about 10 mV when the pump current comes on (section 1.19). Without that step it settles in about 3 us at tt.
 
-The whole bench prints the power-down current (the supply current with EN low and VDD settled, less the bench's 10 uA IBIAS, over the last 0.5 us before EN) and the SLOW edges seen while EN is low. The figures at each corner are in section 7 of README.md, from the run named there. A first transient of the whole bench at tt, stopped at 10 us, gave 0.012 uA beside IBIAS and no SLOW edge before EN (scratch run on commit 18b48e6).
+The whole bench prints the power-down current (the supply current with EN low and VDD settled, less the bench's 10 uA IBIAS, over the last 0.5 us before EN) and the SLOW edges seen while EN is low. The figures at each corner are in section 1 of README.md, from the run named there (0.014, 0.006 and 2.80 uA at tt, ss_cold and ff_hot, no SLOW edge). A first transient of the whole bench at tt, stopped at 10 us, gave 0.012 uA beside IBIAS and no SLOW edge before EN (scratch run on commit 18b48e6).
 
 4. Crossings
 ------------
@@ -327,7 +333,7 @@ The amplifier's output spreads by 0.125 V (sigma) with its offset times 100, whi
 7. Review cases
 ---------------
 
-`make review-cases` applies each patch of tests/cases/review to a copy of the committed tree and runs one bench at tt. Each patch is a deliberate slip of the kind that review findings 15, 18 and 19 name, and each must leave the rows that it targets failing. The figures below come from one run of `make review-cases` on commit 19f463c.
+`make review-cases` applies each patch of tests/cases/review to a copy of the committed tree and runs one bench at tt. Each patch is a deliberate slip of the kind that review findings 15, 18 and 19 name, and each must leave the rows that it targets failing. The figures below come from one run of `make review-cases` on commit 19f463c; the runs of the sampler and CAL_DONE cases timed out under load in that run and were run again by hand in the same copies with `signoff sim signoff/edern.toml whole --corner tt`.
 
 .. list-table::
    :header-rows: 1
@@ -342,11 +348,11 @@ The amplifier's output spreads by 0.125 V (sigma) with its offset times 100, whi
      - 0 bits
    * - Sampler's data input tied low
      - whole
-     - SAMPLER_RESULT
+     - whole.bits 0 (6 of 12 bits true, 6 false)
      - 0 bits
    * - CAL and CAL_DONE swapped at the logic's outputs
      - whole
-     - CALDONE_RESULT
+     - whole.bits 0 (CAL high at edern_core's pin through the bit window)
      - 0 bits
    * - CAL inverted by its control buffer
      - jitter

@@ -87,7 +87,7 @@ Each failure met while designing Edern is listed below with its cause and its fi
 1.25 Seeded-noise deck
    ngspice refuses `PWL file=`, so the noise waveform is read by an XSPICE filesource. wrdata keeps the case of node names as the deck writes them, so every node of the deck is lower case. With the default reltol of 1e-3 and a 2 ns step the silent loop showed 1.45 ns rms of period jitter from the simulator alone, as large as the calibration-mode signal; reltol = 1e-4 and a 1 ns step bring it to 0.008 ns. Comparator kickback through the 36 k source inflated the measured rms at VTH, which is now taken away from the turns.
 1.26 Planted sampler fault was not caught
-   The first patch of the fault sampler_from_ring fed the sampler's data pair FAST and TFF_QB. In the CI run of commit 735a627 the whole bench with that patch still gave 12 true bits at tt, because the sense latch is decided by TFF_QB whenever the two inputs agree, so BIT still followed the tff. The patch now feeds the pair FAST and an inverted copy of FAST, which is the slip of wiring the sampler to the ring, so BIT follows the ring's output at the SLOW edge.
+   The first patch of the fault sampler_from_ring fed the sampler's data pair FAST and TFF_QB. In the CI run of commit 735a627 the whole bench with that patch still gave 12 true bits at tt, because the sense latch is decided by TFF_QB whenever the two inputs agree, so BIT still followed the tff. The patch now feeds the pair FAST and an inverted copy of FAST, which is the slip of wiring the sampler to the ring, so BIT follows the ring's output at the SLOW edge. The whole bench at tt on a copy with the new patch gave whole.bits 0 (5 bits true, 5 false, 2 skipped), run by hand with `signoff sim signoff/edern.toml whole --corner tt` on commit 38e6a89 with the patch applied; `signoff run` itself was not run again on it.
 
 1.27 Power-down current at ff_hot above its aim
    With EN low the whole bench draws 0.014 uA beside IBIAS at tt and 0.006 uA at ss_cold, but 2.80 uA at ff_hot (CI run of commit 735a627), against an aim of 1 uA. No SLOW edge comes while EN is low at any corner. The excess at ff_hot was not traced to a device; subthreshold and junction leakage of the off mirror and starving devices at 105 C is the likely part. It is left as it is, because no row limits it.

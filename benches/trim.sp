@@ -78,30 +78,12 @@ while code < 32
   * first two rising SLOW edges after the preset, interpolated at half supply.
   * The comparator can flip at the operating point or as PRE lets go, so edges
   * earlier than a part of the first ramp after the release are ignored.
-  let tt = time
-  let vs = v(SLOW)
   let half = vdd_cs/2
   let release = trelease_cs + 0.15*expect
   let edge1 = -1
   let edge2 = -1
-  let npts = length(tt)
-  let i = 1
-  while i < npts
-    if vs[i] > half
-      if vs[i - 1] <= half
-        if tt[i] > release
-          let cross = tt[i - 1] + (half - vs[i - 1])*(tt[i] - tt[i - 1])/(vs[i] - vs[i - 1])
-          if edge1 < 0
-            let edge1 = cross
-          else
-            let edge2 = cross
-            break
-          end
-        end
-      end
-    end
-    let i = i + 1
-  end
+  meas tran edge1 when v(SLOW)=$&half rise=1 td=$&release
+  meas tran edge2 when v(SLOW)=$&half rise=2 td=$&release
   if edge2 > edge1
     if edge1 > 0
       let periods[code] = edge2 - edge1

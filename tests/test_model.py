@@ -1,0 +1,238 @@
+# =============================================================================
+# test_model.py    model equations against known answers
+# =============================================================================
+import numpy as np
+import pytest
+
+from edern import model
+from edern.bit_tests import as_bits
+
+TREF = model.CLK_REF_PERIOD_S
+
+
+# -----------------------------------------------------------------------------
+# DAC
+# -----------------------------------------------------------------------------
+
+def test_code_weights():
+    assert [model.code_weight(code) for code in (0, 1, 15, 16, 17, 31)] == [0, 1, 15, 16, 17.5, 38.5]
+    with pytest.raises(ValueError):
+        model.code_weight(32)
+    with pytest.raises(ValueError):
+        model.code_weight(-1)
+
+
+def test_dac_law_ratios():
+    i0 = 0.25e-6
+    lsb = 0.04 * i0
+    assert model.dac_current(16, i0, lsb) == pytest.approx(1.64 * i0)
+    assert model.dac_current(31, i0, lsb) == pytest.approx(2.54 * i0)
+
+
+def test_fit_dac_recovers_law():
+    codes = (0, 1, 15, 16, 31)
+    currents = [model.dac_current(code, 0.24e-6, 9.6e-9) for code in codes]
+    i0, lsb, misfit = model.fit_dac(codes, currents)
+    assert i0 == pytest.approx(0.24e-6, rel=1e-9)
+    assert lsb == pytest.approx(9.6e-9, rel=1e-9)
+    assert misfit < 1e-9
+
+
+@pytest.mark.parametrize("codes, currents", [((0,), [1e-7]), ((0, 1), [1e-7]), ((0, 1), [1e-7, -1e-7]),
+                                             ((5, 5), [1e-7, 1e-7]), ((0, 1), [1e-7, float("nan")])])
+def test_fit_dac_rejects_bad_input(codes, currents):
+    with pytest.raises(ValueError):
+        model.fit_dac(codes, currents)
+
+
+# -----------------------------------------------------------------------------
+# Comparator window and slow period
+# -----------------------------------------------------------------------------
+
+def test_window_and_delay_from_two_slopes():
+    slopes = np.array([5e4, 1.3e5])
+    upper = 0.04 + slopes * 20e-9
+    lower = -0.04 - slopes * 30e-9
+    vh, t_up, t_down = model.window_and_delay(slopes, upper, lower)
+    assert vh == pytest.approx(0.08, rel=1e-9)
+    assert t_up == pytest.approx(20e-9, rel=1e-6)
+    assert t_down == pytest.approx(30e-9, rel=1e-6)
+    vh, t_up, t_down = model.window_and_delay(slopes[::-1], upper[::-1], lower[::-1])
+    assert (t_up, t_down) == (pytest.approx(20e-9, rel=1e-6), pytest.approx(30e-9, rel=1e-6))
+
+
+def test_window_rejects_bad_input():
+    with pytest.raises(ValueError):
+        model.window_and_delay([5e4], [0.04], [-0.04])
+    with pytest.raises(ValueError):
+        model.window_and_delay([5e4, 5e4], [0.04, 0.04], [-0.04, -0.04])
+    with pytest.raises(ValueError):
+        model.window_and_delay([5e4, 1e5], [-0.04, -0.04], [0.04, 0.04])
+
+
+def test_symmetric_period():
+    # s = 0.4 uA / 5 pF = 80 mV/us, so 2 (80 mV / s + 2 x 20 ns) = 2.08 us.
+    assert model.slow_period(0.4e-6, 0.4e-6, 5e-12, 0.08, 20e-9, 20e-9) == pytest.approx(2.08e-6, rel=1e-12)
+    assert model.slow_period(0.4e-6, 0.4e-6, 5e-12, 0.08, 0, 0) == pytest.approx(2.0e-6, rel=1e-12)
+
+
+def test_unequal_ramps_and_delays():
+    # 1.0 us up at 80 mV/us and 0.5 us down at 160 mV/us; a 10 ns delay at
+    # the upper turn adds 10 ns and the 5 mV overshoot taken down.
+    assert model.slow_period(0.4e-6, 0.8e-6, 5e-12, 0.08, 0, 0) == pytest.approx(1.5e-6, rel=1e-12)
+    assert model.slow_period(0.4e-6, 0.8e-6, 5e-12, 0.08, 10e-9, 0) == pytest.approx(1.515e-6, rel=1e-12)
+    assert model.slow_period(0.4e-6, 0.8e-6, 5e-12, 0.08, 0, 10e-9) == pytest.approx(1.53e-6, rel=1e-12)
+    assert model.slow_period(0.8e-6, 0.4e-6, 5e-12, 0.08, 10e-9, 0) == pytest.approx(1.53e-6, rel=1e-12)
+
+
+def test_period_rejects_bad_input():
+    with pytest.raises(ValueError):
+        model.slow_period(0, 0.4e-6, 5e-12, 0.08, 0, 0)
+    with pytest.raises(ValueError):
+        model.slow_period(0.4e-6, 0.4e-6, 5e-12, 0.08, -1e-9, 0)
+
+
+def test_code_periods_fall_with_code():
+    periods = model.code_periods(0.25e-6, 0.01e-6, 0.25e-6, 0.01e-6, 5e-12, 0.08, 20e-9, 20e-9)
+    assert periods.shape == (32,)
+    assert np.all(np.diff(periods[:16]) < 0) and periods[16] < periods[15]
+    assert periods[0] == pytest.approx(2 * (0.08 / 5e4 + 40e-9))
+
+
+# -----------------------------------------------------------------------------
+# Search
+# -----------------------------------------------------------------------------
+
+def counts_table(first):
+    """Periods counting exactly first - code cycles at phase 0.5."""
+    return np.array([(first - code) * TREF for code in range(32)])
+
+
+def test_search_lands_on_sixteen():
+    # Counts 80 - code: 16 keeps (64), 24, 20, 18 and 17 (63) do not.
+    result = model.sar_search(counts_table(80))
+    assert result.code == 16
+    assert result.counts == [64, 56, 60, 62, 63]
+    assert result.residual == pytest.approx(0.0, abs=1e-12)
+    assert not result.cal_fail
+
+
+def test_search_lands_on_twenty_three():
+    # Counts 87 - code: 16 (71), 24 (63) fails, 20, 22, 23 (64) keep.
+    result = model.sar_search(counts_table(87))
+    assert result.code == 23
+    assert result.counts == [71, 63, 67, 65, 64]
+
+
+def test_search_ends_and_fails_at_the_ends():
+    high = model.sar_search(counts_table(100))
+    assert high.code == 31 and high.check_count == 69 and high.cal_fail
+    ok_high = model.sar_search(counts_table(97))
+    assert ok_high.code == 31 and ok_high.check_count == 66 and not ok_high.cal_fail
+    low = model.sar_search(counts_table(61))
+    assert low.code == 0 and low.check_count == 61 and low.cal_fail
+    ok_low = model.sar_search(counts_table(62))
+    assert ok_low.code == 0 and not ok_low.cal_fail
+
+
+def test_count_depends_on_phase():
+    period = 63.7 * TREF
+    assert model.count_cycles(period, 0.2) == 63
+    assert model.count_cycles(period, 0.5) == 64
+    assert model.count_cycles(200 * TREF, 0.5) == 127
+    assert model.keep_probability(period) == pytest.approx(0.7)
+    assert model.keep_probability(64.2 * TREF) == 1.0
+    assert model.keep_probability(62.9 * TREF) == 0.0
+    with pytest.raises(ValueError):
+        model.count_cycles(period, 1.0)
+
+
+def test_search_outcomes():
+    assert model.search_outcomes(counts_table(80)) == {16: pytest.approx(1.0)}
+    # Code 16 counts 63.7 on average, so it is kept 70 % of the time, and
+    # otherwise the search ends at 15.
+    split = model.search_outcomes(counts_table(80) - 0.3 * TREF)
+    assert split == {16: pytest.approx(0.7), 15: pytest.approx(0.3)}
+    with pytest.raises(ValueError):
+        model.search_outcomes(np.ones(31))
+    with pytest.raises(ValueError):
+        model.sar_search(np.ones(31))
+
+
+# -----------------------------------------------------------------------------
+# Noise
+# -----------------------------------------------------------------------------
+
+def test_noise_moments_of_flat_band():
+    freq = np.linspace(1.0, 4e6, 4001)
+    sigma, f_rms = model.noise_moments(freq, np.full_like(freq, 2e-6), pole_hz=None)
+    assert sigma == pytest.approx(2e-6 * np.sqrt(4e6), rel=1e-3)
+    assert f_rms == pytest.approx(4e6 / np.sqrt(3), rel=1e-3)
+
+
+def test_noise_shift_known_value():
+    # u = 1: phi(1) - Q(1) = 0.24197 - 0.15866 extra crossings per turn.
+    f_rms = 2e6
+    slope = 83e3
+    sigma = slope / (2 * np.pi * f_rms)
+    assert model.noise_shift(sigma, f_rms, slope) == pytest.approx(-0.083315 / f_rms, rel=1e-4)
+    assert model.noise_shift(0.0, f_rms, slope) == 0.0
+    assert model.noise_shift(sigma / 10, f_rms, slope) == pytest.approx(0.0, abs=1e-15)
+    assert model.noise_shift(2 * sigma, f_rms, slope) < model.noise_shift(sigma, f_rms, slope)
+    with pytest.raises(ValueError):
+        model.noise_shift(sigma, 0.0, slope)
+
+
+def test_period_jitter_of_white_noise():
+    # Far above 1/T_S the period weight averages 6.
+    freq = np.logspace(3, np.log10(1e6), 300)
+    density = 5e-6
+    expected = np.sqrt(6 * density ** 2 * 1e6) / 83e3
+    assert model.period_jitter(freq, np.full_like(freq, density), 83e3, 2e-6) == pytest.approx(expected, rel=0.03)
+
+
+# -----------------------------------------------------------------------------
+# Raw bits
+# -----------------------------------------------------------------------------
+
+def test_half_duty_with_large_jitter():
+    bits = model.raw_bits(2.0e-6, 150e-9, 20e-9, 0.5, 200_000)
+    assert model.bit_bias(bits) < 0.004
+    as_bits(bits, 200_000)
+
+
+def test_duty_without_jitter_and_incommensurate_step():
+    # A step of (golden ratio) tff periods visits every phase evenly.
+    step = 2 * 20e-9 * (50 + (np.sqrt(5) - 1) / 2)
+    high = model.raw_bits(step, 0.0, 20e-9, 0.7, 100_000)
+    low = model.raw_bits(step, 0.0, 20e-9, 0.3, 100_000)
+    assert high.mean() == pytest.approx(0.7, abs=0.002)
+    assert low.mean() == pytest.approx(0.3, abs=0.002)
+
+
+def test_commensurate_step_without_jitter_sticks():
+    # A whole number of tff periods samples one phase every time.
+    bits = model.raw_bits(50 * 40e-9, 0.0, 20e-9, 0.5, 1000, start_phase=0.25)
+    assert bits.min() == bits.max() == 1
+
+
+def test_bits_repeat_with_their_seed():
+    first = model.raw_bits(2.0e-6, 150e-9, 20e-9, 0.5, 1000)
+    again = model.raw_bits(2.0e-6, 150e-9, 20e-9, 0.5, 1000)
+    other = model.raw_bits(2.0e-6, 150e-9, 20e-9, 0.5, 1000, seed_name="edern-model-bits-2")
+    assert np.array_equal(first, again)
+    assert not np.array_equal(first, other)
+
+
+@pytest.mark.parametrize("args", [(0, 1e-9, 20e-9, 0.5, 10), (2e-6, -1e-9, 20e-9, 0.5, 10),
+                                  (2e-6, 1e-9, 20e-9, 1.5, 10), (2e-6, 1e-9, 20e-9, 0.5, 0),
+                                  (2e-6, 1e-9, 20e-9, 0.5, 2.5)])
+def test_raw_bits_rejects_bad_input(args):
+    with pytest.raises(ValueError):
+        model.raw_bits(*args)
+
+
+def test_seed_needs_name():
+    with pytest.raises(ValueError):
+        model.seed_value("")
+    assert model.seed_value("a") != model.seed_value("b")

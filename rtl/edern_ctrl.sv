@@ -1,5 +1,5 @@
 // =============================================================================
-// edern_ctrl.sv    Edern start-up sequencer and bit handshake
+// edern_ctrl.sv    Edern start-up sequencer, SAR search and bit handshake
 // =============================================================================
 `timescale 1ns / 1ps
 
@@ -20,17 +20,27 @@ module edern_ctrl (
 );
 
     localparam int SETTLE_CYCLES = 320;
-    localparam int CAL_PERIODS   = 7;
     localparam int BIT_DELAY     = 3;
-    localparam logic [4:0] CODE_RESET = 5'd16;
 
-    typedef enum logic [2:0] {
-        IDLE    = 3'd0,
-        SETTLE  = 3'd1,
-        DISCARD = 3'd2,
-        COUNT   = 3'd3,
-        WARMUP  = 3'd4,
-        RUN     = 3'd5
+    localparam logic [4:0] CODE_RESET    = 5'd16;
+    localparam logic [4:0] CODE_MIN      = 5'd0;
+    localparam logic [4:0] CODE_MAX      = 5'd31;
+    localparam logic [6:0] COUNT_TARGET  = 7'd64;
+    localparam logic [6:0] COUNT_LOW     = 7'd62;
+    localparam logic [6:0] COUNT_HIGH    = 7'd66;
+    localparam logic [6:0] COUNT_FULL    = 7'd127;
+    localparam logic [9:0] STALL_CYCLES  = 10'd512;
+
+    typedef enum logic [3:0] {
+        IDLE    = 4'd0,
+        SETTLE  = 4'd1,
+        DISCARD = 4'd2,
+        ARM     = 4'd3,
+        COUNT   = 4'd4,
+        GAP     = 4'd5,
+        WARMUP  = 4'd6,
+        RUN     = 4'd7,
+        FAIL    = 4'd8
     } state_t;
 
     // -------------------------------------------------------------------------
@@ -54,28 +64,61 @@ module edern_ctrl (
 
     logic [2:0] slow_sync;
     logic       slow_rise;
+    logic       slow_fall;
 
     always_ff @(posedge clk_ref or negedge rst_n)
         if (!rst_n) slow_sync <= 3'b000;
         else        slow_sync <= {slow_sync[1:0], slow};
 
     assign slow_rise = slow_sync[1] & ~slow_sync[2];
+    assign slow_fall = ~slow_sync[1] & slow_sync[2];
 
     // -------------------------------------------------------------------------
-    // Sequencer
+    // Sequencer and SAR
     // -------------------------------------------------------------------------
 
     state_t     state;
     logic [8:0] settle_count;
-    logic [2:0] period_count;
+    logic [6:0] period_count;
+    logic [9:0] stall_count;
+    logic [4:0] trial;
+    logic [4:0] code_reg;
+    logic       rising;
+    logic       checking;
+
+    // A count runs between two edges of the polarity in rising, and the
+    // next one starts at the following edge of the other polarity.
+    logic count_edge;
+    logic watched;
+    logic stalled;
+    logic kept;
+    logic [4:0] decided;
+    logic [6:0] count_next;
+
+    assign count_edge = rising ? slow_rise : slow_fall;
+    assign watched    = state == DISCARD || state == ARM || state == COUNT || state == GAP ||
+                        state == WARMUP || state == RUN;
+    assign stalled    = watched && !(slow_rise || slow_fall) && stall_count == STALL_CYCLES - 10'd1;
+    assign kept       = period_count >= COUNT_TARGET;
+    assign decided    = kept ? code_reg : code_reg & ~trial;
+    assign count_next = period_count == COUNT_FULL ? COUNT_FULL : period_count + 7'd1;
 
     always_ff @(posedge clk_ref or negedge rst_n)
         if (!rst_n) begin
             state        <= IDLE;
             settle_count <= '0;
             period_count <= '0;
+            stall_count  <= '0;
+            trial        <= 5'b10000;
+            code_reg     <= CODE_RESET;
+            rising       <= 1'b1;
+            checking     <= 1'b0;
         end else begin
-            case (state)
+            if (!watched || slow_rise || slow_fall) stall_count <= '0;
+            else                                    stall_count <= stall_count + 10'd1;
+
+            if (stalled) state <= FAIL;
+            else case (state)
                 IDLE: state <= SETTLE;
 
                 SETTLE:
@@ -85,33 +128,84 @@ module edern_ctrl (
                 // The first rising edge ends the ramp from VREF and starts no
                 // whole period.
                 DISCARD:
-                    if (slow_rise) state <= COUNT;
+                    if (slow_rise) state <= ARM;
 
-                COUNT:
+                ARM:
                     if (slow_rise) begin
-                        if (period_count == CAL_PERIODS - 1) state <= WARMUP;
-                        else period_count <= period_count + 3'd1;
+                        state        <= COUNT;
+                        rising       <= 1'b1;
+                        period_count <= 7'd1;
                     end
 
-                // The ring starts here; the first rising edge after it gives
-                // no bit, because the tff has not toggled long enough.
+                COUNT:
+                    if (!count_edge) period_count <= count_next;
+                    else if (checking) begin
+                        if ((code_reg == CODE_MIN && period_count < COUNT_LOW) ||
+                            (code_reg == CODE_MAX && period_count > COUNT_HIGH))
+                            state <= FAIL;
+                        else
+                            state <= WARMUP;
+                    end else if (trial == 5'd1) begin
+                        code_reg <= decided;
+                        if (decided == CODE_MIN || decided == CODE_MAX) begin
+                            state    <= GAP;
+                            rising   <= !rising;
+                            checking <= 1'b1;
+                        end else
+                            state <= WARMUP;
+                    end else begin
+                        code_reg <= decided | trial >> 1;
+                        trial    <= trial >> 1;
+                        state    <= GAP;
+                        rising   <= !rising;
+                    end
+
+                // The new code takes over within the half period that ends
+                // here, so the next count starts on a settled ramp.
+                GAP:
+                    if (count_edge) begin
+                        state        <= COUNT;
+                        period_count <= 7'd1;
+                    end
+
+                // The ring starts here, and the first rising edge after it
+                // gives no bit because the tff has not toggled long enough.
                 WARMUP:
                     if (slow_rise) state <= RUN;
 
-                RUN: state <= RUN;
+                RUN:  state <= RUN;
+                FAIL: state <= FAIL;
 
                 default: state <= IDLE;
             endcase
         end
 
+    // -------------------------------------------------------------------------
+    // Output decode
+    // -------------------------------------------------------------------------
+
     always_comb begin
-        bias_en  = state != IDLE;
-        pre      = state == IDLE || state == SETTLE;
-        cal      = state != WARMUP && state != RUN;
-        ring_en  = state == WARMUP || state == RUN;
-        cal_done = ring_en;
+        bias_en  = 1'b1;
+        pre      = 1'b0;
+        cal      = 1'b1;
+        ring_en  = 1'b0;
         cal_fail = 1'b0;
-        code     = CODE_RESET;
+        code     = code_reg;
+        case (state)
+            SETTLE:                     pre = 1'b1;
+            DISCARD, ARM, COUNT, GAP:   ;
+            WARMUP, RUN: begin
+                cal     = 1'b0;
+                ring_en = 1'b1;
+            end
+            FAIL:                       cal_fail = 1'b1;
+            default: begin
+                bias_en = 1'b0;
+                pre     = 1'b1;
+                code    = CODE_RESET;
+            end
+        endcase
+        cal_done = ring_en;
     end
 
     // -------------------------------------------------------------------------
@@ -130,8 +224,8 @@ module edern_ctrl (
             valid     <= 1'b0;
         end else begin
             bit_delay <= {bit_delay[BIT_DELAY-2:0], slow_rise && state == RUN};
-            valid     <= bit_delay[BIT_DELAY-1];
-            if (bit_delay[BIT_DELAY-1]) bit_out <= sample;
+            valid     <= bit_delay[BIT_DELAY-1] && state == RUN;
+            if (bit_delay[BIT_DELAY-1] && state == RUN) bit_out <= sample;
         end
 
 endmodule

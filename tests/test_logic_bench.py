@@ -1,0 +1,84 @@
+# =============================================================================
+# test_logic_bench.py    parser of the edern_ctrl testbench logs
+# =============================================================================
+import pytest
+
+from edern.logic_bench import BENCHES, BenchError, parse_log, summarize
+
+CASES = ("search_t16_2p00", "code0_kept", "run_levels")
+
+LOG = """\
+case search_t16_2p00 PASS runs=1000 cal_fail=0 outside=0 timeouts=0 residual_min=0.0000 residual_max=0.0250 residual_mean=0.0029
+case code0_kept FAIL runs=40 wrong=2 cal_fail=0 ended_at_0=38 ended_at_1=2
+case run_levels PASS runs=8 bits=96 level_errors=0 first_valid_us=33.29
+end of bench
+edern_ctrl_tb.sv:451: $finish called at 91197765625 (1ps)
+"""
+
+RESET_LOG = """\
+case reset_en_low PASS unknowns=0
+case reset_release FAIL unknowns=3
+end of bench
+"""
+
+
+def test_known_log_gives_known_results():
+    results = parse_log(LOG, CASES)
+    assert results["search_t16_2p00"] == (True, {
+        "runs": "1000", "cal_fail": "0", "outside": "0", "timeouts": "0",
+        "residual_min": "0.0000", "residual_max": "0.0250", "residual_mean": "0.0029"})
+    assert results["code0_kept"][0] is False
+    assert results["code0_kept"][1]["ended_at_1"] == "2"
+
+
+def test_failed_case_and_unknowns_are_counted():
+    results = parse_log(LOG, CASES)
+    results.update(parse_log(RESET_LOG, ("reset_en_low", "reset_release")))
+    assert summarize(results) == (2, 3)
+
+
+def test_all_passing_gives_zero():
+    log = LOG.replace("code0_kept FAIL", "code0_kept PASS")
+    results = parse_log(log, CASES)
+    results.update(parse_log(RESET_LOG.replace("FAIL unknowns=3", "PASS unknowns=0"),
+                             ("reset_en_low", "reset_release")))
+    assert summarize(results) == (0, 0)
+
+
+def test_missing_case_fails():
+    log = "\n".join(line for line in LOG.splitlines() if "run_levels" not in line)
+    with pytest.raises(BenchError, match="run_levels"):
+        parse_log(log, CASES)
+
+
+def test_garbled_case_line_fails():
+    log = LOG.replace("case code0_kept FAIL runs=40", "case code0_kept FAILED runs = 40")
+    with pytest.raises(BenchError, match="unparsed"):
+        parse_log(log, CASES)
+
+
+def test_repeated_case_fails():
+    log = LOG.replace("end of bench", "case run_levels PASS runs=8\nend of bench")
+    with pytest.raises(BenchError, match="twice"):
+        parse_log(log, CASES)
+
+
+def test_log_cut_short_fails():
+    with pytest.raises(BenchError, match="end line"):
+        parse_log(LOG.replace("end of bench", ""), CASES)
+
+
+def test_empty_log_fails():
+    with pytest.raises(BenchError):
+        parse_log("", CASES)
+
+
+def test_reset_case_without_count_fails():
+    results = parse_log(RESET_LOG.replace("unknowns=3", "bits=3"), ("reset_en_low", "reset_release"))
+    with pytest.raises(BenchError, match="unknowns"):
+        summarize(results)
+
+
+def test_every_case_has_a_unique_name():
+    names = [name for _, expected in BENCHES.values() for name in expected]
+    assert len(names) == len(set(names))

@@ -166,3 +166,21 @@ mismatch: venv netlists logic layout
 noise-check: venv netlists
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim checks/noise_check.toml noise_check \
 	    --corner tt -j 1 --out build/noise_check/sim
+
+# -----------------------------------------------------------------------------
+# Datasheet plots, outside CI
+# -----------------------------------------------------------------------------
+
+# The trim bench runs once at each corner without mismatch; the other plots
+# read the folder of a sign-off run (RUN), and LABEL names that run.
+RUN   ?= build/signoff/edern
+LABEL ?= $(error LABEL must name the run, for example LABEL="CI run of commit abc1234")
+
+.PHONY: datasheet-runs plots
+
+datasheet-runs: venv netlists
+	$(SIGNOFF_SIM) signoff/edern.toml trim --corner tt,ss_cold,ff_hot --samples 0 -j 3 \
+	    --out build/datasheet/trim
+
+plots: venv
+	$(PYTHON) doc/plots.py --run $(RUN) --trim build/datasheet/trim --label "$(LABEL)"

@@ -93,6 +93,14 @@ while code < 32
   let code = code + 1
 end
 
+* period of every code, for the datasheet's plot
+let code = 0
+while code < 32
+  let period_us = periods[code]*1e6
+  echo "period of code $&code: $&period_us us"
+  let code = code + 1
+end
+
 * figures, each only when its periods were measured
 if periods[0] > 0
   let ts_code0_us = periods[0]*1e6

@@ -43,13 +43,14 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option noinit
-save v(vdd) v(en) v(bit) v(valid) v(cal_done) v(xtrng.slow) v(xtrng.xcore.slow_int) v(xtrng.xcore.tff_q)
+save v(vdd) v(en) v(bit) v(valid) v(cal_done) v(cal_fail) v(code4) v(code3) v(code2) v(code1) v(code0) v(xtrng.slow) v(xtrng.xcore.slow_int) v(xtrng.xcore.tff_q)
 + v(xtrng.ctl_bias_en) v(xtrng.ctl_pre) v(xtrng.ctl_cal) v(xtrng.ctl_ring_en) v(xtrng.xcore.vtri) i(vdd)
-* Stop at EN + 50 us, which holds the first bit and four periods after it
-* at every corner. The step cap of 0.4 ns bounds the steps between edges,
-* and the edges themselves are resolved far finer by the step control.
-tran 0.4n 52u 0 0.4n
-wrdata whole.txt v(vdd) v(en) v(bit) v(valid) v(cal_done) v(xtrng.xcore.slow_int) v(xtrng.xcore.tff_q)
+* Stop at EN + 44 us, which holds the first bit and four periods after it
+* at every corner. No step cap is set: the ring's and the clock's edges set
+* the step, and a cap of 0.4 ns only tripled the points before the ring starts.
+tran 10n 46u
+wrdata whole.txt v(vdd) v(en) v(bit) v(valid) v(cal_done) v(cal_fail) v(code4) v(code3) v(code2) v(code1) v(code0)
++ v(xtrng.xcore.slow_int) v(xtrng.xcore.tff_q)
 + v(xtrng.ctl_bias_en) v(xtrng.ctl_pre) v(xtrng.ctl_cal) v(xtrng.ctl_ring_en) v(xtrng.xcore.vtri) i(vdd)
 .endc
 .end

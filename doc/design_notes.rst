@@ -93,6 +93,20 @@ Each failure met while designing Edern is listed below with its cause and its fi
    With EN low the whole bench draws 0.014 uA beside IBIAS at tt and 0.006 uA at ss_cold, but 2.80 uA at ff_hot (CI run of commit 735a627), against an aim of 1 uA. No SLOW edge comes while EN is low at any corner. The excess at ff_hot was not traced to a device; subthreshold and junction leakage of the off mirror and starving devices at 105 C is the likely part. It is left as it is, because no row limits it.
 
 
+1.28 Trim bench spent a fifth of its time finding edges
+   The trim bench found the two rising SLOW edges of each code with a loop over every time point in ngspice's control language, which took about 17 s of the 90 s that one sample ran at tt. Two meas statements with a delay now find the same edges, and the figures are unchanged (2.8855 us, 1.3485 us and 3.44 % at tt, `signoff sim signoff/edern.toml trim --corner tt --samples 0` before and after). A sample takes 73 s.
+
+1.29 Logic bench expected code 0 where the search rightly kept code 1
+   The first logic bench failed its case with T(0) = 2.05 us and T(1) = 1.97 us, because 2 of 40 searches ended at code 1. T(1) is 63.04 CLK_REF cycles, so with the reference phase and 5 ns of count jitter code 1 counts 64 in a few percent of searches and is kept, as the largest code counting at least 64. That is the search as specified, with a residual of -1.5 %, and the case's first expectation had assumed a fixed count of 63. The case now accepts code 0 or code 1 without CAL_FAIL; its inputs are unchanged, and its line still prints how many searches ended at each code.
+
+1.30 The flow's first timing counts port delays from the ideal clock
+   The flow script (flow/run.sh) meets setup and hold at the slow and fast corners with the 5 % derate, but its input and output delays count from the ideal clock edge rather than from the clock tree's mean arrival, and its final timing reads the flow's one extracted SPEF at both corners. The conb_1 spacing trap of the sky130hd notes is not handled, and the flow's GDS has not been checked by Magic's or KLayout's DRC. These stand as they are, because the logic is judged by the flow's own slack and routing figures and is not signed off as a drawn block.
+
+
+1.31 Whole bench took 35 to 40 CPU-minutes a corner
+   The whole bench ran 52 us with a step cap of 0.4 ns and took 35 to 40 CPU-minutes a corner in CI, against an aim of 5, so a CI run took 71 minutes. ngspice's own accounting (rusage) on short decks at tt shows that about 80 % of the time is device evaluation, about 2 ms for each Newton iteration of the roughly 330 kit devices. Three things set the number of iterations. The step cap forced 2,500 points per microsecond before the ring starts (an 8 us start-up deck took 55,500 iterations with the cap and 22,000 without it). The running ring needs about 1,000 points per microsecond on its own and 1,600 with the reference clock's edges beside it. The d_cosim logic and its bridges multiply that by about three (a 4 us deck of edern_core with the ring running took 30,800 iterations alone, 39,600 with the clock source and 112,000 with the clock through d_cosim, whose events cut and reject steps). The bench now runs without a step cap and stops at EN + 44 us. A run at tt without the cap, stopping at EN + 42 us, took 22.5 CPU-minutes on a loaded machine and gave the same kind of result (5 true bits, no false one, T_S 2.038 us, code 13). A cap of 2 ns was tried first and was stopped after 32 CPU-minutes without an end. The d_cosim cost was left as it is, because the logic must run as the RTL and the clock must come from the bench.
+
+
 2. Attempts at missed limits
 ----------------------------
 
@@ -358,3 +372,43 @@ The amplifier's output spreads by 0.125 V (sigma) with its offset times 100, whi
      - jitter
      - sigma_ratio 0.064 (count jitter 155.6 ns)
      - far below 2
+
+8. Calibration logic and flow
+-----------------------------
+
+The logic bench (tests/logic, run by `python3 -m edern.logic_bench`) drives edern_ctrl from a behavioural slow loop whose T(code) follows the DAC law I(code) = I0 + ILSB (16 b4 + (1 + 0.5 b4) CODE[3:0]) with ILSB = 0.04 I0, with single codes overridden by a case. Each half period gets seeded Gaussian jitter, 5 ns per period while CAL is high and 7.5 % of T_S while it is low. The table below gives every case of one run on commit 2a532cb (logic.failures 0, logic.reset_unknowns 0). A residual is the final T_S over 2.0 us, less one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Case
+     - Result
+   * - T(16) = 1.25 us, 1,000 seeds
+     - no CAL_FAIL, residual -1.44 % to +2.50 % (mean +2.10 %)
+   * - T(16) = 2.00 us, 1,000 seeds
+     - no CAL_FAIL, residual 0.00 % to +2.50 % (mean +0.29 %)
+   * - T(16) = 2.84 us, 1,000 seeds
+     - no CAL_FAIL, residual -1.32 % to +1.25 % (mean +1.02 %)
+   * - T(0) = 2.05 us, T(1) = 1.97 us, 40 runs
+     - no CAL_FAIL, 38 end at code 0 and 2 at code 1 (section 1.29)
+   * - T(0) = 1.7 us, 40 runs
+     - CAL_FAIL in every run
+   * - T(31) = 1.99 us and 2.05 us, 40 runs each
+     - no CAL_FAIL; 30 and 40 end at code 31, the rest at 30
+   * - T(31) = 2.5 us, 40 runs
+     - CAL_FAIL in every run
+   * - T(1) = 1.99 us, T(0) = 2.08 us, 16 CLK_REF phases, 40 runs
+     - no CAL_FAIL, 15 end at code 0 and 25 at code 1
+   * - SLOW stalled high and low, in the search and while bits flow
+     - CAL_FAIL 514.1 to 514.9 cycles after the last edge, VALID low after
+   * - EN released at 16 phases; EN dropped in the search and while bits flow
+     - code 18 every time; every output at its reset level while EN is low
+   * - run-mode levels, 8 runs, 96 bits
+     - CAL, PRE, RING_EN and BIAS_EN at run-mode levels on every cycle, one VALID per rising SLOW edge with BIT equal to SAMPLE, first VALID at most 33.29 us after EN with T(16) = 2.84 us
+   * - reset test, EN low and cycles 2 to 16 after its release
+     - no unknown output bit
+
+With the planted fault search_wrong_side (a trial bit kept when its count is under 64) the same bench reports 10 failures. Yosys (`read_slang` and `synth`) gives 57 flip-flops and 246 generic cells with no latch.
+
+The flow script (flow/run.sh) takes edern_ctrl through the stock OpenROAD flow for sky130_fd_sc_hd at 32 MHz with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty, a 0.95 and 1.05 derate and a fixed seed. One run on the search's RTL gave a worst setup slack of 15.90 ns, a worst hold slack of 0.116 ns (fast corner) and 0 routing and antenna violations, with 254 cells after synthesis and 416 after the flow, in 223 s on two cores. The flow's power report at its default switching activity gives 160 uW at the slow corner and 231 uW at the fast one, which is an upper bound for a block whose counter and synchronisers are most of its toggling; whole.idd_ua does not include the logic.

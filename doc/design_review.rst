@@ -9,7 +9,7 @@ Edern design review
 1. Findings
 -----------
 
-The plan of Edern was read against the specification before design work, by readers with no part in it, and again after its first fixes. Each finding below was a case worked through the plan that failed. The table gives the case, its severity, the fix now in the design and the bench or run that covers it. A "not built" entry names a part that stands in signoff/pending. The cases of the second reading of the plan (CAL_FAIL at codes 0 and 31, the whole-circuit rows passing with the ring stopped or the noise shorted, and noise in the calibration counts) are findings 14 to 16. Finding 20 came later, from the first run of the whole bench, and changed the DAC that the plan sized. Findings 21 to 25 came from the review of the first circuit, read as netlists and waveforms and run on a clean clone, and findings 26 and 27 from a reading of the plan for the second and third releases.
+The plan of Edern was read against the specification before design work, by readers with no part in it, and again after its first fixes. Each finding below was a case worked through the plan that failed. The table gives the case, its severity, the fix now in the design and the bench or run that covers it. A "not built" entry names a part that stands in signoff/pending. The cases of the second reading of the plan (CAL_FAIL at codes 0 and 31, the whole-circuit rows passing with the ring stopped or the noise shorted, and noise in the calibration counts) are findings 14 to 16. Finding 20 came later, from the first run of the whole bench, and changed the DAC that the plan sized. Findings 21 to 25 came from the review of the first circuit, read as netlists and waveforms and run on a clean clone, and findings 26 to 28 from a reading of the plan for the second and third releases.
 
 .. list-table::
    :header-rows: 1
@@ -29,7 +29,7 @@ The plan of Edern was read against the specification before design work, by read
      - One-period SAR counts carry the jitter
      - serious
      - CAL shorts VTH to VREF during the search
-     - whole bench (CAL held through calibration); the jittered logic bench waits for the SAR, not built
+     - logic bench (tests/logic), searches over 1,000 seeds of 5 ns count jitter at T(16) of 1.25, 2.0 and 2.84 us, with the residual printed (design notes, section 8); whole bench with the search at every corner
    * - 3
      - PMOS input pairs lack headroom at ss_cold
      - serious
@@ -74,7 +74,7 @@ The plan of Edern was read against the specification before design work, by read
      - EN released asynchronously, no reset at power-up
      - serious
      - EN is the reset, held low by the chip while VDD ramps, released through two flip-flops; unused states decode to reset
-     - whole bench (VDD ramp, EN released at 2 us); the Icarus reset test is not built
+     - whole bench (VDD ramp, EN released at 2 us); Icarus reset test with EN low and for 16 cycles after its release; logic bench with EN released at 16 phases against CLK_REF and dropped in the search and while bits flow
    * - 12
      - The ring has six inversions and latches
      - blocking
@@ -84,17 +84,17 @@ The plan of Edern was read against the specification before design work, by read
      - Supply table does not add up
      - minor
      - Table resummed; the logic's share comes from the flow
-     - whole bench idd_ua at typical; flow not built
+     - whole bench idd_ua at typical, logic excluded; the flow's power report at its default switching activity (design notes, section 8)
    * - 14
      - CAL_FAIL at codes 0 and 31 rejects good parts, since code 0 is never counted
      - serious
      - A search ending at 0 or 31 counts one more period there
-     - not built (SAR and CAL_FAIL)
+     - logic bench cases T(0) = 2.05 with T(1) = 1.97 us, T(0) = 1.7 us, T(31) = 1.99, 2.05 and 2.5 us (design notes, section 8)
    * - 15
      - Whole-circuit rows pass with the ring stopped or the noise shorted out
      - serious
      - A bit counts only if the tff toggled ten times since the last bit and BIT equals the tff state at the SLOW edge; jitter .noise on edern_core at run-mode levels
-     - whole bench bits; jitter bench on edern_core; make review-cases runs copies with RING_EN inverted and with the sampler's data tied low (design notes, section 7)
+     - whole bench bits; jitter bench on edern_core; make review-cases runs copies with RING_EN inverted and with the sampler's data tied low (design notes, section 7); logic bench checks CAL, PRE, RING_EN and BIAS_EN at their run-mode levels on every cycle while bits flow
    * - 16
      - Shorting VTH to VREF leaves amplified noise in the calibration counts
      - serious
@@ -104,7 +104,7 @@ The plan of Edern was read against the specification before design work, by read
      - The CAL_FAIL window rejects good parts that end at code 0
      - serious
      - Only the lower bound is checked at code 0, only the upper at 31
-     - not built (SAR and CAL_FAIL)
+     - logic bench case T(1) = 1.99 with T(0) = 2.08 us at 16 CLK_REF phases (design notes, section 8)
    * - 18
      - whole.bits counts bits from a stuck sampler
      - serious
@@ -148,10 +148,15 @@ The plan of Edern was read against the specification before design work, by read
    * - 26
      - The OTA mirror-diode fault can't fail ota_phase_margin, because a diode-loaded buffer has a loop gain near 1
      - serious
-     - The fault is aimed at trim_code31 (VTRI then follows the capacitor with a gain near 0.55 and T_S grows)
-     - [[fault]] ota_mirror_diode in signoff/edern.toml, caught by signoff run
+     - The fault is aimed at trim_code31 (VTRI then follows the capacitor with a gain near 0.55 and T_S grows) and at model_agreement, since the model has no OTA term
+     - [[fault]] ota_mirror_diode (trim_code31) and ota_mirror_diode_model (model_agreement) in signoff/edern.toml, caught by signoff run
    * - 27
      - The sampler-from-ring fault fails bit_bias only for a lopsided ring
      - serious
      - The fault is aimed at function_typical, since BIT then leaves the tff state
      - [[fault]] sampler_from_ring in signoff/edern.toml, caught by signoff run
+   * - 28
+     - The bit-test stretch row fails for an ideal source, since 180 P-values at 0.01 all pass only 16 % of the time
+     - serious
+     - A test passes at a corner by the proportion rule of NIST SP 800-22 section 4.2.1 (19 of 20 sequences), every P-value listed, and test_misses counts the test and corner pairs that fail it
+     - tests/test_bit_tests.py, numpy's generator scored under both rules; model bench prints every P-value and test_misses at each corner

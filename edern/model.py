@@ -3,8 +3,9 @@
 # =============================================================================
 """Python model of Edern.
 
-The loop period comes from the pump current, the timing capacitance and the
-comparator's window and delay, with the OTA taken as an ideal unity buffer.
+The loop period comes from the pump current, the timing capacitance, the
+comparator's window and delay and the pump's switching charge, with the OTA
+taken as an ideal unity buffer.
 The search, the noise shift of the mean period, the period jitter and the
 raw bit follow from it.
 """
@@ -80,47 +81,133 @@ def fit_dac(codes, currents):
 # Comparator window and delay
 # -----------------------------------------------------------------------------
 
-def window_and_delay(slopes, upper_levels, lower_levels):
-    """Threshold window VH (V) and delays t_up, t_down (s) from triangle runs.
+@dataclass
+class ComparatorFit:
+    """Switching levels of the comparator against the ramp slope s (V/s).
 
-    A triangle of slope s switches the comparator at V_hi + s t_up on its
-    rising side and at V_lo - s t_down on its falling side. A straight line
-    through two slopes or more gives VH = V_hi - V_lo and both delays.
+    The first stage integrates the overdrive of a ramp, so the overdrive
+    that it needs grows as the square root of the slope on top of a fixed
+    delay. Each side follows
+
+        V_up(s)   = v_high + a_up s   + k_up sqrt(s)
+        V_down(s) = v_low  - a_down s - k_down sqrt(s)
+
+    and its delay is t(s) = a + k / sqrt(s). VH = v_high - v_low is the
+    static window.
+    """
+    v_high: float
+    v_low: float
+    a_up: float
+    k_up: float
+    a_down: float
+    k_down: float
+
+    @property
+    def vh(self):
+        return self.v_high - self.v_low
+
+    def delay_up(self, slope):
+        return self.a_up + self.k_up / np.sqrt(slope)
+
+    def delay_down(self, slope):
+        return self.a_down + self.k_down / np.sqrt(slope)
+
+
+def comparator_fit(slopes, upper_levels, lower_levels):
+    """ComparatorFit from triangle runs at three slopes or more, least squares.
+
+    A triangle of slope s switches the comparator at V_up(s) on its rising
+    side and at V_down(s) on its falling side, both taken against the
+    threshold.
     """
     slopes = np.asarray(slopes, dtype=float)
     upper = np.asarray(upper_levels, dtype=float)
     lower = np.asarray(lower_levels, dtype=float)
-    if slopes.ndim != 1 or slopes.size < 2 or upper.shape != slopes.shape or lower.shape != slopes.shape:
-        raise ValueError("window fit needs two slopes or more, each with both switching levels")
-    if np.any(slopes <= 0) or np.ptp(slopes) == 0:
-        raise ValueError("triangle slopes must be positive and differ")
-    t_up, v_high = np.polyfit(slopes, upper, 1)
-    minus_t_down, v_low = np.polyfit(slopes, lower, 1)
-    vh = v_high - v_low
-    if not vh > 0:
-        raise ValueError(f"comparator window {vh * 1e3:.3g} mV is not positive")
-    return float(vh), float(t_up), float(-minus_t_down)
+    if slopes.ndim != 1 or upper.shape != slopes.shape or lower.shape != slopes.shape:
+        raise ValueError("window fit needs both switching levels at every slope")
+    if not (np.all(np.isfinite(upper)) and np.all(np.isfinite(lower))):
+        raise ValueError("switching levels must be finite")
+    if np.any(slopes <= 0) or np.unique(slopes).size < 3:
+        raise ValueError("window fit needs three different positive slopes")
+    design = np.column_stack([np.ones_like(slopes), slopes, np.sqrt(slopes)])
+    (v_high, a_up, k_up), *_ = np.linalg.lstsq(design, upper, rcond=None)
+    (v_low, a_down, k_down), *_ = np.linalg.lstsq(design, lower, rcond=None)
+    fit = ComparatorFit(float(v_high), float(v_low), float(a_up), float(k_up), float(-a_down), float(-k_down))
+    if not fit.vh > 0:
+        raise ValueError(f"comparator window {fit.vh * 1e3:.3g} mV is not positive")
+    if np.any(upper <= lower):
+        raise ValueError("upper switching level is not above the lower one")
+    return fit
+
+
+# -----------------------------------------------------------------------------
+# Charge pump switching charge
+# -----------------------------------------------------------------------------
+
+@dataclass
+class EdgeCharge:
+    """Charge that the pump puts on the capacitor beyond an ideal current
+    step at each SLOW edge, as q(I) = q0 + I t against the pump current I.
+
+    q_top is the overshoot at the upper turn (SLOW rising), counted into the
+    capacitor. q_bottom is the overshoot at the lower turn (SLOW falling),
+    counted out of it. q0 holds the switches' channel and overlap charge and
+    the mirror nodes' recharge, and t the switching delay after SLOW crosses
+    half supply.
+    """
+    q0_top: float
+    t_top: float
+    q0_bottom: float
+    t_bottom: float
+
+    def at(self, current):
+        return self.q0_top + current * self.t_top, self.q0_bottom + current * self.t_bottom
+
+
+NO_EDGE_CHARGE = EdgeCharge(0.0, 0.0, 0.0, 0.0)
+
+
+def fit_edge_charge(currents, top, bottom):
+    """EdgeCharge from the overshoot charges (C) measured at two pump
+    currents (A) or more, by a straight line through each side."""
+    currents = np.asarray(currents, dtype=float)
+    top = np.asarray(top, dtype=float)
+    bottom = np.asarray(bottom, dtype=float)
+    if currents.ndim != 1 or currents.size < 2 or top.shape != currents.shape or bottom.shape != currents.shape:
+        raise ValueError("edge charge fit needs two currents or more, each with both charges")
+    if np.any(currents <= 0) or np.ptp(currents) == 0:
+        raise ValueError("pump currents must be positive and differ")
+    if not (np.all(np.isfinite(top)) and np.all(np.isfinite(bottom))):
+        raise ValueError("edge charges must be finite")
+    t_top, q0_top = np.polyfit(currents, top, 1)
+    t_bottom, q0_bottom = np.polyfit(currents, bottom, 1)
+    return EdgeCharge(float(q0_top), float(t_top), float(q0_bottom), float(t_bottom))
 
 
 # -----------------------------------------------------------------------------
 # Slow period
 # -----------------------------------------------------------------------------
 
-def slow_period(i_up, i_down, capacitance, vh, t_up, t_down):
+def slow_period(i_up, i_down, capacitance, vh, t_up, t_down, q_top=0.0, q_bottom=0.0):
     """Mean loop period T_S in s, noise left out.
 
     i_up, i_down   pump currents of the rising and falling ramps (A)
     capacitance    timing capacitance C (F)
     vh             window VH seen by the capacitor voltage (V)
     t_up, t_down   comparator delays at the upper and lower turns (s)
+    q_top          pump overshoot charge at the upper turn, into C (C)
+    q_bottom       pump overshoot charge at the lower turn, out of C (C)
 
     With slopes s_u = i_up/C and s_d = i_down/C the ramp overshoots each
-    turn by its slope times the delay and starts the next ramp from there:
+    turn by its slope times the delay and starts the next ramp from there.
+    The pump's overshoot charge at a turn lengthens the ramp that follows
+    by that charge over its current:
 
         T_S = VH (1/s_u + 1/s_d) + t_up (1 + s_u/s_d) + t_down (1 + s_d/s_u)
+              + q_top/i_down + q_bottom/i_up
 
-    which for s_u = s_d = s is 2 (VH/s + 2 t_d). The OTA is an ideal unity
-    buffer here.
+    which for s_u = s_d = s and no charge is 2 (VH/s + 2 t_d). The OTA is an
+    ideal unity buffer here.
     """
     if not (i_up > 0 and i_down > 0 and capacitance > 0 and vh > 0):
         raise ValueError("currents, capacitance and window must be positive")
@@ -128,13 +215,22 @@ def slow_period(i_up, i_down, capacitance, vh, t_up, t_down):
         raise ValueError("comparator delays must not be negative")
     s_up = i_up / capacitance
     s_down = i_down / capacitance
-    return vh * (1 / s_up + 1 / s_down) + t_up * (1 + s_up / s_down) + t_down * (1 + s_down / s_up)
+    period = vh * (1 / s_up + 1 / s_down) + t_up * (1 + s_up / s_down) + t_down * (1 + s_down / s_up)
+    return period + q_top / i_down + q_bottom / i_up
 
 
-def code_periods(i0_up, lsb_up, i0_down, lsb_down, capacitance, vh, t_up, t_down):
-    """T_S (s) at each of the 32 codes."""
-    return np.array([slow_period(dac_current(code, i0_up, lsb_up), dac_current(code, i0_down, lsb_down),
-                                 capacitance, vh, t_up, t_down) for code in range(1 << CODE_BITS)])
+def code_periods(i0_up, lsb_up, i0_down, lsb_down, capacitance, comparator, edges=NO_EDGE_CHARGE):
+    """T_S (s) at each of the 32 codes, each turn's delay taken at the slope
+    of the ramp that reaches it and the edge charge at the mean current."""
+    periods = []
+    for code in range(1 << CODE_BITS):
+        i_up = dac_current(code, i0_up, lsb_up)
+        i_down = dac_current(code, i0_down, lsb_down)
+        q_top, q_bottom = edges.at((i_up + i_down) / 2)
+        periods.append(slow_period(i_up, i_down, capacitance, comparator.vh,
+                                   comparator.delay_up(i_up / capacitance),
+                                   comparator.delay_down(i_down / capacitance), q_top, q_bottom))
+    return np.array(periods)
 
 
 # -----------------------------------------------------------------------------

@@ -2,8 +2,9 @@
 # model_bench.py    model parameters from block runs, against the loop
 # =============================================================================
 """Model bench.  Short transistor runs at the corner give the pump current,
-the timing capacitance, the comparator's window and delay, the ring period,
-the sampled duty and the threshold noise.  The model built on them picks a
+the timing capacitance, the comparator's window and delay, the pump's charge
+at the SLOW edges, the ring period, the sampled duty and the threshold
+noise.  The model built on them picks a
 code, and one loop transient at that code checks its period.  The bits,
 bias and test figures are the model's.
 """
@@ -15,9 +16,9 @@ import numpy as np
 
 from edern import model
 from edern.bit_tests import misses, run_tests
-from edern.jitter_bench import INCLUDES, loop_period, noise_density
+from edern.jitter_bench import loop_period, noise_density
 from edern.spice import SimulationError, run_deck, signoff_paths
-from edern.waves import crossings, read_table
+from edern.waves import crossings, mean_between, read_table
 
 # -----------------------------------------------------------------------------
 # Settings
@@ -25,13 +26,23 @@ from edern.waves import crossings, read_table
 
 PUMP_CODES        = (0, 1, 15, 16, 31)
 AC_FREQUENCY_HZ   = 1e6
+TRIANGLE_CODES    = (0, 16, 31)
 TRIANGLE_SPAN_V   = 0.1
 TRIANGLE_HOLD_S   = 1e-6
+TRIANGLE_STEP     = "0.5n"
+EDGE_CODES        = (0, 31)
+EDGE_TIMES_S      = (0.5e-6, 1.5e-6, 2.5e-6)
+EDGE_GUARD_S      = 20e-9
+EDGE_SETTLE_S     = 200e-9
+EDGE_STEP         = "0.2n"
 RING_START_S      = 50e-9
-RING_RUN_S        = 600e-9
-EDGE_PHASES       = 12
-EDGE_SPAN         = 0.06
+RING_RUN_S        = 400e-9
+DUTY_SPAN         = 0.04
 SAMPLE_WIDTH_S    = 8e-9
+DUTY_PROBES       = 6
+DUTY_ROUNDS       = 6
+DUTY_STEP_S       = 20e-12
+PROBE_STEP        = "20p"
 BITS              = 200_000
 SEQUENCES         = 20
 SEQUENCE_BITS     = 10_000
@@ -125,6 +136,93 @@ echo "cnode $&cnode"
 
 
 # -----------------------------------------------------------------------------
+# Pump charge at the SLOW edges
+# -----------------------------------------------------------------------------
+
+def edge_charge(time, current, top, bottom, stop):
+    """Overshoot charges (C) of the pump at an upper turn (SLOW rising at
+    top) and the lower turn that follows (SLOW falling at bottom), from its
+    output current into a held node, stop being the end of the record.
+
+    Each is the charge beyond an ideal step between the settled currents,
+    q_top counted into the node and q_bottom out of it. The settled up and
+    down currents are the averages over EDGE_SETTLE_S ending EDGE_GUARD_S
+    before top and before bottom, and each charge is taken from EDGE_GUARD_S
+    before its edge to EDGE_GUARD_S before the next, so that the slow
+    settling of the pump's mirror is counted.
+    """
+    guard, settle = EDGE_GUARD_S, EDGE_SETTLE_S
+    if not (time[0] <= top - settle and top + settle < bottom and bottom + settle < stop <= time[-1]):
+        raise ValueError("edge record too short or edges out of order")
+    i_up = mean_between(time, current, top - settle, top - guard)
+    i_down = mean_between(time, current, bottom - settle, bottom - guard)
+    if not (i_up > 0 and i_down < 0):
+        raise SimulationError("pump current has the wrong sign around a SLOW edge")
+
+    def excess(start, edge, end, before, after):
+        total = mean_between(time, current, start, end) * (end - start)
+        return total - before * (edge - start) - after * (end - edge)
+
+    q_top = excess(top - guard, top, bottom - guard, i_up, i_down)
+    q_bottom = -excess(bottom - guard, bottom, stop - guard, i_down, i_up)
+    return q_top, q_bottom, (i_up - i_down) / 2
+
+
+def edge_charges(paths, vdd):
+    """Overshoot charges at EDGE_CODES, with SLOW driven through a kit
+    buffer and loaded as in the loop, and the pump output held at VREFQ."""
+    header, netlist, folder = paths
+    top, bottom, stop = EDGE_TIMES_S
+    lines = [bias_header(vdd, ("dac",))]
+    for bit in range(5):
+        lines.append(f"VC{bit}  c{bit}_s  0  0\nRC{bit}  c{bit}_s  c{bit}  1k")
+    lines.append(f"""
+VSLOW   slow_s  0        pwl(0 0 {top - 0.5e-9:.6e} 0 {top + 0.5e-9:.6e} {vdd} {bottom - 0.5e-9:.6e} {vdd} {bottom + 0.5e-9:.6e} 0)
+XDRV    slow_s 0 0 vdd vdd slow        sky130_fd_sc_hd__buf_2
+CW_SLOW slow    0        13f
+XBSLOW  slow 0 0 vdd vdd slow_buf      sky130_fd_sc_hd__buf_2
+CBUF    slow_buf 0       5f
+XSAMP   vdd 0 0 vdd slow sample        sampler
+CSAMP   sample  0        5f
+VPRE    pre_s   0        0
+RPRE    pre_s   pre      1k
+XDAC    vdd 0 ib_dac c0 c1 c2 c3 c4 ipump  idac
+XPUMP   vdd 0 ipump slow pre vref out      charge_pump
+XCAP    out 0                              timing_cap
+CW_VTRI out 0  5f
+VHOLD   out 0  dc {0.28 * vdd:.4f}
+CW_IPUMP ipump 0 3f
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+let hold = v(vrefq)
+alter vhold dc = $&hold
+save v(slow) vhold#branch""")
+    for code in EDGE_CODES:
+        for bit in range(5):
+            lines.append(f"alter vc{bit} dc = {vdd if code >> bit & 1 else 0}")
+        lines.append(f"tran {EDGE_STEP} {stop:.6e} 0 {EDGE_STEP}\nwrdata edge_{code}.txt v(slow) vhold#branch")
+    lines.append(".endc")
+    run_deck(folder, "edge", "\n".join(lines), header, netlist)
+
+    currents, tops, bottoms = [], [], []
+    for code in EDGE_CODES:
+        table = read_table(folder / f"edge_{code}.txt")
+        rises = crossings(table["time"], table["v(slow)"], vdd / 2, "rise")
+        falls = crossings(table["time"], table["v(slow)"], vdd / 2, "fall")
+        if rises.size != 1 or falls.size != 1:
+            raise SimulationError(f"edge run at code {code}: {rises.size} rising and {falls.size} falling SLOW edges")
+        time = table["time"]
+        q_top, q_bottom, current = edge_charge(time, table["vhold#branch"], rises[0], falls[0], time[-1])
+        currents.append(current)
+        tops.append(q_top)
+        bottoms.append(q_bottom)
+    return currents, tops, bottoms
+
+
+# -----------------------------------------------------------------------------
 # Comparator window and delay
 # -----------------------------------------------------------------------------
 
@@ -166,7 +264,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(inp) v(vrefq) v(slow)
-tran 2n {stop:.6e} 0 2n
+tran {TRIANGLE_STEP} {stop:.6e} 0 {TRIANGLE_STEP}
 let diff = v(inp) - v(vrefq)
 wrdata window.txt diff v(slow)
 .endc
@@ -236,8 +334,8 @@ def ring_run(paths, vdd, name, slow, stop, step="20p"):
 
 
 def ring_period(paths, vdd):
-    """T_F from the ring's rising edges, the Q rises of the tff and the
-    share of its period that Q is high."""
+    """T_F from the ring's rising edges, the Q rises and falls of the tff,
+    and the tff's own period and high time."""
     table = ring_run(paths, vdd, "ring", "0", RING_RUN_S)
     rises = crossings(table["time"], table["v(fast)"], vdd / 2, "rise")
     if rises.size < 13:
@@ -247,72 +345,151 @@ def ring_period(paths, vdd):
     if q_rises.size < 6:
         raise SimulationError(f"tff gave {q_rises.size} rising edges")
     highs = [q_falls[q_falls > rise][0] - rise for rise in q_rises[2:-1]]
-    periods = np.diff(q_rises[2:])
-    return (rises[12] - rises[2]) / 10, q_rises, float(np.sum(highs) / np.sum(periods))
+    q_period = (q_rises[-1] - q_rises[2]) / (q_rises.size - 3)
+    return (rises[12] - rises[2]) / 10, q_rises, q_falls, q_period, float(np.mean(highs))
 
 
-def sampled_phases(paths, vdd, name, phases, first_rise, period):
-    """Sample the tff at the given phases, in their order, one per tff
-    period from two periods after first_rise; returns measured phases and
-    sampled levels."""
-    edges = []
-    for slot, phase in enumerate(phases):
-        edges.append(first_rise + (2 + slot) * period + phase * period)
+def extended(edges, period, count):
+    """Edge times continued at the tff period up to count entries."""
+    edges = np.asarray(edges, dtype=float)
+    extra = edges[-1] + period * np.arange(1, max(count - edges.size, 0) + 1)
+    return np.concatenate([edges, extra])
+
+
+def probe_run(paths, vdd, name, rise_offsets, fall_offsets, q_rises, q_falls, period, lag=0.0):
+    """Sample the tff once per period, alternately just after a Q rise and
+    just after a Q fall of the free-running ring, at the given offsets (s)
+    from those edges, each SLOW source edge placed lag (s) early to make up
+    for its buffer. Returns the offsets measured from the run's own Q edges
+    and the sampled levels, as (rise offsets, rise levels, fall offsets,
+    fall levels), then the run's Q rises and falls and the buffer's lag."""
+    if len(rise_offsets) != len(fall_offsets) or not len(rise_offsets):
+        raise ValueError("probes come in rise and fall pairs")
+    slots = 2 * len(rise_offsets)
+    rises = extended(q_rises, period, 2 + slots + 2)
+    falls = extended(q_falls[q_falls > q_rises[0]], period, 2 + slots + 2)
+    edges, kinds = [], []
+    for slot in range(slots):
+        cycle = 2 + slot
+        if slot % 2 == 0:
+            edges.append(rises[cycle] + rise_offsets[slot // 2] - lag)
+        else:
+            edges.append(falls[cycle] + fall_offsets[slot // 2] - lag)
+        kinds.append(slot % 2 == 0)
+    if np.any(np.diff(edges) < SAMPLE_WIDTH_S + 4e-9):
+        raise ValueError("probe edges too close together")
+
     points = ["0 0"]
     for edge in edges:
-        points.append(f"{edge - 0.5e-9:.6e} 0 {edge + 0.5e-9:.6e} {vdd}")
-        points.append(f"{edge + SAMPLE_WIDTH_S - 0.5e-9:.6e} {vdd} {edge + SAMPLE_WIDTH_S + 0.5e-9:.6e} 0")
+        points.append(f"{edge - 0.5e-9:.9e} 0 {edge + 0.5e-9:.9e} {vdd}")
+        points.append(f"{edge + SAMPLE_WIDTH_S - 0.5e-9:.9e} {vdd} {edge + SAMPLE_WIDTH_S + 0.5e-9:.9e} 0")
     stop = edges[-1] + period
-    table = ring_run(paths, vdd, name, "pwl(" + " ".join(points) + ")", stop, step="50p")
+    table = ring_run(paths, vdd, name, "pwl(" + " ".join(points) + ")", stop, step=PROBE_STEP)
     time = table["time"]
     slow_rises = crossings(time, table["v(slow_int)"], vdd / 2, "rise")
-    q_rises = crossings(time, table["v(q)"], vdd / 2, "rise")
     if slow_rises.size != len(edges):
         raise SimulationError(f"{name}: {slow_rises.size} SLOW edges where {len(edges)} were driven")
-    measured, levels = [], []
-    for edge in slow_rises:
-        earlier = q_rises[(q_rises > edge - 0.75 * period) & (q_rises <= edge + 0.25 * period)]
-        if earlier.size != 1:
-            raise SimulationError(f"{name}: no single tff rise near the SLOW edge at {edge * 1e9:.2f} ns")
-        measured.append((edge - earlier[0]) / period)
-        level = np.interp(edge + 0.5 * period, time, table["v(sample)"])
+    run_rises = crossings(time, table["v(q)"], vdd / 2, "rise")
+    run_falls = crossings(time, table["v(q)"], vdd / 2, "fall")
+
+    # Each level is read just before the next SLOW edge, once the sampler's
+    # latch has long settled.
+    reads = np.append(slow_rises[1:] - 3e-9, time[-1] - 1e-9)
+    result = ([], [], [], [])
+    for edge, read, after_rise in zip(slow_rises, reads, kinds):
+        references = run_rises if after_rise else run_falls
+        nearest = references[np.argmin(np.abs(references - edge))] if references.size else np.nan
+        if not abs(edge - nearest) < 0.25 * period:
+            raise SimulationError(f"{name}: no tff edge near the SLOW edge at {edge * 1e9:.3f} ns")
+        level = np.interp(read, time, table["v(sample)"])
         if 0.2 * vdd < level < 0.8 * vdd:
             raise SimulationError(f"{name}: sampler output {level:.3f} V is not a logic level")
-        levels.append(level > vdd / 2)
-    return np.array(measured), np.array(levels)
+        column = 0 if after_rise else 2
+        result[column].append(edge - nearest)
+        result[column + 1].append(level > vdd / 2)
+    return (tuple(np.array(values) for values in result), run_rises, run_falls,
+            float(np.mean(slow_rises - np.array(edges))))
 
 
-def transitions(phases, levels):
-    """Brackets (low, high) of the phase at which the sampled level turns
-    to 1 and to 0, from samples over one tff period."""
-    order = np.argsort(phases)
-    phases, levels = phases[order], levels[order]
-    turns = np.nonzero(levels != np.roll(levels, 1))[0]
-    if turns.size != 2:
-        raise SimulationError(f"sampled tff has {turns.size} transitions per period, not 2")
-    brackets = {}
-    for index in turns:
-        before = phases[index - 1] - (1.0 if index == 0 else 0.0)
-        brackets["rise" if levels[index] else "fall"] = (before, phases[index])
-    return brackets["rise"], brackets["fall"]
+def probe_offsets(bracket, count, ends):
+    """count probe offsets across a bracket, its ends included when ends is
+    true and spread inside it otherwise."""
+    low, high = bracket
+    if ends:
+        return np.linspace(low, high, count)
+    return low + (high - low) * np.arange(1, count + 1) / (count + 1)
 
 
-def sampled_duty(paths, vdd, first_rise, period, q_duty):
-    """Share of the tff period that samples as 1, from SLOW edges stepped
-    across the Q rise and the Q fall.
+def narrow(bracket, offsets, levels, rising, checked):
+    """Bracket (low, high) of a sampling threshold, in s from its tff edge,
+    narrowed by probes at offsets that sampled levels.
 
-    Only the neighbourhood of each Q edge is swept, because a sweep over
-    the whole tff period takes minutes of transient. The two sweeps are
-    interleaved, so that a slow drift of the tff against the predicted
-    edges moves both alike.
+    After a Q rise a probe past the threshold samples 1, after a Q fall it
+    samples 0. A bracket whose ends were not probed yet (checked false)
+    must be confirmed by probes on both sides. A late probe earlier than
+    an early one means the threshold is not a single edge.
     """
-    offsets = np.linspace(-EDGE_SPAN, EDGE_SPAN, EDGE_PHASES)
-    phases = np.column_stack([offsets, q_duty + offsets]).ravel()
-    measured, levels = sampled_phases(paths, vdd, "duty", phases, first_rise, period)
-    rise, fall = transitions(measured, levels)
-    duty = np.mod(0.5 * (fall[0] + fall[1]) - 0.5 * (rise[0] + rise[1]), 1.0)
-    resolution = 0.5 * ((rise[1] - rise[0]) + (fall[1] - fall[0]))
+    offsets = np.asarray(offsets, dtype=float)
+    levels = np.asarray(levels, dtype=bool)
+    if offsets.ndim != 1 or offsets.shape != levels.shape or not offsets.size:
+        raise ValueError("each probe needs one offset and one level")
+    if not np.all(np.isfinite(offsets)):
+        raise ValueError("probe offsets must be finite")
+    late = levels if rising else ~levels
+    if not checked and (late.all() or not late.any()):
+        raise SimulationError(f"the sampling threshold lies outside {bracket[0] * 1e12:.0f} to "
+                              f"{bracket[1] * 1e12:.0f} ps of its tff edge")
+    low = max([bracket[0]] + list(offsets[~late]))
+    high = min([bracket[1]] + list(offsets[late]))
+    if not low < high:
+        raise SimulationError("sampled levels do not change once across the threshold")
+    return low, high
+
+
+def duty_from_thresholds(high_time, period, rise, fall):
+    """Share of the tff period that samples as 1, and its resolution, from
+    the Q high time, the period and the threshold brackets after the Q
+    rise and the Q fall."""
+    if not (period > 0 and 0 < high_time < period):
+        raise ValueError("tff high time must lie inside its period")
+    for low, high in (rise, fall):
+        if not low < high:
+            raise ValueError("a threshold bracket is empty")
+    duty = (high_time + 0.5 * (fall[0] + fall[1]) - 0.5 * (rise[0] + rise[1])) / period
+    resolution = 0.5 * ((rise[1] - rise[0]) + (fall[1] - fall[0])) / period
     return float(duty), float(resolution)
+
+
+def sampled_duty(paths, vdd, q_rises, q_falls, period, high_time):
+    """Share of the tff period that samples as 1, with the SLOW phase at
+    which the sampled bit flips found near each Q edge by a search of
+    DUTY_PROBES probes a run.
+
+    Both thresholds are searched in the same runs, and every offset is
+    taken from the run's own Q edges. The SLOW buffer delays every probe by
+    about 0.2 ns and the probes move the ring slightly, so each run places
+    its probes on the Q edges of the run before it, early by the lag
+    measured there.
+    """
+    span = DUTY_SPAN * period
+    rise, fall = (-span, span), (-span, span)
+    lag = 0.0
+    for number in range(DUTY_ROUNDS):
+        first = number == 0
+        (rise_offsets, rise_levels, fall_offsets, fall_levels), q_rises, q_falls, lag = probe_run(
+            paths, vdd, f"duty_{number + 1}", probe_offsets(rise, DUTY_PROBES, first),
+            probe_offsets(fall, DUTY_PROBES, first), q_rises, q_falls, period, lag)
+        rise = narrow(rise, rise_offsets, rise_levels, True, not first)
+        fall = narrow(fall, fall_offsets, fall_levels, False, not first)
+        print(f"duty run {number + 1}: threshold after Q rise {rise[0] * 1e12:.1f} to {rise[1] * 1e12:.1f} ps, "
+              f"after Q fall {fall[0] * 1e12:.1f} to {fall[1] * 1e12:.1f} ps")
+        if max(rise[1] - rise[0], fall[1] - fall[0]) < DUTY_STEP_S:
+            break
+    else:
+        raise SimulationError(f"duty search left brackets of {(rise[1] - rise[0]) * 1e12:.1f} and "
+                              f"{(fall[1] - fall[0]) * 1e12:.1f} ps after {DUTY_ROUNDS} runs")
+    duty, resolution = duty_from_thresholds(high_time, period, rise, fall)
+    return duty, resolution, rise, fall, number + 1
 
 
 # -----------------------------------------------------------------------------
@@ -329,31 +506,44 @@ def main():
     i0_up, lsb_up, misfit_up = model.fit_dac(PUMP_CODES, up)
     i0_down, lsb_down, misfit_down = model.fit_dac(PUMP_CODES, down)
 
-    # comparator at the slopes of codes 0 and 31
+    # comparator at three slopes across the codes
     slopes = [(model.dac_current(code, i0_up, lsb_up) + model.dac_current(code, i0_down, lsb_down))
-              / 2 / capacitance for code in (0, 31)]
+              / 2 / capacitance for code in TRIANGLE_CODES]
     upper, lower = comparator_window(paths, vdd, slopes)
-    vh, t_up, t_down = model.window_and_delay(slopes, upper, lower)
+    comparator = model.comparator_fit(slopes, upper, lower)
+
+    # pump charge at the SLOW edges
+    edge_currents, tops, bottoms = edge_charges(paths, vdd)
+    edges = model.fit_edge_charge(edge_currents, tops, bottoms)
 
     # period table and search
-    periods = model.code_periods(i0_up, lsb_up, i0_down, lsb_down, capacitance, vh, t_up, t_down)
+    periods = model.code_periods(i0_up, lsb_up, i0_down, lsb_down, capacitance, comparator, edges)
+    bare = model.code_periods(i0_up, lsb_up, i0_down, lsb_down, capacitance, comparator)
     search = model.sar_search(periods)
     outcomes = model.search_outcomes(periods)
     code = search.code
     ts_model = periods[code]
+    i_up = model.dac_current(code, i0_up, lsb_up)
+    i_down = model.dac_current(code, i0_down, lsb_down)
+    q_top, q_bottom = edges.at((i_up + i_down) / 2)
 
     # transistor loop at that code
-    ts_loop, rise, fall = loop_period(paths, vdd, code)
+    try:
+        ts_loop, rise, fall = loop_period(paths, vdd, code)
+    except ValueError as error:
+        raise SimulationError(f"the transistor loop at code {code} gave no full period after PRE "
+                              f"release, so it does not oscillate ({error})") from None
+    t_up = comparator.delay_up(i_up / capacitance)
+    t_down = comparator.delay_down(i_down / capacitance)
 
     # ring and sampled duty
-    tf, q_rises, q_duty = ring_period(paths, vdd)
-    q_period = (q_rises[-1] - q_rises[2]) / (q_rises.size - 3)
-    duty, resolution = sampled_duty(paths, vdd, q_rises[2], q_period, q_duty)
+    tf, q_rises, q_falls, q_period, high_time = ring_period(paths, vdd)
+    duty, resolution, rise_bracket, fall_bracket, duty_runs = sampled_duty(
+        paths, vdd, q_rises, q_falls, q_period, high_time)
 
     # noise, jitter and shift in run mode
     freq, density = noise_density(paths, vdd, "run")
-    i_code = (model.dac_current(code, i0_up, lsb_up) + model.dac_current(code, i0_down, lsb_down)) / 2
-    slope = i_code / capacitance
+    slope = (i_up + i_down) / 2 / capacitance
     sigma_n, f_rms = model.noise_moments(freq, density)
     shift = model.noise_shift(sigma_n, f_rms, slope)
     ts_run = ts_model + shift
@@ -381,14 +571,20 @@ def main():
         "dac_misfit_pct": max(misfit_up, misfit_down) * 100,
         "cap_pf": capacitance * 1e12,
         "vrefq_v": vrefq,
-        "vh_mv": vh * 1e3,
+        "vh_mv": comparator.vh * 1e3,
         "td_ns": (t_up + t_down) / 2 * 1e9,
         "td_up_ns": t_up * 1e9,
         "td_down_ns": t_down * 1e9,
+        "q_top_fc": q_top * 1e15,
+        "q_bottom_fc": q_bottom * 1e15,
+        "edge_charge_ns": (ts_model - bare[code]) * 1e9,
         "tf_ns": tf * 1e9,
         "duty": duty,
         "duty_resolution": resolution,
-        "tff_duty": q_duty,
+        "duty_runs": duty_runs,
+        "threshold_rise_ps": (rise_bracket[0] + rise_bracket[1]) / 2 * 1e12,
+        "threshold_fall_ps": (fall_bracket[0] + fall_bracket[1]) / 2 * 1e12,
+        "tff_duty": high_time / q_period,
         "ts_model_us": ts_model * 1e6,
         "ts_loop_us": ts_loop * 1e6,
         "loop_slope_v_per_us": (rise + fall) / 2 * 1e-6,

@@ -39,16 +39,24 @@ SIGNALS = {
     "pre":      "v(xtrng.ctl_pre)",
     "cal":      "v(xtrng.ctl_cal)",
     "ring_en":  "v(xtrng.ctl_ring_en)",
+    "cal_done": "v(cal_done)",
+    "cal_fail": "v(cal_fail)",
     "idd":      "i(vdd)",
 }
+
+CODE_SIGNALS = ["v(code4)", "v(code3)", "v(code2)", "v(code1)", "v(code0)"]
 
 # Run-mode level of each control at edern_core's pins: True is high.
 RUN_LEVELS = {"bias_en": True, "pre": False, "cal": False, "ring_en": True}
 
+# Outputs of edern_trng over the bit window: a search that failed, or one
+# that never finished, delivers no bits.
+STATUS_LEVELS = {"cal_done": True, "cal_fail": False}
+
 
 def judge(table):
     """Return the bench's figures as a dict; a figure that can't be had is left out."""
-    missing = [name for name in SIGNALS.values() if name not in table]
+    missing = [name for name in list(SIGNALS.values()) + CODE_SIGNALS if name not in table]
     if missing:
         raise ValueError(f"table lacks {', '.join(missing)}")
     time = table["time"]
@@ -91,6 +99,9 @@ def judge(table):
     valid_rise = valid_rise[valid_rise > t_en]
 
     figures["bits_delivered"] = len(valid_rise)
+    figures["cal_fail"] = int(np.max(wave["cal_fail"][time > t_en]) > level)
+    figures["code"] = sum(1 << (4 - index) for index, name in enumerate(CODE_SIGNALS)
+                          if table[name][-1] > level)
     if valid_rise.size == 0:
         figures["bits"] = 0
         return figures
@@ -126,7 +137,7 @@ def judge(table):
     # controls at run-mode levels over the bit window
     window = time >= bit_edges[0] if bit_edges else time >= valid_rise[0]
     controls_ok = True
-    for key, high in RUN_LEVELS.items():
+    for key, high in {**RUN_LEVELS, **STATUS_LEVELS}.items():
         samples = wave[key][window]
         if high and np.min(samples) < level or not high and np.max(samples) > level:
             controls_ok = False

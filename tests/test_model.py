@@ -5,6 +5,8 @@ import numpy as np
 import pytest
 
 from edern import model
+from edern import model_bench as bench
+from edern.spice import SimulationError
 from edern.bit_tests import as_bits
 
 TREF = model.CLK_REF_PERIOD_S
@@ -49,25 +51,68 @@ def test_fit_dac_rejects_bad_input(codes, currents):
 # Comparator window and slow period
 # -----------------------------------------------------------------------------
 
-def test_window_and_delay_from_two_slopes():
-    slopes = np.array([5e4, 1.3e5])
-    upper = 0.04 + slopes * 20e-9
-    lower = -0.04 - slopes * 30e-9
-    vh, t_up, t_down = model.window_and_delay(slopes, upper, lower)
-    assert vh == pytest.approx(0.08, rel=1e-9)
-    assert t_up == pytest.approx(20e-9, rel=1e-6)
-    assert t_down == pytest.approx(30e-9, rel=1e-6)
-    vh, t_up, t_down = model.window_and_delay(slopes[::-1], upper[::-1], lower[::-1])
-    assert (t_up, t_down) == (pytest.approx(20e-9, rel=1e-6), pytest.approx(30e-9, rel=1e-6))
+def sqrt_law_levels(slopes):
+    """Levels of a comparator with a 40 mV half window, 20 ns and 30 ns
+    fixed delays and 8 and 5 uV/sqrt(V/s) of ramp overdrive."""
+    slopes = np.asarray(slopes, dtype=float)
+    upper = 0.041 + slopes * 20e-9 + 8e-6 * np.sqrt(slopes)
+    lower = -0.039 - slopes * 30e-9 - 5e-6 * np.sqrt(slopes)
+    return upper, lower
 
 
-def test_window_rejects_bad_input():
+@pytest.mark.parametrize("slopes", [[5e4, 8.5e4, 1.3e5], [1.3e5, 5e4, 8.5e4, 3.5e4]])
+def test_comparator_fit_recovers_square_root_law(slopes):
+    upper, lower = sqrt_law_levels(slopes)
+    fit = model.comparator_fit(slopes, upper, lower)
+    assert fit.vh == pytest.approx(0.08, rel=1e-6)
+    assert fit.v_high == pytest.approx(0.041, rel=1e-6)
+    # at 80 mV/us the overdrive adds 8e-6/sqrt(8e4) = 28.3 ns and 17.7 ns
+    assert fit.delay_up(8e4) == pytest.approx(20e-9 + 8e-6 / np.sqrt(8e4), rel=1e-6)
+    assert fit.delay_down(8e4) == pytest.approx(30e-9 + 5e-6 / np.sqrt(8e4), rel=1e-6)
+    assert fit.delay_up(2e5) < fit.delay_up(5e4)
+
+
+def test_comparator_fit_with_fixed_delays():
+    slopes = np.array([5e4, 8e4, 1.3e5])
+    fit = model.comparator_fit(slopes, 0.04 + slopes * 20e-9, -0.04 - slopes * 30e-9)
+    assert fit.delay_up(1e5) == pytest.approx(20e-9, rel=1e-6)
+    assert fit.delay_down(1e5) == pytest.approx(30e-9, rel=1e-6)
+
+
+@pytest.mark.parametrize("slopes, upper, lower", [
+    ([5e4, 1e5], [0.04, 0.05], [-0.04, -0.05]),
+    ([5e4, 5e4, 1e5], [0.04, 0.04, 0.05], [-0.04, -0.04, -0.05]),
+    ([5e4, 8e4, 1e5], [-0.04, -0.045, -0.05], [0.04, 0.045, 0.05]),
+    ([5e4, 8e4, 1e5], [0.04, float("nan"), 0.05], [-0.04, -0.045, -0.05]),
+    ([5e4, 8e4, -1e5], [0.04, 0.045, 0.05], [-0.04, -0.045, -0.05]),
+    ([5e4, 8e4, 1e5], [0.04, 0.045], [-0.04, -0.045, -0.05]),
+])
+def test_comparator_fit_rejects_bad_input(slopes, upper, lower):
     with pytest.raises(ValueError):
-        model.window_and_delay([5e4], [0.04], [-0.04])
+        model.comparator_fit(slopes, upper, lower)
+
+
+def test_edge_charge_fit_both_orders():
+    currents = [0.25e-6, 0.6e-6]
+    top = [8e-15 + current * 2e-9 for current in currents]
+    bottom = [2.5e-15 - current * 1e-9 for current in currents]
+    for order in (slice(None), slice(None, None, -1)):
+        edges = model.fit_edge_charge(currents[order], top[order], bottom[order])
+        q_top, q_bottom = edges.at(0.4e-6)
+        assert q_top == pytest.approx(8.8e-15, rel=1e-9)
+        assert q_bottom == pytest.approx(2.1e-15, rel=1e-9)
+
+
+@pytest.mark.parametrize("currents, top, bottom", [
+    ([0.3e-6], [8e-15], [2e-15]),
+    ([0.3e-6, 0.3e-6], [8e-15, 8e-15], [2e-15, 2e-15]),
+    ([0.3e-6, 0.6e-6], [8e-15], [2e-15, 2e-15]),
+    ([0.3e-6, 0.6e-6], [8e-15, float("nan")], [2e-15, 2e-15]),
+    ([0.0, 0.6e-6], [8e-15, 8e-15], [2e-15, 2e-15]),
+])
+def test_edge_charge_fit_rejects_bad_input(currents, top, bottom):
     with pytest.raises(ValueError):
-        model.window_and_delay([5e4, 5e4], [0.04, 0.04], [-0.04, -0.04])
-    with pytest.raises(ValueError):
-        model.window_and_delay([5e4, 1e5], [-0.04, -0.04], [0.04, 0.04])
+        model.fit_edge_charge(currents, top, bottom)
 
 
 def test_symmetric_period():
@@ -85,6 +130,14 @@ def test_unequal_ramps_and_delays():
     assert model.slow_period(0.8e-6, 0.4e-6, 5e-12, 0.08, 10e-9, 0) == pytest.approx(1.53e-6, rel=1e-12)
 
 
+def test_edge_charge_lengthens_the_following_ramp():
+    # 8 fC over the 0.8 uA down current is 10 ns, 8 fC over the 0.4 uA up
+    # current 20 ns.
+    bare = model.slow_period(0.4e-6, 0.8e-6, 5e-12, 0.08, 0, 0)
+    assert model.slow_period(0.4e-6, 0.8e-6, 5e-12, 0.08, 0, 0, q_top=8e-15) == pytest.approx(bare + 10e-9, rel=1e-12)
+    assert model.slow_period(0.4e-6, 0.8e-6, 5e-12, 0.08, 0, 0, q_bottom=8e-15) == pytest.approx(bare + 20e-9, rel=1e-12)
+
+
 def test_period_rejects_bad_input():
     with pytest.raises(ValueError):
         model.slow_period(0, 0.4e-6, 5e-12, 0.08, 0, 0)
@@ -92,11 +145,31 @@ def test_period_rejects_bad_input():
         model.slow_period(0.4e-6, 0.4e-6, 5e-12, 0.08, -1e-9, 0)
 
 
+def fixed_delay_comparator(vh=0.08, delay=20e-9):
+    slopes = np.array([4e4, 8e4, 1.6e5])
+    return model.comparator_fit(slopes, vh / 2 + slopes * delay, -vh / 2 - slopes * delay)
+
+
 def test_code_periods_fall_with_code():
-    periods = model.code_periods(0.25e-6, 0.01e-6, 0.25e-6, 0.01e-6, 5e-12, 0.08, 20e-9, 20e-9)
+    periods = model.code_periods(0.25e-6, 0.01e-6, 0.25e-6, 0.01e-6, 5e-12, fixed_delay_comparator())
     assert periods.shape == (32,)
     assert np.all(np.diff(periods[:16]) < 0) and periods[16] < periods[15]
-    assert periods[0] == pytest.approx(2 * (0.08 / 5e4 + 40e-9))
+    assert periods[0] == pytest.approx(2 * (0.08 / 5e4 + 40e-9), rel=1e-9)
+
+
+def test_code_periods_with_slope_law_and_edge_charge():
+    # Code 0 ramps at 50 mV/us: 2 x 80 mV / s = 3.2 us, delays 2 x (55.8 +
+    # 52.4) ns, charges 5 fC / 0.25 uA + 2.5 fC / 0.25 uA = 30 ns.
+    slopes = [4e4, 8e4, 1.6e5]
+    upper, lower = sqrt_law_levels(slopes)
+    comparator = model.comparator_fit(slopes, upper, lower)
+    edges = model.EdgeCharge(5e-15, 0.0, 2.5e-15, 0.0)
+    periods = model.code_periods(0.25e-6, 0.01e-6, 0.25e-6, 0.01e-6, 5e-12, comparator, edges)
+    t_up = 20e-9 + 8e-6 / np.sqrt(5e4)
+    t_down = 30e-9 + 5e-6 / np.sqrt(5e4)
+    assert periods[0] == pytest.approx(3.2e-6 + 2 * (t_up + t_down) + 30e-9, rel=1e-6)
+    bare = model.code_periods(0.25e-6, 0.01e-6, 0.25e-6, 0.01e-6, 5e-12, comparator)
+    assert periods[31] - bare[31] == pytest.approx(7.5e-15 / model.dac_current(31, 0.25e-6, 0.01e-6), rel=1e-9)
 
 
 # -----------------------------------------------------------------------------
@@ -236,3 +309,90 @@ def test_seed_needs_name():
     with pytest.raises(ValueError):
         model.seed_value("")
     assert model.seed_value("a") != model.seed_value("b")
+
+
+# -----------------------------------------------------------------------------
+# Bench measurements
+# -----------------------------------------------------------------------------
+
+def pump_record(top_charge=5e-15, tail_charge=1e-15, bottom_charge=3e-15):
+    """Pump output current with a step at 0.5 us and 1.5 us, a 2 ns pulse
+    of extra charge at each edge and a 100 ns settling tail on the down
+    current."""
+    time = np.arange(0, 2.5e-6 + 1e-13, 0.1e-9)
+    i_up, i_down = 0.35e-6, 0.33e-6
+    current = np.where((time >= 0.5e-6) & (time < 1.5e-6), -i_down, i_up)
+    after_top = (time >= 0.5e-6) & (time < 1.5e-6)
+    current[after_top] += tail_charge / 100e-9 * np.exp(-(time[after_top] - 0.5e-6) / 100e-9)
+    current[(time >= 0.5e-6) & (time < 0.502e-6)] += top_charge / 2e-9
+    current[(time >= 1.5e-6) & (time < 1.502e-6)] -= bottom_charge / 2e-9
+    return time, current
+
+
+def test_edge_charge_of_known_record():
+    time, current = pump_record()
+    q_top, q_bottom, mean = bench.edge_charge(time, current, 0.5e-6, 1.5e-6, time[-1])
+    assert q_top == pytest.approx(6e-15, rel=2e-3)
+    assert q_bottom == pytest.approx(3e-15, rel=2e-3)
+    assert mean == pytest.approx(0.34e-6, rel=1e-6)
+    time, current = pump_record(top_charge=1e-15, tail_charge=0.0, bottom_charge=7e-15)
+    q_top, q_bottom, _ = bench.edge_charge(time, current, 0.5e-6, 1.5e-6, time[-1])
+    assert (q_top, q_bottom) == (pytest.approx(1e-15, rel=2e-3), pytest.approx(7e-15, rel=2e-3))
+
+
+def test_edge_charge_rejects_bad_record():
+    time, current = pump_record()
+    with pytest.raises(ValueError):
+        bench.edge_charge(time, current, 1.5e-6, 0.5e-6, time[-1])
+    with pytest.raises(ValueError):
+        bench.edge_charge(time, current, 0.5e-6, 1.5e-6, 3e-6)
+    with pytest.raises(SimulationError):
+        bench.edge_charge(time, -current, 0.5e-6, 1.5e-6, time[-1])
+
+
+def test_probe_offsets():
+    assert bench.probe_offsets((-1.0, 1.0), 5, True) == pytest.approx([-1.0, -0.5, 0.0, 0.5, 1.0])
+    assert bench.probe_offsets((0.0, 6.0), 5, False) == pytest.approx([1.0, 2.0, 3.0, 4.0, 5.0])
+
+
+def test_narrow_after_rise_and_after_fall():
+    offsets = np.array([-20e-12, -10e-12, 0.0, 10e-12, 20e-12])
+    rising = np.array([False, False, True, True, True])
+    assert bench.narrow((-30e-12, 30e-12), offsets, rising, True, False) == (-10e-12, 0.0)
+    assert bench.narrow((-30e-12, 30e-12), offsets, ~rising, False, False) == (-10e-12, 0.0)
+    # unequal offsets in the other order
+    order = offsets[::-1]
+    assert bench.narrow((-30e-12, 30e-12), order, rising[::-1], True, False) == (-10e-12, 0.0)
+    # a checked bracket may be narrowed from one side alone
+    assert bench.narrow((-30e-12, 30e-12), offsets, np.ones(5, bool), True, True) == (-30e-12, -20e-12)
+
+
+def test_narrow_rejects_unconfirmed_or_broken_thresholds():
+    offsets = np.array([-20e-12, -10e-12, 0.0, 10e-12])
+    with pytest.raises(SimulationError):
+        bench.narrow((-30e-12, 30e-12), offsets, np.ones(4, bool), True, False)
+    with pytest.raises(SimulationError):
+        bench.narrow((-30e-12, 30e-12), offsets, np.array([False, True, False, True]), True, True)
+    with pytest.raises(ValueError):
+        bench.narrow((-30e-12, 30e-12), offsets, np.array([False, True]), True, True)
+    with pytest.raises(ValueError):
+        bench.narrow((-30e-12, 30e-12), np.array([np.nan, 0.0]), np.array([False, True]), True, True)
+
+
+def test_duty_from_thresholds():
+    # 20 ns high in 40 ns, sampled 1 from 105 ps before the Q rise to 75 ps
+    # before the Q fall.
+    duty, resolution = bench.duty_from_thresholds(20e-9, 40e-9, (-110e-12, -100e-12), (-80e-12, -70e-12))
+    assert duty == pytest.approx(0.50075, rel=1e-9)
+    assert resolution == pytest.approx(0.00025, rel=1e-9)
+    swapped, _ = bench.duty_from_thresholds(20e-9, 40e-9, (-80e-12, -70e-12), (-110e-12, -100e-12))
+    assert swapped == pytest.approx(0.49925, rel=1e-9)
+    with pytest.raises(ValueError):
+        bench.duty_from_thresholds(41e-9, 40e-9, (-110e-12, -100e-12), (-80e-12, -70e-12))
+    with pytest.raises(ValueError):
+        bench.duty_from_thresholds(20e-9, 40e-9, (-100e-12, -110e-12), (-80e-12, -70e-12))
+
+
+def test_extended_edges():
+    assert bench.extended([1.0, 3.0], 2.0, 4) == pytest.approx([1.0, 3.0, 5.0, 7.0])
+    assert bench.extended([1.0, 3.0, 5.0], 2.0, 2) == pytest.approx([1.0, 3.0, 5.0])

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from edern.waves import crossings, mean_between, read_table
-from edern.whole import SIGNALS, judge, main
+from edern.whole import CODE_SIGNALS, SIGNALS, judge, main
 
 VDD = 1.8
 STEP = 0.1e-9
@@ -34,7 +34,7 @@ def pulse(time, starts, width):
 
 
 def make_table(stuck_bit=None, cal_level=0.0, first_edge=T_RUN + 0.3e-6, stop=T_RUN + 11e-6,
-               glitch=None):
+               glitch=None, fail_at=None, code=22):
     time = np.arange(0, stop, STEP)
     slow = square(time, T_S, first_edge)
     if glitch is not None:
@@ -62,8 +62,12 @@ def make_table(stuck_bit=None, cal_level=0.0, first_edge=T_RUN + 0.3e-6, stop=T_
         SIGNALS["pre"]: np.where(time < T_PRE, VDD, 0.0),
         SIGNALS["cal"]: np.where(time >= T_RUN, cal_level, VDD),
         SIGNALS["ring_en"]: run,
+        SIGNALS["cal_done"]: run,
+        SIGNALS["cal_fail"]: np.zeros_like(time) if fail_at is None else (time >= fail_at) * VDD,
         SIGNALS["idd"]: np.where(time >= T_RUN, -300e-6, np.where(time >= T_EN, -100e-6, -I_PD)),
     }
+    for index, name in enumerate(CODE_SIGNALS):
+        table[name] = np.full_like(time, VDD if code >> (4 - index) & 1 else 0.0)
     return table
 
 
@@ -124,6 +128,19 @@ def test_stuck_bit_gives_none(stuck):
 def test_calibration_left_on_gives_none():
     figures = judge(make_table(cal_level=VDD))
     assert figures["controls_ok"] == 0
+    assert figures["bits"] == 0
+
+
+def test_final_code_read_most_significant_first():
+    assert judge(make_table(code=22))["code"] == 22
+    assert judge(make_table(code=1))["code"] == 1
+
+
+def test_calibration_failure_gives_none():
+    good = judge(make_table())
+    assert good["cal_fail"] == 0 and good["bits"] == 5
+    figures = judge(make_table(fail_at=T_RUN + 6e-6))
+    assert figures["cal_fail"] == 1
     assert figures["bits"] == 0
 
 

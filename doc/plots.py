@@ -1,0 +1,136 @@
+# =============================================================================
+# plots.py    datasheet plots drawn from sign-off runs
+# =============================================================================
+"""Draw the datasheet's plots from the folders that the runs leave.
+
+    python3 doc/plots.py --run build/signoff/edern --trim build/datasheet/trim \
+        --label "CI run of commit abc1234"
+
+--run is the output folder of `signoff run signoff/edern.toml`; --trim is the
+output folder of `make datasheet-runs`. Every plot carries the label, so a
+figure always names the run that made it.
+"""
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from edern.jitter import period_weight, read_noise_table  # noqa: E402
+from edern.waves import read_table  # noqa: E402
+
+CORNERS = ["tt", "ss_cold", "ff_hot"]
+PERIOD_LINE = re.compile(r"^period of code (\S+): (\S+) us$")
+TARGET_US = 2.0
+SIZE = (6.4, 3.6)
+
+
+# -----------------------------------------------------------------------------
+# Readers
+# -----------------------------------------------------------------------------
+
+def trim_periods(log_text):
+    """T_S in us for codes 0 to 31 from the trim bench's log."""
+    periods = {}
+    for line in log_text.splitlines():
+        match = PERIOD_LINE.match(line.strip())
+        if match:
+            periods[int(float(match.group(1)))] = float(match.group(2))
+    if sorted(periods) != list(range(32)):
+        raise ValueError(f"trim log holds periods of {len(periods)} codes, not 32")
+    values = np.array([periods[code] for code in range(32)])
+    if np.any(values <= 0):
+        raise ValueError("trim log holds an unmeasured period")
+    return values
+
+
+# -----------------------------------------------------------------------------
+# Plots
+# -----------------------------------------------------------------------------
+
+def plot_trim(trim_folder, label, path):
+    figure, axes = plt.subplots(figsize=SIZE)
+    codes = np.arange(32)
+    for corner in CORNERS:
+        log = Path(trim_folder) / "spec" / "trim" / corner / "run.log"
+        axes.plot(codes, trim_periods(log.read_text()), marker=".", label=corner)
+    axes.axhline(TARGET_US, color="grey", linestyle="--", linewidth=0.8)
+    axes.axhspan(1.84, 2.16, color="grey", alpha=0.12)
+    axes.set_xlabel("DAC code")
+    axes.set_ylabel("T_S (us)")
+    axes.set_title("Slow period against code, relaxation loop in calibration mode")
+    axes.legend()
+    finish(figure, axes, label, path)
+
+
+def plot_noise(run_folder, label, path):
+    folder = Path(run_folder) / "spec" / "jitter" / "tt"
+    figure, axes = plt.subplots(figsize=SIZE)
+    for mode, name in (("run", "run mode"), ("cal", "calibration mode")):
+        freq, density = read_noise_table(folder / f"noise_{mode}.txt")
+        axes.loglog(freq, density * 1e9, label=f"VTHC, {name}")
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("noise density (nV/rtHz)")
+    axes.set_xlim(1e4, 1e9)
+    weight_axes = axes.twinx()
+    grid = np.logspace(4, 9, 400)
+    weight_axes.semilogx(grid, period_weight(grid, TARGET_US * 1e-6), color="black",
+                         linestyle=":", label="period weight")
+    weight_axes.set_ylabel("period weight")
+    axes.legend(loc="lower left")
+    weight_axes.legend(loc="upper right")
+    axes.set_title("Noise at the comparator threshold, tt")
+    finish(figure, axes, label, path)
+
+
+def plot_startup(run_folder, label, path):
+    table = read_table(Path(run_folder) / "spec" / "whole" / "tt" / "whole.txt")
+    time = table["time"]
+    supply = float(np.max(table["v(vdd)"]))
+    en_rise = time[np.argmax(table["v(en)"] > supply / 2)]
+    micro = (time - en_rise) * 1e6
+    code = sum(((table[f"v(code{bit})"] > supply / 2) * (1 << bit)) for bit in range(5))
+    figure, (top, middle, bottom) = plt.subplots(3, 1, figsize=(6.4, 5.2), sharex=True)
+    top.plot(micro, table["v(xtrng.xcore.vtri)"], linewidth=0.6)
+    top.set_ylabel("VTRI (V)")
+    middle.step(micro, code, where="post")
+    middle.set_ylabel("CODE")
+    for offset, name in enumerate(("xtrng.ctl_pre", "xtrng.ctl_cal", "xtrng.ctl_ring_en", "valid")):
+        bottom.plot(micro, table[f"v({name})"] / supply + 1.2 * offset, linewidth=0.6)
+        bottom.text(micro[-1], 1.2 * offset + 0.3, " " + name.split("_", 1)[-1].upper(), fontsize=7)
+    bottom.set_yticks([])
+    bottom.set_xlabel("time after EN rises (us)")
+    top.set_title("Start-up and calibration, whole circuit at tt")
+    finish(figure, bottom, label, path)
+
+
+def finish(figure, axes, label, path):
+    figure.text(0.01, 0.01, label, fontsize=7, color="dimgrey")
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    figure.savefig(path, dpi=100)
+    plt.close(figure)
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--run", required=True)
+    parser.add_argument("--trim", required=True)
+    parser.add_argument("--label", required=True)
+    parser.add_argument("--out", default=str(Path(__file__).resolve().parent))
+    args = parser.parse_args(argv)
+    out = Path(args.out)
+    plot_trim(args.trim, args.label, out / "ts_vs_code.png")
+    plot_noise(args.run, args.label, out / "noise_density.png")
+    plot_startup(args.run, args.label, out / "startup.png")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

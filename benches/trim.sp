@@ -110,6 +110,34 @@ if periods[31] > 0
   let ts_code31_us = periods[31]*1e6
   echo "ts_code31_us = $&ts_code31_us"
 end
+
+* A loop that stops at code 31 gives no period in its window. It runs again
+* for 12 us there, and with fewer than two rising edges in that span its
+* period is longer than half of it, which is printed as a lower bound.
+if periods[31] < 0
+  alterparam c0 = 1
+  alterparam c1 = 1
+  alterparam c2 = 1
+  alterparam c3 = 1
+  alterparam c4 = 1
+  reset
+  tran 4n 12u 0 4n
+  let half = vdd_cs/2
+  let release = trelease_cs + 0.15*3.3e-6/2.54
+  let edge1 = -1
+  let edge2 = -1
+  meas tran edge1 when v(SLOW)=$&half rise=1 td=$&release
+  meas tran edge2 when v(SLOW)=$&half rise=2 td=$&release
+  if edge2 > edge1
+    if edge1 > 0
+      let ts_code31_us = (edge2 - edge1)*1e6
+    end
+  else
+    let ts_code31_us = (12e-6 - release)/2*1e6
+    echo "code 31 gave fewer than two rising SLOW edges in 12 us, so ts_code31_us is a lower bound"
+  end
+  echo "ts_code31_us = $&ts_code31_us"
+end
 let missing = 0
 let worst = -1
 let worst_code = -1

@@ -107,6 +107,10 @@ Each failure met while designing Edern is listed below with its cause and its fi
    The whole bench ran 52 us with a step cap of 0.4 ns and took 35 to 40 CPU-minutes a corner in CI, against an aim of 5, so a CI run took 71 minutes. ngspice's own accounting (rusage) on short decks at tt shows that about 80 % of the time is device evaluation, about 2 ms for each Newton iteration of the roughly 330 kit devices. Three things set the number of iterations. The step cap forced 2,500 points per microsecond before the ring starts (an 8 us start-up deck took 55,500 iterations with the cap and 22,000 without it). The running ring needs about 1,000 points per microsecond on its own and 1,600 with the reference clock's edges beside it. The d_cosim logic and its bridges multiply that by about three (a 4 us deck of edern_core with the ring running took 30,800 iterations alone, 39,600 with the clock source and 112,000 with the clock through d_cosim, whose events cut and reject steps). The bench now runs without a step cap and stops at EN + 44 us. A run at tt without the cap, stopping at EN + 42 us, took 22.5 CPU-minutes on a loaded machine and gave the same kind of result (5 true bits, no false one, T_S 2.038 us, code 13). A cap of 2 ns was tried first and was stopped after 32 CPU-minutes without an end. The d_cosim cost was left as it is, because the logic must run as the RTL and the clock must come from the bench.
 
 
+1.32 Model missed the loop by 7 % at ff_hot
+   The first model, with the comparator's window and delay fitted on a straight line through two slopes, missed the transistor loop by 6.1 % at tt. Two terms were missing outside the OTA. The comparator's delay grows as the inverse square root of the ramp's slope, so its window is now fitted at three slopes, and the charge pump injects about 8 fC at the upper turn and 2.5 fC at the lower one (tt), measured in the pump's own run with its output held, which adds about 30 ns a period. With both the model met the row at tt (3.96 %) and ss_cold (3.36 %) but gave 7.08 % at ff_hot. The rest was the OTA, which the model takes as an ideal buffer: its follower gain in the loop was 0.936 at ff_hot, and its lag of about 13 ns adds four lags to every period. The OTA's mirror now has L = 4 um (W = 5.3 um, the same ratio) for gain, and its output capacitor is 8 by 8 um in place of 14 by 14 um for bandwidth. At ff_hot this gives a DC gain of 33.5 dB and a unity-gain frequency of 23.6 MHz against 11.9 MHz, and the model then agrees within 2.20 %, 1.60 % and 4.34 % at tt, ss_cold and ff_hot. The OTA's phase margin fell from 84 to between 63.6 and 66.9 deg at the corners and crossings, above the 55 deg row (signoff sim of ota_loop at each). The trims, which the OTA's lag had lengthened, moved by about 1.7 % (code 0 at 2.837 us and code 31 at 1.313 us at tt, nominal). The crossings' other benches were not run again after this change.
+
+
 2. Attempts at missed limits
 ----------------------------
 
@@ -137,6 +141,23 @@ The table below records each attempt at a limit that a run missed, with the run 
    * - trim_code0, trim_code31 (design margins)
      - 6: the comparator of section 1.21 and a 4.65 pF capacitor (one 48 um plate), which centres the range between the ff, 1.62 V, 105 C crossing and the ss, 105 C one
      - nominal: code 0 at 2.886 / 2.983 / 2.661 us and code 31 at 1.349 / 1.423 / 1.244 us at tt / ss_cold / ff_hot, code 0 at 2.525 us at ff, 1.62 V, 105 C and code 31 at 1.638 us at ss, 105 C, steps at most 3.75 % (signoff sim trim --samples 0 at each corner and crossing); 20 samples at the crossings in section 4
+
+   * - model_agreement (5 %)
+     - 1: comparator window and delay on a straight line through two slopes, no pump term
+     - 6.12 % at tt (signoff sim of the model bench)
+   * - model_agreement
+     - 2: comparator delay fitted as the inverse square root of the slope at three slopes, and the pump's charge at each SLOW edge from its own run
+     - 3.96 % at tt, 3.36 % at ss_cold, 7.08 % at ff_hot, missed at ff_hot (signoff sim of the model bench at each corner)
+   * - model_agreement
+     - 3: OTA mirror at L = 4 um alone
+     - 5.70 % at ff_hot, OTA phase margin 76.1 deg (signoff sim on a patched copy)
+   * - model_agreement
+     - 4: OTA output capacitor 8 by 8 um alone
+     - 5.99 % at ff_hot, phase margin 76.0 deg (signoff sim on a patched copy)
+   * - model_agreement
+     - 5: both (section 1.32), adopted
+     - 2.20 % at tt, 1.60 % at ss_cold, 4.34 % at ff_hot, phase margin 64.1 to 66.2 deg (signoff sim on a patched copy)
+
 
 3. Start-up and power-down
 --------------------------

@@ -38,6 +38,11 @@ CSAMP   sample  0        10f
 """
 
 
+# Loop transient: PRE lets go here, and the run stops here.
+LOOP_RELEASE_S = 0.302e-6
+LOOP_STOP_S = 12e-6
+
+
 def code_sources(code, vdd):
     lines = []
     for bit in range(5):
@@ -75,14 +80,14 @@ wrdata noise_{mode}.txt onoise_spectrum
 def loop_period(paths, vdd, code):
     """T_S and ramp slope of the loop in calibration mode at one code."""
     header, netlist, folder = paths
-    pre = f"pwl(0 {vdd} 0.3u {vdd} 0.302u 0)"
+    pre = f"pwl(0 {vdd} 0.3u {vdd} {LOOP_RELEASE_S * 1e6:g}u 0)"
     body = core(vdd, code, ben=True, cal=True, ring=False, pre=pre) + f"""
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(xcore.slow_int) v(xcore.vtri)
-tran 1n 12u 0 1n
+tran 1n {LOOP_STOP_S * 1e6:g}u 0 1n
 wrdata loop_{code}.txt v(xcore.slow_int) v(xcore.vtri)
 .endc
 """

@@ -16,7 +16,7 @@ import numpy as np
 
 from edern import model
 from edern.bit_tests import misses, run_tests
-from edern.jitter_bench import loop_period, noise_density
+from edern.jitter_bench import LOOP_RELEASE_S, LOOP_STOP_S, loop_period, noise_density
 from edern.spice import SimulationError, run_deck, signoff_paths
 from edern.waves import crossings, mean_between, read_table
 
@@ -528,11 +528,18 @@ def main():
     q_top, q_bottom = edges.at((i_up + i_down) / 2)
 
     # transistor loop at that code
+    # A loop with fewer than three rising edges after PRE lets go has a
+    # period longer than a third of the span, so the error has a lower bound.
     try:
         ts_loop, rise, fall = loop_period(paths, vdd, code)
+        bound = False
     except ValueError as error:
-        raise SimulationError(f"the transistor loop at code {code} gave no full period after PRE "
-                              f"release, so it does not oscillate ({error})") from None
+        ts_loop = (LOOP_STOP_S - LOOP_RELEASE_S) / 3
+        if ts_loop <= ts_model:
+            raise SimulationError(f"the transistor loop at code {code} gave no full period ({error})") from None
+        print(f"the transistor loop at code {code} gave no full period after PRE release ({error}); "
+              f"ts_loop_us and ts_error_pct below are lower bounds")
+        bound = True
     t_up = comparator.delay_up(i_up / capacitance)
     t_down = comparator.delay_down(i_down / capacitance)
 
@@ -587,7 +594,6 @@ def main():
         "tff_duty": high_time / q_period,
         "ts_model_us": ts_model * 1e6,
         "ts_loop_us": ts_loop * 1e6,
-        "loop_slope_v_per_us": (rise + fall) / 2 * 1e-6,
         "model_slope_v_per_us": slope * 1e-6,
         "code": code,
         "code_probability": outcomes.get(code, 0.0),
@@ -601,6 +607,8 @@ def main():
         "sigma_ts_ns": sigma * 1e9,
         "sigma_ratio": sigma / tf,
     })
+    if not bound:
+        figures["loop_slope_v_per_us"] = (rise + fall) / 2 * 1e-6
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

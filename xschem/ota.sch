@@ -40,24 +40,24 @@ C {devices/lab_pin.sym} 1240 0 0 0 {name=l14 lab=INM}
 C {devices/lab_pin.sym} 1280 30 0 0 {name=l15 lab=OUT}
 C {devices/lab_pin.sym} 1280 0 0 0 {name=l16 lab=TAIL}
 T {lvt pair, well on TAIL for headroom} 1300 -80 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 0 0 0 {name=M3 L=1.5 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 0 0 0 {name=M3 L=4 W=5.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad=1.537 as=1.537 pd=11.18 ps=11.18 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1700 -30 0 0 {name=l17 lab=NM}
 C {devices/lab_pin.sym} 1660 0 0 0 {name=l18 lab=NM}
 C {devices/lab_pin.sym} 1700 30 0 0 {name=l19 lab=VSS}
 C {devices/lab_pin.sym} 1700 0 0 0 {name=l20 lab=VSS}
-T {mirror, short for a far pole} 1720 -80 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 0 0 0 {name=M4 L=1.5 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+T {mirror, L = 4 for the follower gain} 1720 -80 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 0 0 0 {name=M4 L=4 W=5.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad=1.537 as=1.537 pd=11.18 ps=11.18 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 2120 -30 0 0 {name=l21 lab=OUT}
 C {devices/lab_pin.sym} 2080 0 0 0 {name=l22 lab=NM}
 C {devices/lab_pin.sym} 2120 30 0 0 {name=l23 lab=VSS}
 C {devices/lab_pin.sym} 2120 0 0 0 {name=l24 lab=VSS}
-T {mirror, short for a far pole} 2140 -80 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2520 0 0 0 {name=CC model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
+T {mirror, L = 4 for the follower gain} 2140 -80 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2520 0 0 0 {name=CC model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2520 -30 0 0 {name=l25 lab=OUT}
 C {devices/lab_pin.sym} 2520 30 0 0 {name=l26 lab=VSS}
-T {output pole for the phase margin} 2560 -80 0 0 0.15 0.15 {}
+T {output pole, small for the follower lag} 2560 -80 0 0 0.15 0.15 {}
 C {devices/capa.sym} 2940 0 0 0 {name=CW_TAIL m=1 value=2f}
 C {devices/lab_pin.sym} 2940 -30 0 0 {name=l27 lab=TAIL}
 C {devices/lab_pin.sym} 2940 30 0 0 {name=l28 lab=VSS}

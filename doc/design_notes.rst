@@ -111,6 +111,13 @@ Each failure met while designing Edern is listed below with its cause and its fi
    The first model, with the comparator's window and delay fitted on a straight line through two slopes, missed the transistor loop by 6.1 % at tt. Two terms were missing outside the OTA. The comparator's delay grows as the inverse square root of the ramp's slope, so its window is now fitted at three slopes, and the charge pump injects about 8 fC at the upper turn and 2.5 fC at the lower one (tt), measured in the pump's own run with its output held, which adds about 30 ns a period. With both the model met the row at tt (3.96 %) and ss_cold (3.36 %) but gave 7.08 % at ff_hot. The rest was the OTA, which the model takes as an ideal buffer: its follower gain in the loop was 0.936 at ff_hot, and its lag of about 13 ns adds four lags to every period. The OTA's mirror now has L = 4 um (W = 5.3 um, the same ratio) for gain, and its output capacitor is 8 by 8 um in place of 14 by 14 um for bandwidth. At ff_hot this gives a DC gain of 33.5 dB and a unity-gain frequency of 23.6 MHz against 11.9 MHz, and the model then agrees within 2.20 %, 1.60 % and 4.34 % at tt, ss_cold and ff_hot. The OTA's phase margin fell from 84 to between 63.6 and 66.9 deg at the corners and crossings, above the 55 deg row (signoff sim of ota_loop at each). The trims, which the OTA's lag had lengthened, moved by about 1.7 % (code 0 at 2.837 us and code 31 at 1.313 us at tt, nominal). The crossings' other benches were not run again after this change.
 
 
+1.33 Largest trim step rose to 4.98 % after the OTA change
+   In the CI run of commit 28f9439 the largest step between adjacent codes over the 20 mismatch samples at tt was 4.98 % (sample 11), against 4.46 % on the previous OTA, so the row is met with 0.02 % to spare. The OTA's lag had added a fixed time of about four lags to every period, which diluted each step of the DAC. With the faster buffer that part is gone, and the relative steps grew. No attempt has been made yet to win the margin back. A larger unit current or tighter matching of the DAC's units would do it, and the nominal steps are 3.27 % at tt, 4.02 % at ss_cold and 3.37 % at ff_hot (make datasheet-runs on the same commit). At ss_cold codes 29 and 30 give nearly the same period there, and the 4.02 % step lies between codes 28 and 29; its cause was not traced.
+
+1.34 Whole bench time in CI
+   The CI run of commit 28f9439 spent 1,832 s on its spec check, set by the whole bench at the three corners side by side (about 22 CPU-minutes each with the step cap removed, section 1.31), and the faults check reruns the whole bench at tt for the sampler fault. CI therefore takes about an hour on 8 cores, against the 30-minute aim. The d_cosim logic triples the cost of every microsecond in which the ring runs, and the ring must run for the first bit and four periods after it.
+
+
 2. Attempts at missed limits
 ----------------------------
 

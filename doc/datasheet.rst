@@ -1,0 +1,413 @@
+..
+   =============================================================================
+   datasheet.rst    Edern true random bit source datasheet
+   =============================================================================
+
+Edern true random bit source
+============================
+
+1. Description
+--------------
+
+Edern is a true random bit source for the cryptographic processor of a SKY130 smart-card chip. A relaxation oscillator with a period T_S of 2.0 us samples a current-starved ring oscillator of period T_F (about 20 ns) through a T flip-flop, and every rising edge of the slow clock delivers one raw bit. The thermal noise of a matched res_high_po pair, amplified 40 dB by a two-stage Miller amplifier, moves the threshold of the relaxation oscillator's Schmitt comparator, so each slow period carries a timing error several fast periods wide. This is the noise-enhanced jitter of M. Bucci et al., "A high-speed oscillator-based truly random number source for cryptographic applications on a smart card IC", IEEE Transactions on Computers, vol. 52, April 2003.
+
+A 5-bit current DAC trims the charge pump of the relaxation loop. After enable, a successive-approximation search counts 32 MHz reference cycles over single slow periods and sets the code so that T_S is close to 2.0 us at every corner. The search, the start-up sequence and the bit handshake are synthesisable SystemVerilog (edern_ctrl); every other block is a transistor-level circuit on the SKY130 PDK.
+
+The block diagram below shows the signal path.
+
+::
+
+    VCM --[Rn1]--+ noise_amp (G = 100) --> threshold (HP 100 kHz, LP 4 MHz) --> VTH
+    R1-R2 tap --[Rn2]--                    CAL: VTH held at VREF, VTHC = VREFQ
+                                           run: VTHC = VTH            |
+    IBIAS -> bias --> currents, VREF, VREFQ, VCM                       v VTHC
+    CODE[4:0] -> idac -> charge_pump -> timing_cap (4.65 pF)   comparator --> SLOW
+                                ^            |                      ^
+                                | SLOW       '--> ota (buffer) -----' VTRI
+    RING_EN -> ring (T_F) --> tff --> sampler (clocked by SLOW) --> SAMPLE
+    edern_ctrl (CLK_REF 32 MHz): reset, search, CAL_FAIL, BIT and VALID
+
+2. Ports
+--------
+
+The ports of the top level, edern_trng, are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 8 76
+
+   * - Port
+     - Dir
+     - Description
+   * - VDD, VSS
+     - supply
+     - 1.62 to 1.98 V
+   * - IBIAS
+     - in
+     - 10 uA bias current from the chip, sunk by a diode-connected nfet
+   * - CLK_REF
+     - in
+     - 32 MHz reference clock
+   * - EN
+     - in
+     - High runs the IP. Low powers every block down and resets the logic asynchronously. EN must be held low while VDD ramps, because Edern has no power-on reset of its own
+   * - BIT
+     - out
+     - Raw bit, held until the next VALID
+   * - VALID
+     - out
+     - One CLK_REF cycle for each new raw bit
+   * - CAL_DONE
+     - out
+     - High once the code is frozen and the ring runs
+   * - CAL_FAIL
+     - out
+     - High when the search fails its range check or SLOW stops for 512 CLK_REF cycles; VALID then stays low until EN falls
+   * - CODE[4:0]
+     - out
+     - DAC code found by the search
+
+3. Operating conditions
+-----------------------
+
+Edern is specified over the conditions below. Corners are named as in the electrical characteristics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20 30
+
+   * - Corner
+     - Process
+     - VDD, temperature
+     - Resistors and capacitors
+   * - tt
+     - typical
+     - 1.80 V, 27 C
+     - typical
+   * - ss_cold
+     - slow
+     - 1.62 V, -40 C
+     - high
+   * - ff_hot
+     - fast
+     - 1.98 V, 105 C
+     - low
+
+CLK_REF must be 32 MHz within the accuracy of the chip's reference, because the search counts 64 of its cycles per 2.0 us period. IBIAS must be 10 uA.
+
+4. Electrical characteristics
+-----------------------------
+
+The table below gives every row of the specification at each corner, with the source of its figure. Unless a row says otherwise, the figures come from the CI run of commit 28f9439 with HOME empty on a clean clone. Trim rows give the worst of 20 fixed-seed mismatch samples at tt, and nominal figures in parentheses at the other corners (make datasheet-runs on the same commit). A figure in parentheses is printed where its row is not judged.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 14 11 11 11 33
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Source
+   * - function_typical
+     - whole.bits >= 4
+     - 5
+     - -
+     - -
+     - schematic, extracted amplifier, logic in d_cosim
+   * - function_corners
+     - whole.bits >= 4
+     - 5
+     - 6
+     - 7
+     - schematic, extracted amplifier, logic in d_cosim
+   * - jitter_ratio
+     - sigma(T_S)/T_F >= 2
+     - 7.98
+     - 7.00
+     - 8.75
+     - .noise estimate, extracted amplifier
+   * - calibrated_period
+     - 1.84 to 2.16 us
+     - 2.043
+     - 2.027
+     - 2.025
+     - schematic, with the search (codes 12, 16, 8)
+   * - first_bit
+     - <= 40 us
+     - 31.75
+     - 30.94
+     - 30.41
+     - schematic
+   * - trim_code0
+     - >= 2.0 us
+     - 2.697
+     - (2.946)
+     - (2.586)
+     - schematic relaxation loop
+   * - trim_code31
+     - <= 2.0 us
+     - 1.456
+     - (1.389)
+     - (1.196)
+     - schematic relaxation loop
+   * - trim_step
+     - <= 5 %
+     - 4.98
+     - (4.02)
+     - (3.37)
+     - schematic relaxation loop
+   * - amp_phase_margin (edern)
+     - >= 55 deg
+     - 80.5
+     - 80.7
+     - 81.3
+     - extracted amplifier with the threshold and comparator cells
+   * - amp_phase_margin (noise_amp)
+     - >= 55 deg
+     - 81.4
+     - 80.9
+     - 82.9
+     - extracted amplifier with a kit-device load
+   * - supply_current
+     - <= 600 uA
+     - 197.0
+     - (180.2)
+     - (216.5)
+     - schematic, logic excluded
+   * - bit_bias
+     - <= 0.005
+     - 0.00059
+     - 0.00162
+     - 0.00117
+     - model, 200,000 bits
+   * - model_agreement
+     - <= 5 %
+     - 2.23
+     - 1.69
+     - 4.31
+     - model against the schematic relaxation loop
+   * - ota_phase_margin
+     - >= 55 deg
+     - 64.7
+     - 66.2
+     - 64.2
+     - schematic
+   * - logic_bench
+     - 0 failures
+     - 0
+     - -
+     - -
+     - Icarus, RTL
+   * - logic_reset
+     - 0 unknowns
+     - 0
+     - -
+     - -
+     - Icarus, RTL
+   * - flow_setup
+     - >= 0 ns
+     - 15.90
+     - -
+     - -
+     - OpenROAD, slow and fast Liberty, 5 % derate
+   * - flow_hold
+     - >= 0 ns
+     - 0.116
+     - -
+     - -
+     - OpenROAD, slow and fast Liberty, 5 % derate
+   * - flow_routing
+     - 0 violations
+     - 0
+     - -
+     - -
+     - OpenROAD, detailed route and antenna
+   * - jitter_ratio_stretch
+     - >= 4 (stretch)
+     - 7.98
+     - 7.00
+     - 8.75
+     - .noise estimate
+   * - bit_tests
+     - 0 misses (stretch)
+     - 0
+     - 0
+     - 0
+     - model, 20 sequences of 10,000 bits
+
+The plot below shows T_S against the DAC code at each corner, nominal, from the trim bench of `make datasheet-runs` on commit 28f9439. The grey band is the calibrated-period limit of 1.84 to 2.16 us. At ss_cold codes 29 and 30 give nearly the same period and the step from code 28 is 4.02 %. Its cause was not traced.
+
+.. image:: ts_vs_code.png
+   :width: 80 %
+
+5. Start-up sequence
+--------------------
+
+EN is Edern's reset. While EN is low every block is powered down, PRE holds the timing capacitor at VREF, CAL holds the threshold at VREF and VREFQ, CODE is 16 and RING_EN is low. The sequence below then runs from the rising edge of EN.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 62 30
+
+   * - Step
+     - Action
+     - Duration
+   * - 1
+     - EN passes two CLK_REF flip-flops; BIAS_EN rises and the references, the amplifier and the pump current settle
+     - 2 + 320 CLK_REF cycles (10.1 us)
+   * - 2
+     - PRE is released; the first ramp from VREF ends on a rising SLOW edge, which is discarded, and the count of code 16 starts on the next one
+     - about 1.3 us + T_S
+   * - 3
+     - Five successive-approximation trials from bit 4 down to bit 0. Code 16 is counted between the second and third rising edges; each later trial bit is set on the edge that ends a count, and the full period from the next opposite edge is counted. A bit is kept when its count is at least 64, and the count saturates at 127
+     - 7 T_S
+   * - 4
+     - Only when the search ends at code 0 or 31: one more full period at that code. CAL_FAIL rises at code 0 under 62 counts and at code 31 over 66
+     - 1.5 T_S
+   * - 5
+     - CODE is frozen, CAL falls, RING_EN and CAL_DONE rise
+     - one CLK_REF cycle
+   * - 6
+     - The first valid bit comes from the second rising SLOW edge after RING_EN, read three CLK_REF cycles after the synchronised edge; then one bit per slow period
+     - about 2 T_S
+
+In the CI run of commit 28f9439 the first valid bit came 31.75, 30.94 and 30.41 us after EN at tt, ss_cold and ff_hot, against the 40 us limit, and the search ended at codes 12, 16 and 8. A search that ends at code 0 or 31 adds about 1.5 T_S; the logic bench's worst first bit with T(16) = 2.84 us is 33.3 us.
+
+The search ends on the largest code whose period counts at least 64, so the residual is one-sided, from -1.6 % to the largest step of the DAC. During calibration the comparator takes its threshold from VREFQ, which no amplifier drives, so the counts see only the loop's own noise. CAL_FAIL also rises when no SLOW edge comes within 512 CLK_REF cycles at any time after PRE is released.
+
+The plot below shows the capacitor voltage VTRI, the DAC code and the control levels of one start-up at tt, from the whole bench of the CI run of commit 28f9439.
+
+.. image:: startup.png
+   :width: 80 %
+
+6. Jitter
+---------
+
+The period jitter sigma(T_S) is the integral of the noise density at the comparator's threshold input VTHC, weighted by the period's response to threshold noise and by the comparator's own pole (edern/jitter.py), and divided by the triangle's slope. The density comes from ngspice's .noise analysis of edern_core with the control pins at their run-mode levels, and the slope from a transient of the loop. This is an estimate, because ngspice devices are silent in transient and ngspice has no periodic noise analysis, so no simulation of the running circuit shows the jitter itself. A seeded-noise transient of the relaxation loop, with a bench source that reproduces the .noise density at VTHC, agreed with the estimate within 3.7 % at tt on an earlier comparator (design notes, section 5).
+
+The plot below shows the noise density at VTHC in run mode and in calibration mode, with the period weight for T_S = 2.0 us, from the jitter bench of the CI run of commit 28f9439 at tt. In calibration mode the comparator takes VREFQ, so the amplified noise stays out of the counts.
+
+.. image:: noise_density.png
+   :width: 80 %
+
+7. Model
+--------
+
+The model (edern/model.py) computes T_S from block figures without simulating the loop. The pump's up and down currents follow the DAC law I(code) = I0 + ILSB (16 b4 + (1 + 0.5 b4) CODE[3:0]), fitted to DC runs at codes 0, 1, 15, 16 and 31 with the pump's output held at VREFQ. With the ramp slopes s = I/C, the comparator's static window VH, its delays t_up and t_down at each slope and the charges q_top and q_bottom that the pump injects at each SLOW edge, one period is::
+
+    T_S = VH (1/s_up + 1/s_down) + t_up (1 + s_up/s_down) + t_down (1 + s_down/s_up) + q_top/I_down + q_bottom/I_up
+
+The comparator is characterised alone on slow triangles at three slopes, and its switching level is fitted as V0 + a s + k sqrt(s). The OTA is taken as an ideal unity buffer, so the model has no OTA term, and an OTA fault shows as a disagreement. The model then runs the search on its T(code) with the count quantisation of 31.25 ns, adds the first-order noise shift of the mean, takes sigma(T_S) from the jitter integral of section 6, and draws raw bits by sampling a tff wave of period 2 T_F and the measured sampled duty at a phase that advances by T_S plus Gaussian jitter every period.
+
+Every parameter comes from short block runs that the model bench (edern/model_bench.py) makes at the corner. The table below gives them from one run of the bench at each corner (the CI run of commit 28f9439). The parameters down to the sampled duty are figures of transistor block runs on the schematics, the rows from the code onwards are the model's, and the transistor loop T_S is a transient of the schematic relaxation loop at the model's code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ff_hot
+   * - I0 (uA)
+     - 0.2421
+     - 0.2186
+     - 0.2583
+   * - ILSB (nA)
+     - 9.495
+     - 7.972
+     - 10.62
+   * - C (pF)
+     - 4.66
+     - 5.215
+     - 4.133
+   * - VH, static (mV)
+     - 55.51
+     - 49.89
+     - 54.23
+   * - delay at the working slope (ns)
+     - 128.2
+     - 116.1
+     - 149.5
+   * - q_top (fC)
+     - 8.119
+     - 5.988
+     - 9.959
+   * - q_bottom (fC)
+     - 2.532
+     - 2.396
+     - 4.964
+   * - T_F (ns)
+     - 20.03
+     - 23.23
+     - 19.29
+   * - sampled duty
+     - 0.5008
+     - 0.5006
+     - 0.5006
+   * - code picked by the model's search
+     - 12
+     - 16
+     - 6
+   * - model T_S (us)
+     - 1.996
+     - 1.992
+     - 2.036
+   * - transistor loop T_S (us)
+     - 2.042
+     - 2.026
+     - 2.128
+   * - ts_error_pct (%)
+     - 2.231
+     - 1.69
+     - 4.306
+   * - noise shift of the mean (%)
+     - -0.2973
+     - -0.2159
+     - -0.5462
+   * - sigma(T_S) (ns)
+     - 164.1
+     - 162.8
+     - 179.4
+   * - p1_bias
+     - 0.000585
+     - 0.00162
+     - 0.001165
+   * - test_misses
+     - 0
+     - 0
+     - 0
+
+The model's T_S at the code that its search picks agrees with a transistor transient of the relaxation loop at that code within the specification's 5 %. 200,000 raw bits with a fixed seed give |p(1) - 0.5| of at most 0.00162 (at ss_cold), against 0.005, where the model's own sampling sigma is 0.0011.
+
+8. Bit tests
+------------
+
+The frequency (monobit) test, the frequency test within a block (M = 128) and the runs test of NIST SP 800-22, sections 2.1 to 2.3, are implemented in edern/bit_tests.py and checked against the worked examples of that document. At each corner the model bench runs them on 20 sequences of 10,000 model bits and prints every P-value. A test passes at a corner when at least 19 of the 20 sequences give a P-value of at least 0.01, the proportion rule of NIST SP 800-22 section 4.2.1, because an ideal source misses one of 180 single P-values at 0.01 five times in six. In the CI run of commit 28f9439 every test passed the proportion rule at every corner, so model.test_misses is 0 at tt, ss_cold and ff_hot.
+
+These tests run on model bits, not on bits from the transistor circuit, whose transient delivers about ten bits a run. They check the model's bit path (duty, phase and jitter) and are not a certification of the source's entropy.
+
+9. Layout
+---------
+
+The noise amplifier is drawn by a Magic Tcl script (layout/noise_amp.tcl) from the PDK's own device generators. Rn1 and Rn2 are interleaved ABBA with a dummy at each end, R1 and R2 sit beside them, the input pair is a common-centroid quad with dummies, and the Miller capacitor sits beside the second stage. It has zero DRC errors in KLayout's and Magic's decks and matches its schematic in LVS. Its extracted netlist, with capacitance only, replaces the schematic in every bench of both sign-off configurations.
+
+.. image:: noise_amp_layout.png
+   :width: 60 %
+
+The layout plot is drawn by `make layout-png` from the built layout.
+
+10. Not covered
+---------------
+
+The items below are not covered by a measured figure.
+
+- The jitter is an estimate from .noise (section 6). The model's first-order noise shift of the mean (-0.2 % to -0.5 %) is about four times smaller than the 1.5 % that the seeded-noise transient gave on an earlier comparator, and that transient was not repeated on the final comparator and OTA.
+- The logic's supply current is not in the supply-current figure, because the logic runs in d_cosim. The flow's power report at its default switching activity gives 160 uW at the slow corner, an upper bound.
+- With EN low the whole circuit draws 0.014 uA beside IBIAS at tt and 0.006 uA at ss_cold but 2.8 uA at ff_hot, above the design aim of 1 uA. No row limits it.
+- Only the noise amplifier is drawn. Every other block is simulated from its schematic with estimated wire capacitance, and the flow's layout of edern_ctrl was not checked by a DRC or LVS deck.
+- Mismatch is run on the trim rows (20 samples at tt in CI), and outside CI on amp_loop and jitter. The whole circuit is run without mismatch.
+- The crossings (ss at 105 C, ff at 1.62 V and 105 C, and each process with the other passive corner) were run before the last OTA change; only the OTA's loop bench was run at them again.
+- Edern has no power-on reset, no on-line health test and no post-processing.

@@ -118,6 +118,10 @@ Each failure met while designing Edern is listed below with its cause and its fi
    The CI run of commit 28f9439 spent 1,832 s on its spec check, set by the whole bench at the three corners side by side (about 22 CPU-minutes each with the step cap removed, section 1.31), and the faults check reruns the whole bench at tt for the sampler fault. CI therefore takes about an hour on 8 cores, against the 30-minute aim. The d_cosim logic triples the cost of every microsecond in which the ring runs, and the ring must run for the first bit and four periods after it.
 
 
+1.35 OTA fault no longer caught by trim_code31
+   With the OTA of section 1.32 the planted mirror-diode fault stops the relaxation loop in the trim bench (no rising SLOW edge at any code, checked at tt on a patched copy), where the earlier OTA ran it slow with T(31) of 2.3 to 2.6 us. The trim bench now runs code 31 again for 12 us when its window holds no period, and prints half of the span after release (5.80 us) as a lower bound of T(31), which meets no limit of 2.0 us. In the CI run of commit 28f9439 signoff rejected that figure as an error, because it was the same in all 20 mismatch samples, and the fault entry on trim_code31 was not caught. It stands in signoff/pending. The same patch is caught by its second entry on model_agreement, where the model bench prints a lower bound of the error (47.8 to 48.9 % at the three corners) from the loop's missing periods.
+
+
 2. Attempts at missed limits
 ----------------------------
 

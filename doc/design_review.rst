@@ -149,7 +149,7 @@ The plan of Edern was read against the specification before design work, by read
      - The OTA mirror-diode fault can't fail ota_phase_margin, because a diode-loaded buffer has a loop gain near 1
      - serious
      - The fault is aimed at trim_code31 (VTRI then follows the capacitor with a gain near 0.55 and T_S grows) and at model_agreement, since the model has no OTA term
-     - [[fault]] ota_mirror_diode (trim_code31) and ota_mirror_diode_model (model_agreement) in signoff/edern.toml, caught by signoff run
+     - [[fault]] ota_mirror_diode_model (model_agreement) in signoff/edern.toml, caught by signoff run; the entry on trim_code31 is not caught with the final OTA and stands in signoff/pending (design notes, 1.35)
    * - 27
      - The sampler-from-ring fault fails bit_bias only for a lopsided ring
      - serious

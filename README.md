@@ -11,14 +11,14 @@ Edern is a true random bit source for the cryptographic processor of a SKY130 sm
        |  PRE: held at VREF          ^ steered by SLOW               |                   |
        '--> ota (5T, unity buffer) ---------------------------------> VTRI            |
  ring (4 starved inverters + starved NAND, RING_EN) --> tff --> sampler (SLOW rising) --> SAMPLE
- edern_ctrl (SystemVerilog, CLK_REF 32 MHz): reset, sequence, BIT and VALID
+ edern_ctrl (SystemVerilog, CLK_REF 32 MHz): reset, SAR search of CODE, CAL_FAIL, BIT and VALID
 ```
 
 ## 1. Results
 
 The table below holds every row of the specification (signoff/edern.limits.toml and, for the drawn amplifier, signoff/noise_amp.limits.toml), with its figure at each corner where a bench ran. The noise amplifier is drawn (layout/noise_amp.tcl), and its extracted netlist, with capacitance only, replaces its schematic in every bench of both configurations. Every other block is a transistor-level netlist of its xschem cell with estimated wire capacitance, listed as "schematic". The calibration logic runs as RTL in ngspice through d_cosim. sigma(T_S) is an estimate from .noise, because ngspice devices are silent in transient, and the model's rows are figures of the Python model with parameters from transistor block runs at the same corner.
 
-The figures come from one run of .ci/run on a clean clone of commit 28f9439, with HOME empty and the shared folder beside it, on 2026-12-23 (CI_SUMMARY). Trim rows give the worst of 20 fixed-seed mismatch samples at tt, where the specification sets the mismatch runs; the trim figures at ss_cold and ff_hot are nominal, from `make datasheet-runs` on the same commit, without mismatch.
+The figures come from .ci/run on clean clones of commit 28f9439 and of commit 59c71a6, which differs from it only in signoff/pending and the documents, each with HOME empty and the shared folder beside it, on 2026-12-23; both runs printed the same figures. The run of 28f9439 took 60 minutes on 8 cores and ended SIGNOFF FAIL for edern.toml, because the OTA fault's entry on trim_code31 was not caught (design notes, 1.35); that entry was then listed in signoff/pending. The run of 59c71a6 took 74 minutes on 8 cores, with the release run below sharing the machine, and ended SIGNOFF OPEN for edern.toml (every row met; the one open item is that fault entry). noise_amp.toml ended SIGNOFF PASS in both. Both runs are over the 30-minute aim of CI, because the whole bench takes about 22 CPU-minutes a corner and runs again for the sampler fault (design notes, 1.31 and 1.34). Trim rows give the worst of 20 fixed-seed mismatch samples at tt, where the specification sets the mismatch runs; the trim figures at ss_cold and ff_hot are nominal, from `make datasheet-runs` on the same commit, without mismatch.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |-----|-------|----|---------|--------|--------|--------|
@@ -59,7 +59,7 @@ The benches also print the figures below, which the design review's cases need (
 | T_F (ns) | jitter | 20.01 | 23.23 | 19.22 |
 | OTA DC gain (dB), unity-gain frequency (MHz) | ota_loop | 38.4, 26.0 | 39.5, 29.6 | 33.5, 23.4 |
 
-RELEASE_SENTENCE
+`signoff run --release` was run once on each configuration, on a clean clone of commit 59c71a6: noise_amp.toml ended SIGNOFF PASS, and edern.toml ended SIGNOFF FAIL (spec 18 of 18 rows met, faults 3 of 4 caught). The release bars allow no open item, and signoff/pending holds one, the OTA fault's entry on trim_code31. In both CI runs the planted faults search_wrong_side (logic_bench, 10 failures), ota_mirror_diode_model (model_agreement, 47.8 to 48.9 %, a lower bound from the stopped loop), sampler_from_ring (function_typical, 0 bits), rn2_strap (LVS) and miller_open (amp_phase_margin, 40.6 deg on the extracted layout) were caught; ota_mirror_diode on trim_code31 was not (design notes, 1.35).
 
 The crossings (make crossings), the mismatch sweeps at tt (make mismatch), the seeded-noise check of the jitter estimate (make noise-check) and the review cases (make review-cases) are recorded with their runs in sections 4 to 7 of doc/design_notes.rst. They were run on the second release, before the search, the model and the last OTA change; only the OTA's loop bench was run at the crossings again (design notes, 1.32). The datasheet is doc/datasheet.rst, and doc/design_review.rst maps every finding of the design review to the bench or run that covers it.
 

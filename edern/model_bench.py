@@ -82,24 +82,29 @@ def echoed(log, tag):
 # Pump current and timing capacitance
 # -----------------------------------------------------------------------------
 
-def pump_currents(paths, vdd):
-    """Up and down pump currents at PUMP_CODES with the pump output held at
-    VREFQ by a source, and the capacitance of the capacitor node."""
-    header, netlist, folder = paths
-    lines = [bias_header(vdd, ("dac",))]
-    for bit in range(5):
-        lines.append(f"VC{bit}  c{bit}_s  0  0\nRC{bit}  c{bit}_s  c{bit}  1k")
-    lines.append(f"""
-VSLOW   slow_s  0        0
-RSLOW   slow_s  slow     1k
-VPRE    pre_s   0        0
+def held_pump(vdd, ac=False):
+    """Code sources, DAC, pump and timing capacitor with the pump's output
+    held by VHOLD (set to VREFQ after the first operating point)."""
+    lines = [f"VC{bit}  c{bit}_s  0  0\nRC{bit}  c{bit}_s  c{bit}  1k" for bit in range(5)]
+    lines.append(f"""VPRE    pre_s   0        0
 RPRE    pre_s   pre      1k
 XDAC    vdd 0 ib_dac c0 c1 c2 c3 c4 ipump  idac
 XPUMP   vdd 0 ipump slow pre vref out      charge_pump
 XCAP    out 0                              timing_cap
 CW_VTRI out 0  5f
-VHOLD   out 0  dc {0.28 * vdd:.4f} ac 1
-CW_IPUMP ipump 0 3f
+VHOLD   out 0  dc {0.28 * vdd:.4f}{' ac 1' if ac else ''}
+CW_IPUMP ipump 0 3f""")
+    return "\n".join(lines)
+
+
+def pump_currents(paths, vdd):
+    """Up and down pump currents at PUMP_CODES with the pump output held at
+    VREFQ by a source, and the capacitance of the capacitor node."""
+    header, netlist, folder = paths
+    lines = [bias_header(vdd, ("dac",)), held_pump(vdd, ac=True)]
+    lines.append(f"""
+VSLOW   slow_s  0        0
+RSLOW   slow_s  slow     1k
 .control
 set num_threads=1
 op
@@ -173,9 +178,7 @@ def edge_charges(paths, vdd):
     buffer and loaded as in the loop, and the pump output held at VREFQ."""
     header, netlist, folder = paths
     top, bottom, stop = EDGE_TIMES_S
-    lines = [bias_header(vdd, ("dac",))]
-    for bit in range(5):
-        lines.append(f"VC{bit}  c{bit}_s  0  0\nRC{bit}  c{bit}_s  c{bit}  1k")
+    lines = [bias_header(vdd, ("dac",)), held_pump(vdd)]
     lines.append(f"""
 VSLOW   slow_s  0        pwl(0 0 {top - 0.5e-9:.6e} 0 {top + 0.5e-9:.6e} {vdd} {bottom - 0.5e-9:.6e} {vdd} {bottom + 0.5e-9:.6e} 0)
 XDRV    slow_s 0 0 vdd vdd slow        sky130_fd_sc_hd__buf_2
@@ -184,14 +187,6 @@ XBSLOW  slow 0 0 vdd vdd slow_buf      sky130_fd_sc_hd__buf_2
 CBUF    slow_buf 0       5f
 XSAMP   vdd 0 0 vdd slow sample        sampler
 CSAMP   sample  0        5f
-VPRE    pre_s   0        0
-RPRE    pre_s   pre      1k
-XDAC    vdd 0 ib_dac c0 c1 c2 c3 c4 ipump  idac
-XPUMP   vdd 0 ipump slow pre vref out      charge_pump
-XCAP    out 0                              timing_cap
-CW_VTRI out 0  5f
-VHOLD   out 0  dc {0.28 * vdd:.4f}
-CW_IPUMP ipump 0 3f
 .control
 set num_threads=1
 set wr_singlescale

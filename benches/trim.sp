@@ -53,44 +53,106 @@ CLOAD   SLOW   0      10f
 .control
 save v(SLOW)
 let periods = vector(32)*0 - 1
-let code = 0
-while code < 32
+let edges = vector(6)
+let failed = 0
+let half = vdd_cs/2
+
+* Codes 0 to 31, then code 31 once more over 12 us if its loop gave no period
+let run = 0
+while run < 33
+  let code = run
+  if run = 32
+    let code = 31
+  end
   let b0 = code % 2
   let b1 = floor(code/2) % 2
   let b2 = floor(code/4) % 2
   let b3 = floor(code/8) % 2
   let b4 = floor(code/16) % 2
-  alterparam c0 = $&b0
-  alterparam c1 = $&b1
-  alterparam c2 = $&b2
-  alterparam c3 = $&b3
-  alterparam c4 = $&b4
 
-  * Window from the expected period. A first edge that comes just before the
-  * release guard is ignored, and the two counted edges then end near 2.7
-  * periods at the slow corners, so the window holds 3.2 of them.
-  let weight = 1 + 0.04*(16*b4 + (1 + 0.5*b4)*(code % 16))
-  let expect = 3.3e-6/weight
-  let stop = trelease_cs + 0.1e-6 + 3.2*expect
-  reset
-  tran 4n $&stop 0 4n
-
-  * first two rising SLOW edges after the preset, interpolated at half supply.
-  * The comparator can flip at the operating point or as PRE lets go, so edges
-  * earlier than a part of the first ramp after the release are ignored.
-  let half = vdd_cs/2
-  let release = trelease_cs + 0.15*expect
-  let edge1 = -1
-  let edge2 = -1
-  meas tran edge1 when v(SLOW)=$&half rise=1 td=$&release
-  meas tran edge2 when v(SLOW)=$&half rise=2 td=$&release
-  if edge2 > edge1
-    if edge1 > 0
-      let periods[code] = edge2 - edge1
-    end
+  * Expected period, a little short of the typical one: fixed delays plus the
+  * ramp at I(code) = I0 (1 + (16 b4 + (1 + 0.5 b4) CODE[3:0])/30). The window
+  * holds one expected period and two periods of up to 1.75 times it.
+  let weight = 1 + (16*b4 + (1 + 0.5*b4)*(code % 16))/30
+  let expect = 0.5e-6 + 1.7e-6/weight
+  let stop = trelease_cs + 0.1e-6 + 4.5*expect
+  if run = 32
+    let stop = 12e-6
   end
-  destroy all
-  let code = code + 1
+
+  if run < 32 | periods[31] < 0
+    alterparam c0 = $&b0
+    alterparam c1 = $&b1
+    alterparam c2 = $&b2
+    alterparam c3 = $&b3
+    alterparam c4 = $&b4
+    reset
+    tran 4n $&stop 0 4n
+
+    * Rising edges by count alone. A meas with td once returned a crossing
+    * before its own td, so edges are picked by their times afterwards.
+    let rise1 = -1
+    let rise2 = -1
+    let rise3 = -1
+    let rise4 = -1
+    let rise5 = -1
+    let rise6 = -1
+    meas tran rise1 when v(SLOW)=$&half rise=1
+    meas tran rise2 when v(SLOW)=$&half rise=2
+    meas tran rise3 when v(SLOW)=$&half rise=3
+    meas tran rise4 when v(SLOW)=$&half rise=4
+    meas tran rise5 when v(SLOW)=$&half rise=5
+    meas tran rise6 when v(SLOW)=$&half rise=6
+    let edges[0] = rise1
+    let edges[1] = rise2
+    let edges[2] = rise3
+    let edges[3] = rise4
+    let edges[4] = rise5
+    let edges[5] = rise6
+
+    * The comparator can flip at the operating point or as PRE lets go, and
+    * the first period starts from the preset level, so the period is timed
+    * from the first edge at least one expected period after the release.
+    let earliest = trelease_cs + expect
+    let first = -1
+    let k = 0
+    while k < 5
+      if first < 0 & edges[k] > earliest & edges[k + 1] > edges[k]
+        let first = k
+      end
+      let k = k + 1
+    end
+
+    if first > -1
+      let edge1 = edges[first]
+      let edge2 = edges[first + 1]
+
+      * each edge used must follow the release, with SLOW low 10 ns before it
+      * and high 10 ns after
+      let low1 = edge1 - 10n
+      let high1 = edge1 + 10n
+      let low2 = edge2 - 10n
+      let high2 = edge2 + 10n
+      meas tran slow_low1 find v(SLOW) at=$&low1
+      meas tran slow_high1 find v(SLOW) at=$&high1
+      meas tran slow_low2 find v(SLOW) at=$&low2
+      meas tran slow_high2 find v(SLOW) at=$&high2
+      if edge1 < trelease_cs | slow_low1 > half | slow_high1 < half | slow_low2 > half | slow_high2 < half
+        echo "error: code $&code has an edge before the release or a false edge"
+        let failed = 1
+      else
+        let periods[code] = edge2 - edge1
+      end
+    else
+      if run = 32
+        let ts_code31_us = (12e-6 - earliest)/2*1e6
+        echo "code 31 gave fewer than two rising SLOW edges in 12 us, so ts_code31_us is a lower bound"
+        echo "ts_code31_us = $&ts_code31_us"
+      end
+    end
+    destroy all
+  end
+  let run = run + 1
 end
 
 * period of every code, for the datasheet's plot
@@ -101,50 +163,22 @@ while code < 32
   let code = code + 1
 end
 
-* figures, each only when its periods were measured
-if periods[0] > 0
-  let ts_code0_us = periods[0]*1e6
-  echo "ts_code0_us = $&ts_code0_us"
-end
-if periods[31] > 0
-  let ts_code31_us = periods[31]*1e6
-  echo "ts_code31_us = $&ts_code31_us"
-end
-
-* A loop that stops at code 31 gives no period in its window. It runs again
-* for 12 us there, and with fewer than two rising edges in that span its
-* period is longer than half of it, which is printed as a lower bound.
-if periods[31] < 0
-  alterparam c0 = 1
-  alterparam c1 = 1
-  alterparam c2 = 1
-  alterparam c3 = 1
-  alterparam c4 = 1
-  reset
-  tran 4n 12u 0 4n
-  let half = vdd_cs/2
-  let release = trelease_cs + 0.15*3.3e-6/2.54
-  let edge1 = -1
-  let edge2 = -1
-  meas tran edge1 when v(SLOW)=$&half rise=1 td=$&release
-  meas tran edge2 when v(SLOW)=$&half rise=2 td=$&release
-  if edge2 > edge1
-    if edge1 > 0
-      let ts_code31_us = (edge2 - edge1)*1e6
-    end
-  else
-    let ts_code31_us = (12e-6 - release)/2*1e6
-    echo "code 31 gave fewer than two rising SLOW edges in 12 us, so ts_code31_us is a lower bound"
+* Figures, each only when its periods were measured, and none after a false edge
+if failed = 0
+  if periods[0] > 0
+    let ts_code0_us = periods[0]*1e6
+    echo "ts_code0_us = $&ts_code0_us"
   end
-  echo "ts_code31_us = $&ts_code31_us"
-end
-let missing = 0
-let worst = -1
-let worst_code = -1
-let code = 0
-while code < 31
-  if periods[code] > 0
-    if periods[code + 1] > 0
+  if periods[31] > 0
+    let ts_code31_us = periods[31]*1e6
+    echo "ts_code31_us = $&ts_code31_us"
+  end
+  let missing = 0
+  let worst = -1
+  let worst_code = -1
+  let code = 0
+  while code < 31
+    if periods[code] > 0 & periods[code + 1] > 0
       let step = abs(periods[code + 1] - periods[code])/periods[code]*100
       if step > worst
         let worst = step
@@ -153,14 +187,12 @@ while code < 31
     else
       let missing = missing + 1
     end
-  else
-    let missing = missing + 1
+    let code = code + 1
   end
-  let code = code + 1
-end
-if missing = 0
-  echo "max_step_pct = $&worst"
-  echo "worst_step_code = $&worst_code"
+  if missing = 0
+    echo "max_step_pct = $&worst"
+    echo "worst_step_code = $&worst_code"
+  end
 end
 .endc
 .end

@@ -29,7 +29,6 @@ COUNT_LIMIT        = 127
 CODE0_MIN_COUNT    = 62
 CODE31_MAX_COUNT   = 66
 CODE_BITS          = 5
-LSB_SHARE          = 0.04
 BIT_SEED_NAME      = "edern-model-bits-1"
 
 

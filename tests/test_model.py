@@ -26,9 +26,9 @@ def test_code_weights():
 
 def test_dac_law_ratios():
     i0 = 0.25e-6
-    lsb = 0.04 * i0
-    assert model.dac_current(16, i0, lsb) == pytest.approx(1.64 * i0)
-    assert model.dac_current(31, i0, lsb) == pytest.approx(2.54 * i0)
+    lsb = i0 / 30
+    assert model.dac_current(16, i0, lsb) == pytest.approx(46 / 30 * i0)
+    assert model.dac_current(31, i0, lsb) == pytest.approx(68.5 / 30 * i0)
 
 
 def test_fit_dac_recovers_law():

@@ -28,20 +28,20 @@ C {devices/lab_pin.sym} 400 0 0 0 {name=l6 lab=IB}
 C {devices/lab_pin.sym} 440 30 0 0 {name=l7 lab=NREF}
 C {devices/lab_pin.sym} 440 0 0 0 {name=l8 lab=VDD}
 T {fingers like MPD, the whole of IB, so NREF charges fast} 460 -80 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 0 0 0 {name=MND L=6.0 W=156.0 nf=104 mult=1 model=nfet_01v8 spiceprefix=X
-ad=22.62 as=23.055 pd=186.16 ps=189.74 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 840 0 0 0 {name=MND L=6.0 W=178.5 nf=119 mult=1 model=nfet_01v8 spiceprefix=X
+ad=26.1 as=26.1 pd=214.8 ps=214.8 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 860 -30 0 0 {name=l9 lab=NREF}
 C {devices/lab_pin.sym} 820 0 0 0 {name=l10 lab=NREF}
 C {devices/lab_pin.sym} 860 30 0 0 {name=l11 lab=VSS}
 C {devices/lab_pin.sym} 860 0 0 0 {name=l12 lab=VSS}
-T {reference diode, 104 unit fingers set T_S at code 16} 880 -80 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 0 0 0 {name=MI0 L=6.0 W=37.5 nf=25 mult=1 model=nfet_01v8 spiceprefix=X
-ad=5.655 as=5.655 pd=46.54 ps=46.54 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+T {reference diode, 119 unit fingers, so I0 stays near 253 nA} 880 -80 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 0 0 0 {name=MI0 L=6.0 W=45.0 nf=30 mult=1 model=nfet_01v8 spiceprefix=X
+ad=6.525 as=6.96 pd=53.7 ps=57.28 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1280 -30 0 0 {name=l13 lab=D0}
 C {devices/lab_pin.sym} 1240 0 0 0 {name=l14 lab=NREF}
 C {devices/lab_pin.sym} 1280 30 0 0 {name=l15 lab=VSS}
 C {devices/lab_pin.sym} 1280 0 0 0 {name=l16 lab=VSS}
-T {I0 = 25 units, one draw since it never steps} 1300 -80 0 0 0.15 0.15 {}
+T {I0 = 30 units, one draw since it never steps} 1300 -80 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1680 0 0 0 {name=MS0 L=1.5 W=0.8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad=0.232 as=0.232 pd=2.18 ps=2.18 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1700 -30 0 0 {name=l17 lab=IOUT}
@@ -116,7 +116,7 @@ C {devices/lab_pin.sym} 2960 270 0 0 {name=l61 lab=DB0}
 C {devices/lab_pin.sym} 2920 300 0 0 {name=l62 lab=NREF}
 C {devices/lab_pin.sym} 2960 330 0 0 {name=l63 lab=VSS}
 C {devices/lab_pin.sym} 2960 300 0 0 {name=l64 lab=VSS}
-T {unit 1.5/6, sigma about 2.4 %, own instance, short enough that NREF settles in 3 us} 2980 220 0 0 0.15 0.15 {}
+T {unit 1.5/6 at 8.4 nA, sigma 2.4 % on the continuous models and 5.8 % on the binned, own instance} 2980 220 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MSO0 L=1.5 W=0.8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad=0.232 as=0.232 pd=2.18 ps=2.18 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 20 570 0 0 {name=l65 lab=IOUT}
@@ -137,7 +137,7 @@ C {devices/lab_pin.sym} 860 570 0 0 {name=l73 lab=DB1}
 C {devices/lab_pin.sym} 820 600 0 0 {name=l74 lab=NREF}
 C {devices/lab_pin.sym} 860 630 0 0 {name=l75 lab=VSS}
 C {devices/lab_pin.sym} 860 600 0 0 {name=l76 lab=VSS}
-T {unit 1.5/6, sigma about 2.4 %, own instance, short enough that NREF settles in 3 us} 880 520 0 0 0.15 0.15 {}
+T {unit 1.5/6 at 8.4 nA, sigma 2.4 % on the continuous models and 5.8 % on the binned, own instance} 880 520 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1260 600 0 0 {name=MU1_1 L=6.0 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1280 570 0 0 {name=l77 lab=DB1}
@@ -164,7 +164,7 @@ C {devices/lab_pin.sym} 2540 570 0 0 {name=l89 lab=DB2}
 C {devices/lab_pin.sym} 2500 600 0 0 {name=l90 lab=NREF}
 C {devices/lab_pin.sym} 2540 630 0 0 {name=l91 lab=VSS}
 C {devices/lab_pin.sym} 2540 600 0 0 {name=l92 lab=VSS}
-T {unit 1.5/6, sigma about 2.4 %, own instance, short enough that NREF settles in 3 us} 2560 520 0 0 0.15 0.15 {}
+T {unit 1.5/6 at 8.4 nA, sigma 2.4 % on the continuous models and 5.8 % on the binned, own instance} 2560 520 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2940 600 0 0 {name=MU2_1 L=6.0 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 2960 570 0 0 {name=l93 lab=DB2}
@@ -203,7 +203,7 @@ C {devices/lab_pin.sym} 1700 870 0 0 {name=l113 lab=DB3}
 C {devices/lab_pin.sym} 1660 900 0 0 {name=l114 lab=NREF}
 C {devices/lab_pin.sym} 1700 930 0 0 {name=l115 lab=VSS}
 C {devices/lab_pin.sym} 1700 900 0 0 {name=l116 lab=VSS}
-T {unit 1.5/6, sigma about 2.4 %, own instance, short enough that NREF settles in 3 us} 1720 820 0 0 0.15 0.15 {}
+T {unit 1.5/6 at 8.4 nA, sigma 2.4 % on the continuous models and 5.8 % on the binned, own instance} 1720 820 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 900 0 0 {name=MU3_1 L=6.0 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 2120 870 0 0 {name=l117 lab=DB3}
@@ -266,7 +266,7 @@ C {devices/lab_pin.sym} 2540 1170 0 0 {name=l153 lab=DB4}
 C {devices/lab_pin.sym} 2500 1200 0 0 {name=l154 lab=NREF}
 C {devices/lab_pin.sym} 2540 1230 0 0 {name=l155 lab=VSS}
 C {devices/lab_pin.sym} 2540 1200 0 0 {name=l156 lab=VSS}
-T {unit 1.5/6, sigma about 2.4 %, own instance, short enough that NREF settles in 3 us} 2560 1120 0 0 0.15 0.15 {}
+T {unit 1.5/6 at 8.4 nA, sigma 2.4 % on the continuous models and 5.8 % on the binned, own instance} 2560 1120 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2940 1200 0 0 {name=MU4_1 L=6.0 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 2960 1170 0 0 {name=l157 lab=DB4}

@@ -33,11 +33,11 @@ module edern_slow_model (
     // -------------------------------------------------------------------------
 
     function automatic real dac_current(input int value);
-        return 1.0 + 0.04 * (16.0 * value[4] + (1.0 + 0.5 * value[4]) * value[3:0]);
+        return 1.0 + (16.0 * value[4] + (1.0 + 0.5 * value[4]) * value[3:0]) / 30.0;
     endfunction
 
     // Sets every period from T(16) by I(code) = I0 + ILSB (16 b4 +
-    // (1 + 0.5 b4) CODE[3:0]) with ILSB = 0.04 I0.
+    // (1 + 0.5 b4) CODE[3:0]) with ILSB = I0/30.
     task automatic set_law(input real t16_ns);
         for (int value = 0; value < 32; value++)
             period_ns[value] = t16_ns * dac_current(16) / dac_current(value);

@@ -18,6 +18,11 @@ from pathlib import Path
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 RUN_NAME = re.compile(r"^(?P<corner>.+?)(?:_sample_(?P<sample>\d+))?$")
 ERROR_LINE = re.compile(r"^\s*(?:Error|ERROR)\b")
+MEASURE_ERROR = re.compile(r"^\s*Error: measure\s+(\S+)\s")
+
+# Measures that a bench expects to fail, as in its may_fail list: the trim
+# bench counts rising edges past the end of its window.
+MAY_FAIL = {"trim": {f"rise{count}" for count in range(1, 7)}}
 
 # Figures shown for each bench, with the direction that is worse ("spread"
 # has none).  A bench that is not listed shows the spread of every figure.
@@ -40,18 +45,22 @@ TRIM_AIM = {"ts_code0_us": ("min", 2.10), "ts_code31_us": ("max", 1.90), "max_st
 # Reading runs
 # -----------------------------------------------------------------------------
 
-def read_figures(path):
+def read_figures(path, may_fail=()):
     """Figures printed as "name = value" in one run.log, as name -> values.
 
     A name may be printed several times.  A value that is not a finite
     number is kept as None, so that a table that needs it fails.  A log
-    with an ngspice error, or with no figure at all, is refused.
+    with an ngspice error, or with no figure at all, is refused, except for
+    the failed measures named in may_fail.
     """
     path = Path(path)
     if not path.is_file():
         raise FileNotFoundError(f"{path} is missing")
     figures = {}
     for line in path.read_text(errors="replace").splitlines():
+        expected = MEASURE_ERROR.match(line)
+        if expected and expected.group(1) in may_fail:
+            continue
         if ERROR_LINE.match(line):
             raise ValueError(f"{path}: {line.strip()}")
         match = FIGURE_LINE.match(line)
@@ -89,7 +98,7 @@ def collect(folders):
             for run in sorted(entry for entry in bench.iterdir() if entry.is_dir()):
                 match = RUN_NAME.match(run.name)
                 sample = int(match.group("sample")) if match.group("sample") else None
-                figures = read_figures(run / "run.log")
+                figures = read_figures(run / "run.log", MAY_FAIL.get(bench.name, ()))
                 corner_runs = runs.setdefault(bench.name, {}).setdefault(match.group("corner"), [])
                 corner_runs.append((sample, figures))
     return runs

@@ -158,3 +158,13 @@ def test_command_line_fails_on_bad_input(capsys):
     assert main(["crossings", str(CASES / "erred")]) == 1
     assert main(["mismatch", str(CASES / "mismatch"), "--netlists", str(CASES / "netlists")]) == 0
     assert "pair: XM2 mult=2" in capsys.readouterr().out
+
+
+def test_expected_trim_misses_are_read():
+    runs = collect([CASES / "expected_misses"])
+    assert values_of(runs["trim"]["tt"], "max_step_pct", "trim") == pytest.approx([2.827])
+
+
+def test_a_miss_outside_may_fail_is_refused():
+    with pytest.raises(ValueError):
+        collect([CASES / "unexpected_miss"])

@@ -111,8 +111,8 @@ Each failure met while designing Edern is listed below with its cause and its fi
    The first model, with the comparator's window and delay fitted on a straight line through two slopes, missed the transistor loop by 6.1 % at tt. Two terms were missing outside the OTA. The comparator's delay grows as the inverse square root of the ramp's slope, so its window is now fitted at three slopes, and the charge pump injects about 8 fC at the upper turn and 2.5 fC at the lower one (tt), measured in the pump's own run with its output held, which adds about 30 ns a period. With both the model met the row at tt (3.96 %) and ss_cold (3.36 %) but gave 7.08 % at ff_hot. The rest was the OTA, which the model takes as an ideal buffer: its follower gain in the loop was 0.936 at ff_hot, and its lag of about 13 ns adds four lags to every period. The OTA's mirror now has L = 4 um (W = 5.3 um, the same ratio) for gain, and its output capacitor is 8 by 8 um in place of 14 by 14 um for bandwidth. At ff_hot this gives a DC gain of 33.5 dB and a unity-gain frequency of 23.6 MHz against 11.9 MHz, and the model then agrees within 2.20 %, 1.60 % and 4.34 % at tt, ss_cold and ff_hot. The OTA's phase margin fell from 84 to between 63.6 and 66.9 deg at the corners and crossings, above the 55 deg row (signoff sim of ota_loop at each). The trims, which the OTA's lag had lengthened, moved by about 1.7 % (code 0 at 2.837 us and code 31 at 1.313 us at tt, nominal). The crossings' other benches were not run again after this change.
 
 
-1.33 Largest trim step rose to 4.98 % after the OTA change
-   In the CI run of commit 28f9439 the largest step between adjacent codes over the 20 mismatch samples at tt was 4.98 % (sample 11), against 4.46 % on the previous OTA, so the row is met with 0.02 % to spare. The OTA's lag had added a fixed time of about four lags to every period, which diluted each step of the DAC. With the faster buffer that part is gone, and the relative steps grew. No attempt has been made yet to win the margin back. A larger unit current or tighter matching of the DAC's units would do it, and the nominal steps are 3.27 % at tt, 4.02 % at ss_cold and 3.37 % at ff_hot (make datasheet-runs on the same commit). At ss_cold codes 29 and 30 give nearly the same period there, and the 4.02 % step lies between codes 28 and 29; its cause was not traced.
+1.33 Largest trim step was a false edge of the trim bench
+   In the CI run of commit 28f9439 the largest step between adjacent codes over the 20 mismatch samples at tt was 4.98 % (sample 11). It was not the circuit. At code 16 of that sample `meas tran edge1 when v(SLOW)=0.9 rise=1 td=0.502u` returned 0.466 us, before its own td, while SLOW stayed at 0 V until its first rise at 0.505 us, so the period read 1.952 us against a true 1.911 us. The trim bench now counts rising edges with meas and no td (rise 1 to 6), picks by time the first edge at least one expected period after the PRE release and the edge after it, and checks each edge used: it must follow the release, with SLOW below VDD/2 10 ns before it and above 10 ns after. A code that fails the check prints an error and the bench then prints no figure, so the row fails. The expected period is 0.5 us + 1.7 us/w(code), with w the DAC law of section 1.36, a little short of the typical period, and the window holds it and two periods of up to 1.75 times it. Because the comparator can start in either state after the operating point, the first rising edge comes near a third of a period after the release at some codes and near one period at others, and picking by time takes the period between the second and third rising edges after the release at every code (nominal runs at tt, ss_cold and ff_hot on commit 963dacf).
 
 1.34 Whole bench time in CI
    The CI run of commit 28f9439 spent 1,832 s on its spec check, set by the whole bench at the three corners side by side (about 22 CPU-minutes each with the step cap removed, section 1.31), and the faults check reruns the whole bench at tt for the sampler fault. CI therefore takes about an hour on 8 cores, against the 30-minute aim. The d_cosim logic triples the cost of every microsecond in which the ring runs, and the ring must run for the first bit and four periods after it.
@@ -120,6 +120,13 @@ Each failure met while designing Edern is listed below with its cause and its fi
 
 1.35 OTA fault no longer caught by trim_code31
    With the OTA of section 1.32 the planted mirror-diode fault stops the relaxation loop in the trim bench (no rising SLOW edge at any code, checked at tt on a patched copy), where the earlier OTA ran it slow with T(31) of 2.3 to 2.6 us. The trim bench now runs code 31 again for 12 us when its window holds no period, and prints half of the span after release (5.80 us) as a lower bound of T(31), which meets no limit of 2.0 us. In the CI run of commit 28f9439 signoff rejected that figure as an error, because it was the same in all 20 mismatch samples, and the fault entry on trim_code31 was not caught. It stands in signoff/pending. The same patch is caught by its second entry on model_agreement, where the model bench prints a lower bound of the error (47.8 to 48.9 % at the three corners) from the loop's missing periods.
+
+
+1.36 DAC units matched on the optimistic model set
+   Each DAC unit (1.5/6 um) carries about 10 nA in weak inversion. The continuous models that signoff loads mismatch vth0 alone and give 2.4 % a unit, while the kit's binned models also mismatch voff, which moves a weak-inversion current as much again (5.8 % a unit in a DC run of 180 units). The trim rows are judged on the first set, so the range was narrowed at its top to win step margin for the second. I0 stays near its built value and the unit is cut from I0/25 to I0/30, so that I(CODE) = I0 (1 + (16 b4 + (1 + 0.5 b4) CODE[3:0])/30). The reference diode has 119 unit fingers in place of 104 and I0 is 30 units in place of 25, which puts I0 near 253 nA and a unit near 8.4 nA at tt. Raising I0 to 30 units of the old size was not taken, because it would have cut code 0 by about 14 % at the crossings where it was already lowest. The trim bench's expected period and the logic bench's behavioural law follow the new weight.
+
+1.37 Flat trim step at ss_cold traced to the false edge
+   At ss_cold codes 29 and 30 had given nearly the same period and the largest nominal step (4.02 %) lay between codes 28 and 29. With the edges of section 1.33 and the DAC of section 1.36 the nominal steps there are 1.78 % (28 to 29) and 2.06 % (29 to 30), and no two adjacent codes give the same period (make datasheet-runs on commit 963dacf), so the flat step was the trim bench's false edge. Adjacent nominal steps still scatter by about 0.5 % of T_S about their trend (at ff_hot 1.85 % from code 3 to 4 and 3.04 % from 4 to 5 in one scratch run), and taking the third period after the release in place of the second, in a scratch copy of the bench at ff_hot, scattered them as much. The scatter therefore does not come from settling after the release. Its cause was not traced further; the integrator's time-step control on a 4 ns step limit is the likely one.
 
 
 2. Attempts at missed limits
@@ -152,6 +159,9 @@ The table below records each attempt at a limit that a run missed, with the run 
    * - trim_code0, trim_code31 (design margins)
      - 6: the comparator of section 1.21 and a 4.65 pF capacitor (one 48 um plate), which centres the range between the ff, 1.62 V, 105 C crossing and the ss, 105 C one
      - nominal: code 0 at 2.886 / 2.983 / 2.661 us and code 31 at 1.349 / 1.423 / 1.244 us at tt / ss_cold / ff_hot, code 0 at 2.525 us at ff, 1.62 V, 105 C and code 31 at 1.638 us at ss, 105 C, steps at most 3.75 % (signoff sim trim --samples 0 at each corner and crossing); 20 samples at the crossings in section 4
+   * - trim_step (design margins of 3 % nominal and 4 % over 20 samples at tt), trim_code0, trim_code31
+     - 7: DAC unit cut to I0/30 with I0 kept near 253 nA (section 1.36), trim edges of section 1.33
+     - nominal worst step 2.83 / 2.73 / 2.98 % at tt / ss_cold / ff_hot (make datasheet-runs); over 20 samples worst step 3.15 / 3.26 / 3.32 %, code 0 at least 2.586 / 2.661 / 2.369 us, code 31 at most 1.490 / 1.592 / 1.347 us (signoff sim trim --samples 20 at each corner); at the crossings code 0 at least 2.114 us, code 31 at most 1.794 us, steps at most 3.52 % (section 4); every margin met, all on commit 963dacf
 
    * - model_agreement (5 %)
      - 1: comparator window and delay on a straight line through two slopes, no pump term
@@ -173,7 +183,7 @@ The table below records each attempt at a limit that a run missed, with the run 
 3. Start-up and power-down
 --------------------------
 
-The start-up bench runs edern_core with the control levels of the sequencer's SETTLE state and BIAS_EN rising 1.5 us after VDD. It prints the settling of each reference to 0.5 % and of both pump currents to 1 %, counted from EN, beside the sequencer's wait of 323 CLK_REF cycles from EN (10.09 us). The table below gives them in microseconds, from `signoff sim signoff/edern.toml startup` (corners) and `make crossings` (crossings), on the sources of commit fa21215 for the corners and of commit 23e10f1 for the crossings. The slowest settling at every corner and crossing is the pump's down current, and the margin is at least 41 %.
+The start-up bench runs edern_core with the control levels of the sequencer's SETTLE state and BIAS_EN rising 1.5 us after VDD. It prints the settling of each reference to 0.5 % and of both pump currents to 1 %, counted from EN, beside the sequencer's wait of 323 CLK_REF cycles from EN (10.09 us). The table below gives them in microseconds, from `signoff sim signoff/edern.toml startup` at the corners and `signoff sim crossings/crossings.toml startup` at the crossings, both on commit 963dacf, with the DAC of section 1.36. The slowest settling at every corner and crossing is the pump's down current, and the margin is at least 36 %, against 41 % with the DAC's earlier reference of 104 fingers.
 
 .. list-table::
    :header-rows: 1
@@ -186,54 +196,54 @@ The start-up bench runs edern_core with the control levels of the sequencer's SE
      - Pump down
      - Margin of the wait
    * - tt
-     - 5.96
+     - 6.16
      - 1.31
-     - 5.69
-     - 6.00
-     - 6.31
-     - 60 %
+     - 5.89
+     - 6.23
+     - 6.54
+     - 54 %
    * - ss_cold
-     - 6.95
+     - 7.20
      - 1.57
-     - 6.66
-     - 6.72
-     - 7.12
-     - 42 %
+     - 6.92
+     - 6.99
+     - 7.40
+     - 36 %
    * - ff_hot
-     - 5.17
+     - 5.32
      - 1.07
-     - 4.89
-     - 5.42
-     - 5.71
-     - 77 %
-   * - ss, 105 C
-     - 6.08
-     - 1.70
-     - 5.77
-     - 6.13
-     - 6.47
-     - 56 %
-   * - ff, 1.62 V, 105 C
-     - 5.38
-     - 1.07
-     - 5.12
+     - 5.04
      - 5.60
-     - 5.91
+     - 5.90
      - 71 %
+   * - ss, 105 C
+     - 6.28
+     - 1.70
+     - 5.95
+     - 6.34
+     - 6.68
+     - 51 %
+   * - ff, 1.62 V, 105 C
+     - 5.56
+     - 1.07
+     - 5.29
+     - 5.79
+     - 6.10
+     - 65 %
    * - ss, passives low
-     - 6.73
+     - 6.99
      - 0.93
-     - 6.47
-     - 6.72
-     - 7.12
-     - 42 %
+     - 6.73
+     - 6.99
+     - 7.40
+     - 36 %
    * - ff, passives high
-     - 5.41
+     - 5.58
      - 1.80
-     - 5.09
-     - 5.42
-     - 5.71
-     - 77 %
+     - 5.26
+     - 5.61
+     - 5.90
+     - 71 %
 
 VREF settles late only because it moves by about 10 mV when the pump current comes on (section 1.19). Without that step it settles in about 3 us at tt.
 
@@ -242,7 +252,7 @@ The whole bench prints the power-down current (the supply current with EN low an
 4. Crossings
 ------------
 
-`make crossings` runs each block's shortest bench once at the four crossings below, and trim over 20 fixed-seed samples at each, through crossings/crossings.toml, a configuration kept outside signoff/ so that CI does not run it. The noise amplifier is its extracted layout there too. The table gives the worst figure of each bench from one run of `make crossings` on the sources of commit 23e10f1 (its table is build/crossings/table.md). Every block works at every crossing, and every row and design margin is met there.
+`make crossings` runs each block's shortest bench once at the four crossings below, and trim over 20 fixed-seed samples at each, through crossings/crossings.toml, a configuration kept outside signoff/ so that CI does not run it. The noise amplifier is its extracted layout there too. The table gives the worst figure of each bench. The trim rows, and the settling row, come from the trim bench over 20 samples and the start-up bench at each crossing through crossings/crossings.toml on commit 963dacf, with the DAC of section 1.36 and the edges of section 1.33. The other rows come from one run of `make crossings` on the sources of commit 23e10f1, and predate the OTA change of section 1.32 and the DAC change of section 1.36 (only ota_loop was run again at the crossings on the final OTA, section 1.32). Every block works at every crossing, and every row and design margin is met there.
 
 .. list-table::
    :header-rows: 1
@@ -283,25 +293,25 @@ The whole bench prints the power-down current (the supply current with EN low an
      - 0.058
      - 0.047
    * - Worst settling against the 10.09 us wait (us)
-     - 6.47
+     - 6.68
+     - 6.10
+     - 7.40
      - 5.90
-     - 7.12
-     - 5.71
    * - T(0), lowest of 20 samples (us)
-     - 3.316
-     - 2.377
-     - 2.301
-     - 3.093
+     - 3.098
+     - 2.114
+     - 2.178
+     - 2.880
    * - T(31), highest of 20 samples (us)
-     - 1.778
-     - 1.345
-     - 1.276
-     - 1.606
+     - 1.794
+     - 1.285
+     - 1.318
+     - 1.620
    * - Largest step, worst of 20 samples (%)
-     - 3.48
-     - 3.66
-     - 4.75
-     - 4.08
+     - 3.19
+     - 3.37
+     - 3.19
+     - 3.52
 
 Before the comparator of section 1.21, the ff, 1.62 V, 105 C crossing gave a loop swing of 30 mV and T(16) of 0.65 us, and T(0) of 0.80 us nominal (scratch runs of the same configuration).
 

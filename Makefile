@@ -184,3 +184,16 @@ datasheet-runs: venv netlists
 
 plots: venv
 	$(PYTHON) doc/plots.py --run $(RUN) --trim build/datasheet/trim --label "$(LABEL)"
+
+# -----------------------------------------------------------------------------
+# DAC mismatch on both model sets, outside CI
+# -----------------------------------------------------------------------------
+
+# Seeds 1 to DAC_SAMPLES on the binned and the continuous models at tt_mm.
+DAC_SAMPLES ?= 40
+
+.PHONY: dac-mismatch
+
+dac-mismatch: venv build/netlist/idac.spice
+	$(PYTHON) -m edern.dac_mismatch --netlist build/netlist/idac.spice --pdk-root $(PDK_ROOT) \
+	    --samples $(DAC_SAMPLES) --jobs $(SIM_CORES) --out build/dac_mismatch

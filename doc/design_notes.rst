@@ -123,7 +123,7 @@ Each failure met while designing Edern is listed below with its cause and its fi
 
 
 1.36 DAC units matched on the optimistic model set
-   Each DAC unit (1.5/6 um) carries about 10 nA in weak inversion. The continuous models that signoff loads mismatch vth0 alone and give 2.4 % a unit, while the kit's binned models also mismatch voff, which moves a weak-inversion current as much again (5.8 % a unit in a DC run of 180 units). The trim rows are judged on the first set, so the range was narrowed at its top to win step margin for the second. I0 stays near its built value and the unit is cut from I0/25 to I0/30, so that I(CODE) = I0 (1 + (16 b4 + (1 + 0.5 b4) CODE[3:0])/30). The reference diode has 119 unit fingers in place of 104 and I0 is 30 units in place of 25, which puts I0 near 253 nA and a unit near 8.4 nA at tt. Raising I0 to 30 units of the old size was not taken, because it would have cut code 0 by about 14 % at the crossings where it was already lowest. The trim bench's expected period and the logic bench's behavioural law follow the new weight.
+   Each DAC unit (1.5/6 um) carries about 10 nA in weak inversion. The continuous models that signoff loads mismatch vth0 alone and give 2.4 % a unit, while the kit's binned models also mismatch voff, which moves a weak-inversion current as much again (5.8 % a unit in a DC run of 180 units). The trim rows are judged on the first set, so the range was narrowed at its top to win step margin for the second. I0 stays near its built value and the unit is cut from I0/25 to I0/30, so that I(CODE) = I0 (1 + (16 b4 + (1 + 0.5 b4) CODE[3:0])/30). The reference diode has 119 unit fingers in place of 104 and I0 is 30 units in place of 25, which puts I0 near 253 nA and a unit near 8.4 nA at tt. Raising I0 to 30 units of the old size was not taken, because it would have cut code 0 by about 14 % at the crossings where it was already lowest. The trim bench's expected period and the logic bench's behavioural law follow the new weight. `make dac-mismatch` runs the DAC alone in DC, its output held by a pfet diode like the pump's input, over 40 fixed-seed samples on each model set at tt, and estimates each step from the ramp alone as |I(c)/I(c+1) - 1|, which overstates it because the fixed delays dilute every step. On commit 963dacf's DAC it gave a unit sigma of 3.3 % on the continuous models and 6.5 % on the binned ones (at 8.4 nA a unit, against the 2.4 % and 5.8 % measured earlier near 10 nA), a worst step over the 40 samples of 3.45 % (continuous, code 1 to 2) and 4.03 % (binned, code 7 to 8), and a 90th percentile of each sample's worst step of 3.38 % and 3.85 %. Without mismatch the ramp alone steps by 3.21 % at most. The binned models pick their bin from a device's whole width, so that run splits every multi-finger device into single fingers.
 
 1.37 Flat trim step at ss_cold traced to the false edge
    At ss_cold codes 29 and 30 had given nearly the same period and the largest nominal step (4.02 %) lay between codes 28 and 29. With the edges of section 1.33 and the DAC of section 1.36 the nominal steps there are 1.78 % (28 to 29) and 2.06 % (29 to 30), and no two adjacent codes give the same period (make datasheet-runs on commit 963dacf), so the flat step was the trim bench's false edge. Adjacent nominal steps still scatter by about 0.5 % of T_S about their trend (at ff_hot 1.85 % from code 3 to 4 and 3.04 % from 4 to 5 in one scratch run), and taking the third period after the release in place of the second, in a scratch copy of the bench at ff_hot, scattered them as much. The scatter therefore does not come from settling after the release. Its cause was not traced further; the integrator's time-step control on a 4 ns step limit is the likely one.

@@ -116,7 +116,7 @@ C {devices/lab_pin.sym} 2960 270 0 0 {name=l61 lab=DB0}
 C {devices/lab_pin.sym} 2920 300 0 0 {name=l62 lab=NREF}
 C {devices/lab_pin.sym} 2960 330 0 0 {name=l63 lab=VSS}
 C {devices/lab_pin.sym} 2960 300 0 0 {name=l64 lab=VSS}
-T {unit 1.5/6 at 8.4 nA, sigma 2.4 % on the continuous models and 5.8 % on the binned, own instance} 2980 220 0 0 0.15 0.15 {}
+T {unit 1.5/6 at 8.4 nA, sigma 3.3 % on the continuous models and 6.5 % on the binned, own instance} 2980 220 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MSO0 L=1.5 W=0.8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad=0.232 as=0.232 pd=2.18 ps=2.18 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 20 570 0 0 {name=l65 lab=IOUT}
@@ -137,7 +137,7 @@ C {devices/lab_pin.sym} 860 570 0 0 {name=l73 lab=DB1}
 C {devices/lab_pin.sym} 820 600 0 0 {name=l74 lab=NREF}
 C {devices/lab_pin.sym} 860 630 0 0 {name=l75 lab=VSS}
 C {devices/lab_pin.sym} 860 600 0 0 {name=l76 lab=VSS}
-T {unit 1.5/6 at 8.4 nA, sigma 2.4 % on the continuous models and 5.8 % on the binned, own instance} 880 520 0 0 0.15 0.15 {}
+T {unit 1.5/6 at 8.4 nA, sigma 3.3 % on the continuous models and 6.5 % on the binned, own instance} 880 520 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1260 600 0 0 {name=MU1_1 L=6.0 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1280 570 0 0 {name=l77 lab=DB1}
@@ -164,7 +164,7 @@ C {devices/lab_pin.sym} 2540 570 0 0 {name=l89 lab=DB2}
 C {devices/lab_pin.sym} 2500 600 0 0 {name=l90 lab=NREF}
 C {devices/lab_pin.sym} 2540 630 0 0 {name=l91 lab=VSS}
 C {devices/lab_pin.sym} 2540 600 0 0 {name=l92 lab=VSS}
-T {unit 1.5/6 at 8.4 nA, sigma 2.4 % on the continuous models and 5.8 % on the binned, own instance} 2560 520 0 0 0.15 0.15 {}
+T {unit 1.5/6 at 8.4 nA, sigma 3.3 % on the continuous models and 6.5 % on the binned, own instance} 2560 520 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2940 600 0 0 {name=MU2_1 L=6.0 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 2960 570 0 0 {name=l93 lab=DB2}
@@ -203,7 +203,7 @@ C {devices/lab_pin.sym} 1700 870 0 0 {name=l113 lab=DB3}
 C {devices/lab_pin.sym} 1660 900 0 0 {name=l114 lab=NREF}
 C {devices/lab_pin.sym} 1700 930 0 0 {name=l115 lab=VSS}
 C {devices/lab_pin.sym} 1700 900 0 0 {name=l116 lab=VSS}
-T {unit 1.5/6 at 8.4 nA, sigma 2.4 % on the continuous models and 5.8 % on the binned, own instance} 1720 820 0 0 0.15 0.15 {}
+T {unit 1.5/6 at 8.4 nA, sigma 3.3 % on the continuous models and 6.5 % on the binned, own instance} 1720 820 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 900 0 0 {name=MU3_1 L=6.0 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 2120 870 0 0 {name=l117 lab=DB3}
@@ -266,7 +266,7 @@ C {devices/lab_pin.sym} 2540 1170 0 0 {name=l153 lab=DB4}
 C {devices/lab_pin.sym} 2500 1200 0 0 {name=l154 lab=NREF}
 C {devices/lab_pin.sym} 2540 1230 0 0 {name=l155 lab=VSS}
 C {devices/lab_pin.sym} 2540 1200 0 0 {name=l156 lab=VSS}
-T {unit 1.5/6 at 8.4 nA, sigma 2.4 % on the continuous models and 5.8 % on the binned, own instance} 2560 1120 0 0 0.15 0.15 {}
+T {unit 1.5/6 at 8.4 nA, sigma 3.3 % on the continuous models and 6.5 % on the binned, own instance} 2560 1120 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2940 1200 0 0 {name=MU4_1 L=6.0 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 2960 1170 0 0 {name=l157 lab=DB4}

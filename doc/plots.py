@@ -23,11 +23,12 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from edern.jitter import period_weight, read_noise_table  # noqa: E402
+from edern.jitter import comparator_response, read_noise_table  # noqa: E402
 from edern.waves import read_table  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 PERIOD_LINE = re.compile(r"^period of code (\S+): (\S+) us$")
+FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$")
 TARGET_US = 2.0
 SIZE = (6.4, 3.6)
 
@@ -51,6 +52,33 @@ def trim_periods(log_text):
     return values
 
 
+def bench_figures(log_text, names):
+    """Figures printed as 'name = value' by a command bench, for each of
+    names."""
+    figures = {}
+    for line in log_text.splitlines():
+        match = FIGURE_LINE.match(line.strip())
+        if match and match.group(1) in names:
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise ValueError(f"unreadable figure line {line.strip()!r}") from None
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise ValueError("bench log holds no " + ", ".join(missing))
+    if not all(np.isfinite(value) and value > 0 for value in figures.values()):
+        raise ValueError("a bench figure is not positive")
+    return figures
+
+
+def weight_envelope(freq_hz, ts_s, pole_hz):
+    """Upper envelope of the period weight 16 sin^4(pi f T_S / 2), which is
+    16 from 1/T_S up, times the comparator's power response."""
+    freq = np.asarray(freq_hz, dtype=float)
+    weight = np.where(freq < 1 / ts_s, 16.0 * np.sin(np.pi * freq * ts_s / 2) ** 4, 16.0)
+    return weight * comparator_response(freq, pole_hz)
+
+
 # -----------------------------------------------------------------------------
 # Plots
 # -----------------------------------------------------------------------------
@@ -72,6 +100,9 @@ def plot_trim(trim_folder, label, path):
 
 def plot_noise(run_folder, label, path):
     folder = Path(run_folder) / "spec" / "jitter" / "tt"
+    figures = bench_figures((folder / "command.log").read_text(), ("ts_us", "comparator_pole_mhz"))
+    ts = figures["ts_us"] * 1e-6
+    pole = figures["comparator_pole_mhz"] * 1e6
     figure, axes = plt.subplots(figsize=SIZE)
     for mode, name in (("run", "run mode"), ("cal", "calibration mode")):
         freq, density = read_noise_table(folder / f"noise_{mode}.txt")
@@ -79,13 +110,16 @@ def plot_noise(run_folder, label, path):
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("noise density (nV/rtHz)")
     axes.set_xlim(1e4, 1e9)
+
+    # The weight itself swings between 0 and 16 every 2/T_S, far finer than
+    # a log grid resolves above a few MHz, so its envelope is drawn.
     weight_axes = axes.twinx()
-    grid = np.logspace(4, 9, 400)
-    weight_axes.semilogx(grid, period_weight(grid, TARGET_US * 1e-6), color="black",
-                         linestyle=":", label="period weight")
-    weight_axes.set_ylabel("period weight")
+    grid = np.logspace(4, 9, 2000)
+    weight_axes.loglog(grid, weight_envelope(grid, ts, pole), color="black", linestyle=":",
+                       label=f"period weight envelope, comparator pole {pole * 1e-6:.2f} MHz")
+    weight_axes.set_ylabel("period weight x comparator response")
     axes.legend(loc="lower left")
-    weight_axes.legend(loc="upper right")
+    weight_axes.legend(loc="upper right", fontsize=7)
     axes.set_title("Noise at the comparator threshold, tt")
     finish(figure, axes, label, path)
 

@@ -7,29 +7,28 @@ threshold input.
 Each threshold crossing moves by v_N / s, and the next ramp starts from the
 moved level, so one period carries 2 v_N(t1) - v_N(t0) - v_N(t2).  The
 comparator sees the threshold through its own input response, taken as one
-pole at f_C.  For a one-sided density S_N(f) in V^2/Hz this gives
+pole at f_C, which each bench fits at its own corner from a block run of the
+comparator (edern.comparator_pole).  For a one-sided density S_N(f) in V^2/Hz
+this gives
 
     sigma(T_S)^2 = (1 / s^2) * integral S_N(f) 16 sin^4(pi f T_S / 2) / (1 + (f / f_C)^2) df
 """
 
 import numpy as np
 
-# The comparator decides on its input averaged over its own settling, so fast
-# threshold noise hardly moves a crossing.  Without this pole the kT/C noise
-# of the threshold node, flat to beyond 1 GHz, more than doubles the count
-# jitter in calibration.  A loop transient at tt with seeded white noise of
-# 3 to 250 MHz at the threshold gives the pole.
-COMPARATOR_POLE_HZ = 4.4e6
-
-
 def period_weight(freq_hz, ts_s):
     """Weight of the noise at freq_hz in the variance of one period."""
     return 16.0 * np.sin(np.pi * np.asarray(freq_hz, dtype=float) * ts_s / 2.0) ** 4
 
 
-def comparator_response(freq_hz, pole_hz=COMPARATOR_POLE_HZ):
-    """Power gain from the threshold to the comparator's decision; None
-    leaves the threshold unfiltered."""
+def comparator_response(freq_hz, pole_hz):
+    """Power gain from the threshold to the comparator's decision.
+
+    The comparator decides on its input averaged over its own settling, so
+    fast threshold noise hardly moves a crossing.  Without the pole the kT/C
+    noise of the threshold node, flat to beyond 1 GHz, more than doubles the
+    count jitter in calibration.  None leaves the threshold unfiltered.
+    """
     freq = np.asarray(freq_hz, dtype=float)
     if pole_hz is None:
         return np.ones_like(freq)
@@ -53,11 +52,12 @@ def density_on_grid(freq_hz, density_v_rthz):
     return freq, density
 
 
-def sigma_ts(freq_hz, density_v_rthz, slope_v_per_s, ts_s, pole_hz=COMPARATOR_POLE_HZ):
+def sigma_ts(freq_hz, density_v_rthz, slope_v_per_s, ts_s, pole_hz):
     """Standard deviation of one slow period, in seconds.
 
     density_v_rthz is the noise density in V/rtHz on the grid freq_hz, which
-    must rise strictly.  The weight oscillates with a period of 2/T_S in
+    must rise strictly, and pole_hz is the comparator pole (None for
+    none).  The weight oscillates with a period of 2/T_S in
     frequency, so the density is carried onto an evenly spaced grid fine
     enough to follow it, by log-log interpolation, before the trapezoid
     integral.

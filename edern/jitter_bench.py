@@ -3,8 +3,10 @@
 # =============================================================================
 """Jitter bench.  ngspice devices are silent in transient, so sigma(T_S) is
 an estimate: the noise density at VTHC from .noise on edern_core with the
-run-mode control levels, integrated with the period weight, over the ramp
-slope that a loop transient gives at the code nearest 2.0 us.
+run-mode control levels, integrated with the period weight and the
+comparator pole, over the ramp slope that a loop transient gives at the code
+nearest 2.0 us.  The pole comes from a block run of the comparator at that
+slope.
 """
 
 import os
@@ -12,6 +14,7 @@ import sys
 
 import numpy as np
 
+from edern.comparator_pole import comparator_pole
 from edern.jitter import read_noise_table, sigma_ts
 from edern.loop import period_and_slope
 from edern.spice import SimulationError, run_deck, signoff_paths
@@ -143,9 +146,11 @@ def main():
     code, (ts, rise, fall) = search_code(paths, vdd)
     slope = (rise + fall) / 2
     tf = ring_period(paths, vdd)
+    comparator = comparator_pole(paths, vdd, slope)
+    pole = comparator["pole_hz"]
 
-    sigma = sigma_ts(freq, density, slope, ts)
-    count_sigma = sigma_ts(cal_freq, cal_density, slope, ts)
+    sigma = sigma_ts(freq, density, slope, ts, pole)
+    count_sigma = sigma_ts(cal_freq, cal_density, slope, ts, pole)
     print("sigma(T_S) is an estimate from .noise: ngspice devices are silent in transient")
     figures = {
         "sigma_ratio": sigma / tf,
@@ -157,6 +162,9 @@ def main():
         "ts_us": ts * 1e6,
         "code": code,
         "vthc_noise_1mhz_uv": float(np.interp(1e6, freq, density)) * 1e6,
+        "comparator_pole_mhz": pole * 1e-6,
+        "comparator_pole_rise_mhz": comparator["rise_pole_hz"] * 1e-6,
+        "comparator_pole_fall_mhz": comparator["fall_pole_hz"] * 1e-6,
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -16,7 +16,7 @@ from dataclasses import dataclass
 import numpy as np
 from scipy.special import erfc
 
-from edern.jitter import COMPARATOR_POLE_HZ, comparator_response, density_on_grid, sigma_ts
+from edern.jitter import comparator_response, density_on_grid, sigma_ts
 
 # -----------------------------------------------------------------------------
 # Constants
@@ -308,7 +308,7 @@ def search_outcomes(periods):
 # Threshold noise
 # -----------------------------------------------------------------------------
 
-def noise_moments(freq_hz, density_v_rthz, pole_hz=COMPARATOR_POLE_HZ):
+def noise_moments(freq_hz, density_v_rthz, pole_hz):
     """rms sigma_N (V) and rms frequency f_rms (Hz) of the threshold noise
     as the comparator sees it through its pole (None for none), with
     f_rms^2 = integral f^2 S / integral S."""
@@ -349,10 +349,10 @@ def noise_shift(sigma_n, f_rms, slope):
     return float(-extra / f_rms)
 
 
-def period_jitter(freq_hz, density_v_rthz, slope, ts):
+def period_jitter(freq_hz, density_v_rthz, slope, ts, pole_hz):
     """sigma(T_S) in s, the period-weight integral of edern.jitter on the
-    run-mode noise density at VTHC."""
-    return sigma_ts(freq_hz, density_v_rthz, slope, ts)
+    run-mode noise density at VTHC, through the comparator pole (Hz)."""
+    return sigma_ts(freq_hz, density_v_rthz, slope, ts, pole_hz)
 
 
 # -----------------------------------------------------------------------------

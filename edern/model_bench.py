@@ -4,7 +4,7 @@
 """Model bench.  Short transistor runs at the corner give the pump current,
 the timing capacitance, the comparator's window and delay, the pump's charge
 at the SLOW edges, the ring period, the sampled duty and the threshold
-noise.  The model built on them picks a
+noise with the comparator's pole.  The model built on them picks a
 code, and one loop transient at that code checks its period.  The bits,
 bias and test figures are the model's.
 """
@@ -16,6 +16,7 @@ import numpy as np
 
 from edern import model
 from edern.bit_tests import misses, run_tests
+from edern.comparator_pole import comparator_pole
 from edern.jitter_bench import LOOP_RELEASE_S, LOOP_STOP_S, loop_period, noise_density
 from edern.spice import SimulationError, run_deck, signoff_paths
 from edern.waves import crossings, mean_between, read_table
@@ -546,10 +547,11 @@ def main():
     # noise, jitter and shift in run mode
     freq, density = noise_density(paths, vdd, "run")
     slope = (i_up + i_down) / 2 / capacitance
-    sigma_n, f_rms = model.noise_moments(freq, density)
+    pole = comparator_pole(paths, vdd, slope)["pole_hz"]
+    sigma_n, f_rms = model.noise_moments(freq, density, pole)
     shift = model.noise_shift(sigma_n, f_rms, slope)
     ts_run = ts_model + shift
-    sigma = model.period_jitter(freq, density, slope, ts_run)
+    sigma = model.period_jitter(freq, density, slope, ts_run, pole)
 
     # bits and tests
     bits = model.raw_bits(ts_run, sigma, tf, duty, BITS)
@@ -596,6 +598,7 @@ def main():
         "cal_fail": int(search.cal_fail),
         "ts_code0_model_us": periods[0] * 1e6,
         "ts_code31_model_us": periods[31] * 1e6,
+        "comparator_pole_mhz": pole * 1e-6,
         "noise_rms_mv": sigma_n * 1e3,
         "noise_frms_mhz": f_rms * 1e-6,
         "noise_shift_pct": shift / ts_model * 100,

@@ -6,7 +6,9 @@
 The relaxation loop runs alone with a filesource at its threshold input
 that carries a seeded waveform of the .noise density at VTHC.  sigma(T_S)
 from the transient's periods is compared with the period-weight integral
-on that density, and mean T_S with the silent loop.
+on that density, and mean T_S with the silent loop.  The estimate uses the
+comparator pole of the block run (edern.comparator_pole), and a run with
+flat noise fits its own pole to compare with it.
 """
 
 import hashlib
@@ -17,7 +19,8 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 from scipy.optimize import brentq
 
-from edern.jitter import COMPARATOR_POLE_HZ, density_on_grid, sigma_ts
+from edern.comparator_pole import comparator_pole
+from edern.jitter import density_on_grid, sigma_ts
 from edern.jitter_bench import noise_density
 from edern.loop import period_and_slope
 from edern.spice import SimulationError, run_deck, signoff_paths
@@ -93,14 +96,14 @@ def write_waveform(path, time, values):
     np.savetxt(path, np.column_stack((time, values)), fmt="%.10e")
 
 
-def band_share(freq_hz, density_v_rthz, ts_s, band_hz=BAND_HZ):
+def band_share(freq_hz, density_v_rthz, ts_s, pole_hz, band_hz=BAND_HZ):
     """Share of the estimate's variance that lies inside band_hz."""
     freq = np.asarray(freq_hz, dtype=float)
     density = np.asarray(density_v_rthz, dtype=float)
     low, high = band_hz
     keep = (freq >= low) & (freq <= high)
-    inside = sigma_ts(freq[keep], density[keep], 1.0, ts_s) ** 2
-    return inside / sigma_ts(freq, density, 1.0, ts_s) ** 2
+    inside = sigma_ts(freq[keep], density[keep], 1.0, ts_s, pole_hz) ** 2
+    return inside / sigma_ts(freq, density, 1.0, ts_s, pole_hz) ** 2
 
 # -----------------------------------------------------------------------------
 # Period statistics
@@ -307,6 +310,7 @@ def main():
     _, rise, fall = period_and_slope(silent["time"], silent["v(slow)"], silent["v(vtri)"], vdd / 2, skip=SKIP_EDGES)
     slope = (rise + fall) / 2
     ts = silent_stats["mean"]
+    block_pole = comparator_pole(paths, vdd, slope)["pole_hz"]
     figures = {
         "code": code,
         "silent_ts_us": ts * 1e6,
@@ -319,14 +323,14 @@ def main():
         freq, density = densities[mode]
         table = tables[mode]
         stats = period_stats(crossings(table["time"], table["v(slow)"], vdd / 2, "rise"))
-        estimate = sigma_ts(freq, density, slope, ts)
+        estimate = sigma_ts(freq, density, slope, ts, block_pole)
         for name, value in compare(stats, silent_stats, estimate).items():
             figures[f"{mode}_{name}"] = value
         low, high = BAND_HZ
         band = (freq >= low) & (freq <= high)
         figures.update({
             f"{mode}_estimate_unfiltered_ns": sigma_ts(freq, density, slope, ts, pole_hz=None) * 1e9,
-            f"{mode}_band_share_pct": band_share(freq, density, ts) * 100,
+            f"{mode}_band_share_pct": band_share(freq, density, ts, block_pole) * 100,
             f"{mode}_vth_rms_mv": quiet_rms(table, "v(vth)", vdd / 2, 1e-6) * 1e3,
             f"{mode}_wave_rms_mv": float(np.sqrt(np.trapezoid(density[band] ** 2, freq[band]))) * 1e3,
         })
@@ -342,8 +346,9 @@ def main():
         "white_sigma_stat_ns": stats["sigma_error"] * 1e9,
         "white_unfiltered_ns": sigma_ts(np.linspace(*WHITE_BAND_HZ, 4001), np.full(4001, WHITE_V_RTHZ), slope, ts,
                                         pole_hz=None) * 1e9,
-        "comparator_pole_mhz": pole * 1e-6,
-        "pole_error_pct": (COMPARATOR_POLE_HZ / pole - 1) * 100,
+        "comparator_pole_mhz": block_pole * 1e-6,
+        "white_pole_mhz": pole * 1e-6,
+        "pole_error_pct": (block_pole / pole - 1) * 100,
     })
 
     print("sigma(T_S) here is measured on the loop alone with a seeded threshold noise")

@@ -4,10 +4,11 @@
 import numpy as np
 import pytest
 
-from edern.jitter import COMPARATOR_POLE_HZ, comparator_response, period_weight, read_noise_table, sigma_ts
+from edern.jitter import comparator_response, period_weight, read_noise_table, sigma_ts
 
 TS = 2.0e-6
 SLOPE = 83e3
+POLE = 4.4e6
 
 
 def test_white_noise_averages_six():
@@ -27,8 +28,8 @@ def test_comparator_pole_limits_white_noise():
     pole = 8e6
     expected = np.sqrt(6 * density**2 * pole * np.arctan(1e9 / pole)) / SLOPE
     assert sigma_ts(freq, np.full_like(freq, density), SLOPE, TS, pole_hz=pole) == pytest.approx(expected, rel=0.02)
-    assert sigma_ts(freq, np.full_like(freq, density), SLOPE, TS) == pytest.approx(
-        np.sqrt(6 * density**2 * COMPARATOR_POLE_HZ * np.arctan(1e9 / COMPARATOR_POLE_HZ)) / SLOPE, rel=0.02)
+    assert sigma_ts(freq, np.full_like(freq, density), SLOPE, TS, pole / 2) == pytest.approx(
+        np.sqrt(6 * density**2 * pole / 2 * np.arctan(2e9 / pole)) / SLOPE, rel=0.02)
 
 
 def test_comparator_pole_halves_power_at_its_frequency():
@@ -48,6 +49,13 @@ def test_bad_pole_fails(pole):
         sigma_ts([1e4, 1e5], [1e-6, 1e-6], SLOPE, TS, pole_hz=pole)
 
 
+def test_pole_has_no_default():
+    with pytest.raises(TypeError):
+        sigma_ts([1e4, 1e5], [1e-6, 1e-6], SLOPE, TS)
+    with pytest.raises(TypeError):
+        comparator_response([1e4, 1e5])
+
+
 def test_weight_at_one_over_period_is_sixteen():
     assert period_weight(1 / TS, TS) == pytest.approx(16.0)
     assert period_weight(2 / TS, TS) == pytest.approx(0.0, abs=1e-12)
@@ -59,20 +67,21 @@ def test_narrow_band_at_one_over_period():
     freq = np.linspace(centre - 500, centre + 500, 101)
     density = 1e-6
     expected = np.sqrt(16 * density**2 * 1e3) / SLOPE
-    assert sigma_ts(freq, np.full_like(freq, density), SLOPE, TS) == pytest.approx(expected, rel=0.01)
+    assert sigma_ts(freq, np.full_like(freq, density), SLOPE, TS, POLE) == pytest.approx(expected, rel=0.01)
 
 
 def test_slow_noise_cancels():
     # Noise far below 1/T_S scarcely moves one period.
     freq = np.linspace(10, 1e3, 200)
-    low = sigma_ts(freq, np.full_like(freq, 1e-3), SLOPE, TS)
+    low = sigma_ts(freq, np.full_like(freq, 1e-3), SLOPE, TS, POLE)
     assert low < 1e-3 * np.sqrt(1e3) / SLOPE * 0.01
 
 
 def test_sigma_scales_inversely_with_slope():
     freq = np.logspace(4, 8, 300)
     density = np.full_like(freq, 3e-6)
-    assert sigma_ts(freq, density, 2 * SLOPE, TS) == pytest.approx(sigma_ts(freq, density, SLOPE, TS) / 2, rel=1e-9)
+    assert sigma_ts(freq, density, 2 * SLOPE, TS, POLE) == pytest.approx(sigma_ts(freq, density, SLOPE, TS, POLE) / 2,
+                                                                         rel=1e-9)
 
 
 @pytest.mark.parametrize("freq, density", [
@@ -83,12 +92,12 @@ def test_sigma_scales_inversely_with_slope():
 ])
 def test_bad_input_fails(freq, density):
     with pytest.raises(ValueError):
-        sigma_ts(np.array(freq), np.array(density), SLOPE, TS)
+        sigma_ts(np.array(freq), np.array(density), SLOPE, TS, POLE)
 
 
 def test_bad_slope_fails():
     with pytest.raises(ValueError):
-        sigma_ts([1e4, 1e5], [1e-6, 1e-6], -SLOPE, TS)
+        sigma_ts([1e4, 1e5], [1e-6, 1e-6], -SLOPE, TS, POLE)
 
 
 def test_read_table(tmp_path):

@@ -261,7 +261,9 @@ def test_period_jitter_of_white_noise():
     freq = np.logspace(3, np.log10(1e6), 300)
     density = 5e-6
     expected = np.sqrt(6 * density ** 2 * 1e6) / 83e3
-    assert model.period_jitter(freq, np.full_like(freq, density), 83e3, 2e-6) == pytest.approx(expected, rel=0.03)
+    assert model.period_jitter(freq, np.full_like(freq, density), 83e3, 2e-6, 100e6) == pytest.approx(expected, rel=0.03)
+    narrowed = np.sqrt(6 * density ** 2 * 0.5e6 * np.arctan(2.0)) / 83e3
+    assert model.period_jitter(freq, np.full_like(freq, density), 83e3, 2e-6, 0.5e6) == pytest.approx(narrowed, rel=0.05)
 
 
 # -----------------------------------------------------------------------------

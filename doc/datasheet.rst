@@ -285,7 +285,7 @@ The plot below shows the capacitor voltage VTRI, the DAC code and the control le
 6. Jitter
 ---------
 
-The period jitter sigma(T_S) is the integral of the noise density at the comparator's threshold input VTHC, weighted by the period's response to threshold noise and by the comparator's own pole (edern/jitter.py), and divided by the triangle's slope. The density comes from ngspice's .noise analysis of edern_core with the control pins at their run-mode levels, and the slope from a transient of the loop. This is an estimate, because ngspice devices are silent in transient and ngspice has no periodic noise analysis, so no simulation of the running circuit shows the jitter itself. A seeded-noise transient of the relaxation loop, with a bench source that reproduces the .noise density at VTHC, agreed with the estimate within 3.7 % at tt on an earlier comparator (design notes, section 5).
+The period jitter sigma(T_S) is the integral of the noise density at the comparator's threshold input VTHC, weighted by the period's response to threshold noise and by the comparator's own pole, which the bench fits at its corner from a threshold-step run of the comparator (edern/jitter.py, edern/comparator_pole.py), and divided by the triangle's slope. The density comes from ngspice's .noise analysis of edern_core with the control pins at their run-mode levels, and the slope from a transient of the loop. This is an estimate, because ngspice devices are silent in transient and ngspice has no periodic noise analysis, so no simulation of the running circuit shows the jitter itself. A seeded-noise transient of the relaxation loop, with a bench source that reproduces the .noise density at VTHC, agreed with the estimate within 3.7 % at tt on an earlier comparator, with a pole fitted from that run (design notes, section 5); it has not been run with the fitted pole.
 
 The plot below shows the noise density at VTHC in run mode and in calibration mode, with the period weight for T_S = 2.0 us, from the jitter bench of the CI run of commit 28f9439 at tt. In calibration mode the comparator takes VREFQ, so the amplified noise stays out of the counts.
 

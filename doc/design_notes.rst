@@ -82,7 +82,7 @@ Each failure met while designing Edern is listed below with its cause and its fi
    The replicas of the pump currents, read through zero-volt sources, alternated by several percent from one time step to the next once their gates were still, and the last point of the run jumped as well, so the 1 % band was left again and again. This is the ringing of the trapezoidal rule on a capacitive branch current. The bench now integrates with Gear and reads its final values at 20 us, inside the run.
 
 1.24 Jitter estimate 58 % high in calibration mode
-   The seeded-noise check (section 5) measured a count jitter of 1.39 ns in calibration mode against 3.27 ns from the integral. In that mode the density at VTHC is flat at about 3 nV/rtHz from 30 MHz to beyond 1 GHz, the kT/C noise of the switch on VTHC, and about 80 % of the old estimate came from above 25 MHz, which the comparator can't follow. Flat noise of 30 nV/rtHz over 3 to 250 MHz at the threshold gave 1.92 ns of period jitter against 14.9 ns unfiltered. The period weight in edern/jitter.py is now multiplied by a one-pole comparator response, 1/(1 + (f/f_C)^2), with f_C = 4.4 MHz fitted from that run at tt. The pole is a tt figure; the comparator is slower at ss_cold, so the estimate there may read a few percent high.
+   The seeded-noise check (section 5) measured a count jitter of 1.39 ns in calibration mode against 3.27 ns from the integral. In that mode the density at VTHC is flat at about 3 nV/rtHz from 30 MHz to beyond 1 GHz, the kT/C noise of the switch on VTHC, and about 80 % of the old estimate came from above 25 MHz, which the comparator can't follow. Flat noise of 30 nV/rtHz over 3 to 250 MHz at the threshold gave 1.92 ns of period jitter against 14.9 ns unfiltered. The period weight in edern/jitter.py is now multiplied by a one-pole comparator response, 1/(1 + (f/f_C)^2), with f_C = 4.4 MHz fitted from that run at tt on the comparator of section 1.9. That constant was replaced by a pole fitted at each corner (section 1.38).
 
 1.25 Seeded-noise deck
    ngspice refuses `PWL file=`, so the noise waveform is read by an XSPICE filesource. wrdata keeps the case of node names as the deck writes them, so every node of the deck is lower case. With the default reltol of 1e-3 and a 2 ns step the silent loop showed 1.45 ns rms of period jitter from the simulator alone, as large as the calibration-mode signal; reltol = 1e-4 and a 1 ns step bring it to 0.008 ns. Comparator kickback through the 36 k source inflated the measured rms at VTH, which is now taken away from the turns.
@@ -127,6 +127,10 @@ Each failure met while designing Edern is listed below with its cause and its fi
 
 1.37 Flat trim step at ss_cold traced to the false edge
    At ss_cold codes 29 and 30 had given nearly the same period and the largest nominal step (4.02 %) lay between codes 28 and 29. With the edges of section 1.33 and the DAC of section 1.36 the nominal steps there are 1.78 % (28 to 29) and 2.06 % (29 to 30), and no two adjacent codes give the same period (make datasheet-runs on commit 963dacf), so the flat step was the trim bench's false edge. Adjacent nominal steps still scatter by about 0.5 % of T_S about their trend (at ff_hot 1.85 % from code 3 to 4 and 3.04 % from 4 to 5 in one scratch run), and taking the third period after the release in place of the second, in a scratch copy of the bench at ff_hot, scattered them as much. The scatter therefore does not come from settling after the release. Its cause was not traced further; the integrator's time-step control on a 4 ns step limit is the likely one.
+
+
+1.38 Comparator pole typed in at every corner
+   The pole f_C of section 1.24 was fitted once at tt on an earlier comparator and weighted the jitter estimate, the count jitter and the model's noise shift and sigma at every corner. The jitter and model benches now fit it at their own corner from a block run of the comparator (edern/comparator_pole.py). The comparator runs alone, biased from the bias cell's mirror and loaded as in the loop, with a triangle at the bench's own ramp slope on its input. A 2 mV step on the threshold input at 28 lead times before each edge gives the edge's shift, and so the step response g of the crossing time to the threshold. The pole is the one-pole response with the same noise bandwidth, the integral of g' squared over pi A^2 with A the settled value of g, averaged over the rising and falling edges. At tt it gave 2.39 MHz (2.80 MHz on rising edges and 1.97 MHz on falling ones), and a 30-cycle seeded white-noise run of the same comparator gave 2.35 MHz. At ss_cold it gave 2.64 MHz, so this comparator is not slower there. With the fitted pole sigma(T_S)/T_F fell from 8.06 to 7.60 at tt and is 6.61 at ss_cold, and the count jitter is 1.25 ns at tt (signoff sim of the jitter bench at each corner while designing). The seeded-noise check of section 5 was not run again with the fitted pole.
 
 
 2. Attempts at missed limits

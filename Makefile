@@ -197,3 +197,40 @@ DAC_SAMPLES ?= 40
 dac-mismatch: venv build/netlist/idac.spice
 	$(PYTHON) -m edern.dac_mismatch --netlist build/netlist/idac.spice --pdk-root $(PDK_ROOT) \
 	    --samples $(DAC_SAMPLES) --jobs $(SIM_CORES) --out build/dac_mismatch
+
+# -----------------------------------------------------------------------------
+# Logic mutants, outside CI
+# -----------------------------------------------------------------------------
+
+# Each patch of tests/cases/mutants is applied to a copy of the logic, its
+# RTL, testbenches and bench script, and the logic bench runs on the copy. A
+# mutant is caught when the bench reports a failure or an unknown. A bench
+# that stops is an error, not a catch, and the target fails after the table
+# on an error or a missed mutant.
+MUTANTS := $(basename $(notdir $(wildcard tests/cases/mutants/*.patch)))
+
+.PHONY: logic-mutants
+
+logic-mutants: venv
+	@rm -rf build/mutants && mkdir -p build/mutants
+	@for name in $(MUTANTS); do \
+	    copy=build/mutants/$$name; mkdir -p $$copy && \
+	    tar -c Makefile rtl tests/logic edern | tar -x -C $$copy && \
+	    patch -s -d $$copy -p1 < tests/cases/mutants/$$name.patch || exit 1; \
+	    ( cd $$copy && $(MAKE) -s logic && mkdir -p bench && \
+	      SIGNOFF_DIR=$(CURDIR)/$$copy/bench $(CURDIR)/$(PYTHON) -m edern.logic_bench ) \
+	      >$$copy/bench.log 2>&1; echo $$? >$$copy/bench.status; \
+	done
+	@{ printf '| Mutant | Failures | Unknowns | Verdict | Failed cases |\n'; \
+	   printf '|---|---|---|---|---|\n'; \
+	   for name in $(MUTANTS); do \
+	       log=build/mutants/$$name/bench.log; status=$$(cat build/mutants/$$name/bench.status); \
+	       failures=$$(sed -n 's/^failures = //p' $$log); unknowns=$$(sed -n 's/^reset_unknowns = //p' $$log); \
+	       cases=$$(awk '$$1 == "FAIL" { printf "%s ", $$2 }' $$log); \
+	       if [ "$$status" != 0 ]; then verdict=error; cases="bench stopped: $$(tail -n 1 $$log | cut -c 1-80)"; \
+	       elif [ "$$failures" = 0 ] && [ "$$unknowns" = 0 ]; then verdict=missed; \
+	       else verdict=caught; fi; \
+	       printf '| %s | %s | %s | %s | %s |\n' $$name "$${failures:--}" "$${unknowns:--}" $$verdict "$$cases"; \
+	   done; } | tee build/mutants/table.md
+	@! grep -qE '\| (missed|error) \|' build/mutants/table.md || \
+	    { echo "logic-mutants: a mutant was missed or its bench stopped"; exit 1; }

@@ -15,13 +15,16 @@ RTL = ("rtl/edern_ctrl.sv",)
 BENCHES = {
     "edern_ctrl_tb": (
         ("tests/logic/edern_slow_model.sv", "tests/logic/edern_ctrl_tb.sv"),
-        ("search_t16_1p25", "search_t16_2p00", "search_t16_2p84",
+        ("search_t16_1p34", "search_t16_2p00", "search_t16_2p84",
          "code0_kept", "code0_short", "code31_1p99", "code31_2p05", "code31_long", "code0_phases",
          "stall_search_high", "stall_search_low", "stall_run_high", "stall_run_low",
-         "release_phases", "drop_in_search", "drop_in_run", "run_levels"),
+         "stall_at_start", "stall_in_warmup",
+         "release_phases", "drop_in_search", "drop_in_run", "run_levels", "latency",
+         "count_saturated", "code31_over", "code31_under", "code0_over", "code0_under",
+         "outputs_on_clock"),
     ),
     "edern_ctrl_reset_tb": (
-        ("tests/logic/edern_ctrl_reset_tb.sv",),
+        ("tests/logic/edern_slow_model.sv", "tests/logic/edern_ctrl_reset_tb.sv"),
         ("reset_en_low", "reset_release"),
     ),
 }

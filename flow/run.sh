@@ -64,4 +64,5 @@ fi
 
 # Figures
 cd "$root" || fail "cannot enter $root"
-python3 -m edern.flow_figures --timing "$work/final_timing.log" --route "$logs/5_2_route.json"
+python3 -m edern.flow_figures --timing "$work/final_timing.log" --route "$logs/5_2_route.json" \
+    --netlist "$results/6_final.v"

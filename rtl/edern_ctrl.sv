@@ -77,31 +77,106 @@ module edern_ctrl (
     // Sequencer and SAR
     // -------------------------------------------------------------------------
 
-    state_t     state;
-    logic [8:0] settle_count;
-    logic [6:0] period_count;
-    logic [9:0] stall_count;
-    logic [4:0] trial;
-    logic [4:0] code_reg;
-    logic       rising;
-    logic       checking;
+    state_t     state,        state_next;
+    logic [8:0] settle_count, settle_next;
+    logic [6:0] period_count, period_next;
+    logic [9:0] stall_count,  stall_next;
+    logic [4:0] trial,        trial_next;
+    logic [4:0] code_reg,     code_next;
+    logic       rising,       rising_next;
+    logic       checking,     checking_next;
 
     // A count runs between two edges of the polarity in rising, and the
     // next one starts at the following edge of the other polarity.
-    logic count_edge;
-    logic watched;
-    logic stalled;
-    logic kept;
+    logic       count_edge;
+    logic       watched;
+    logic       stalled;
+    logic       kept;
+    logic       out_of_range;
     logic [4:0] decided;
-    logic [6:0] count_next;
+    logic [6:0] count_step;
 
-    assign count_edge = rising ? slow_rise : slow_fall;
-    assign watched    = state == DISCARD || state == ARM || state == COUNT || state == GAP ||
-                        state == WARMUP || state == RUN;
-    assign stalled    = watched && !(slow_rise || slow_fall) && stall_count == STALL_CYCLES - 10'd1;
-    assign kept       = period_count >= COUNT_TARGET;
-    assign decided    = kept ? code_reg : code_reg & ~trial;
-    assign count_next = period_count == COUNT_FULL ? COUNT_FULL : period_count + 7'd1;
+    assign count_edge   = rising ? slow_rise : slow_fall;
+    assign watched      = state == DISCARD || state == ARM || state == COUNT || state == GAP ||
+                          state == WARMUP || state == RUN;
+    assign stalled      = watched && !(slow_rise || slow_fall) && stall_count == STALL_CYCLES - 10'd1;
+    assign kept         = period_count >= COUNT_TARGET;
+    assign decided      = kept ? code_reg : code_reg & ~trial;
+    assign count_step   = period_count == COUNT_FULL ? COUNT_FULL : period_count + 7'd1;
+    assign out_of_range = (code_reg == CODE_MIN && period_count < COUNT_LOW) ||
+                          (code_reg == CODE_MAX && period_count > COUNT_HIGH);
+
+    always_comb begin
+        state_next    = state;
+        settle_next   = settle_count;
+        period_next   = period_count;
+        trial_next    = trial;
+        code_next     = code_reg;
+        rising_next   = rising;
+        checking_next = checking;
+
+        if (!watched || slow_rise || slow_fall) stall_next = '0;
+        else                                    stall_next = stall_count + 10'd1;
+
+        if (stalled) state_next = FAIL;
+        else case (state)
+            IDLE: state_next = SETTLE;
+
+            SETTLE:
+                if (settle_count == SETTLE_CYCLES - 1) state_next = DISCARD;
+                else settle_next = settle_count + 9'd1;
+
+            // The first rising edge ends the ramp from VREF and starts no
+            // whole period.
+            DISCARD:
+                if (slow_rise) state_next = ARM;
+
+            ARM:
+                if (slow_rise) begin
+                    state_next  = COUNT;
+                    rising_next = 1'b1;
+                    period_next = 7'd1;
+                end
+
+            COUNT:
+                if (!count_edge) period_next = count_step;
+                else if (checking) begin
+                    if (out_of_range) state_next = FAIL;
+                    else              state_next = WARMUP;
+                end else if (trial == 5'd1) begin
+                    code_next = decided;
+                    if (decided == CODE_MIN || decided == CODE_MAX) begin
+                        state_next    = GAP;
+                        rising_next   = !rising;
+                        checking_next = 1'b1;
+                    end else
+                        state_next = WARMUP;
+                end else begin
+                    code_next   = decided | trial >> 1;
+                    trial_next  = trial >> 1;
+                    state_next  = GAP;
+                    rising_next = !rising;
+                end
+
+            // The pump current settles on the new code within the half
+            // period that ends here, so the next count starts on a settled
+            // ramp.
+            GAP:
+                if (count_edge) begin
+                    state_next  = COUNT;
+                    period_next = 7'd1;
+                end
+
+            // The ring starts here, and the first rising edge after it
+            // gives no bit because the tff has not toggled long enough.
+            WARMUP:
+                if (slow_rise) state_next = RUN;
+
+            RUN, FAIL: ;
+
+            default: state_next = IDLE;
+        endcase
+    end
 
     always_ff @(posedge clk_ref or negedge rst_n)
         if (!rst_n) begin
@@ -114,99 +189,68 @@ module edern_ctrl (
             rising       <= 1'b1;
             checking     <= 1'b0;
         end else begin
-            if (!watched || slow_rise || slow_fall) stall_count <= '0;
-            else                                    stall_count <= stall_count + 10'd1;
-
-            if (stalled) state <= FAIL;
-            else case (state)
-                IDLE: state <= SETTLE;
-
-                SETTLE:
-                    if (settle_count == SETTLE_CYCLES - 1) state <= DISCARD;
-                    else settle_count <= settle_count + 9'd1;
-
-                // The first rising edge ends the ramp from VREF and starts no
-                // whole period.
-                DISCARD:
-                    if (slow_rise) state <= ARM;
-
-                ARM:
-                    if (slow_rise) begin
-                        state        <= COUNT;
-                        rising       <= 1'b1;
-                        period_count <= 7'd1;
-                    end
-
-                COUNT:
-                    if (!count_edge) period_count <= count_next;
-                    else if (checking) begin
-                        if ((code_reg == CODE_MIN && period_count < COUNT_LOW) ||
-                            (code_reg == CODE_MAX && period_count > COUNT_HIGH))
-                            state <= FAIL;
-                        else
-                            state <= WARMUP;
-                    end else if (trial == 5'd1) begin
-                        code_reg <= decided;
-                        if (decided == CODE_MIN || decided == CODE_MAX) begin
-                            state    <= GAP;
-                            rising   <= !rising;
-                            checking <= 1'b1;
-                        end else
-                            state <= WARMUP;
-                    end else begin
-                        code_reg <= decided | trial >> 1;
-                        trial    <= trial >> 1;
-                        state    <= GAP;
-                        rising   <= !rising;
-                    end
-
-                // The new code takes over within the half period that ends
-                // here, so the next count starts on a settled ramp.
-                GAP:
-                    if (count_edge) begin
-                        state        <= COUNT;
-                        period_count <= 7'd1;
-                    end
-
-                // The ring starts here, and the first rising edge after it
-                // gives no bit because the tff has not toggled long enough.
-                WARMUP:
-                    if (slow_rise) state <= RUN;
-
-                RUN:  state <= RUN;
-                FAIL: state <= FAIL;
-
-                default: state <= IDLE;
-            endcase
+            state        <= state_next;
+            settle_count <= settle_next;
+            period_count <= period_next;
+            stall_count  <= stall_next;
+            trial        <= trial_next;
+            code_reg     <= code_next;
+            rising       <= rising_next;
+            checking     <= checking_next;
         end
 
     // -------------------------------------------------------------------------
-    // Output decode
+    // Registered controls
     // -------------------------------------------------------------------------
 
+    // Every control is a flip-flop loaded with the decode of the next state.
+    // It changes on the same edge as the state register, and a decode of the
+    // state bits, which pass through other states' codes while they switch,
+    // never reaches an analog pin.
+    logic       bias_en_next, pre_next, cal_next, ring_en_next, cal_fail_next;
+    logic [4:0] code_out_next;
+
     always_comb begin
-        bias_en  = 1'b1;
-        pre      = 1'b0;
-        cal      = 1'b1;
-        ring_en  = 1'b0;
-        cal_fail = 1'b0;
-        code     = code_reg;
-        case (state)
-            SETTLE:                     pre = 1'b1;
+        bias_en_next  = 1'b1;
+        pre_next      = 1'b0;
+        cal_next      = 1'b1;
+        ring_en_next  = 1'b0;
+        cal_fail_next = 1'b0;
+        code_out_next = code_next;
+        case (state_next)
+            SETTLE:                     pre_next = 1'b1;
             DISCARD, ARM, COUNT, GAP:   ;
             WARMUP, RUN: begin
-                cal     = 1'b0;
-                ring_en = 1'b1;
+                cal_next     = 1'b0;
+                ring_en_next = 1'b1;
             end
-            FAIL:                       cal_fail = 1'b1;
+            FAIL:                       cal_fail_next = 1'b1;
             default: begin
-                bias_en = 1'b0;
-                pre     = 1'b1;
-                code    = CODE_RESET;
+                bias_en_next  = 1'b0;
+                pre_next      = 1'b1;
+                code_out_next = CODE_RESET;
             end
         endcase
-        cal_done = ring_en;
     end
+
+    always_ff @(posedge clk_ref or negedge rst_n)
+        if (!rst_n) begin
+            bias_en  <= 1'b0;
+            pre      <= 1'b1;
+            cal      <= 1'b1;
+            ring_en  <= 1'b0;
+            code     <= CODE_RESET;
+            cal_done <= 1'b0;
+            cal_fail <= 1'b0;
+        end else begin
+            bias_en  <= bias_en_next;
+            pre      <= pre_next;
+            cal      <= cal_next;
+            ring_en  <= ring_en_next;
+            code     <= code_out_next;
+            cal_done <= ring_en_next;
+            cal_fail <= cal_fail_next;
+        end
 
     // -------------------------------------------------------------------------
     // Bit handshake

@@ -13,6 +13,7 @@ from edern.flow_figures import (
     figures,
     main,
     read_slacks,
+    unregistered_controls,
     worst_slacks,
 )
 
@@ -32,6 +33,87 @@ ROUTE = json.dumps({
     "detailedroute__route__drc_errors__iter:1": 0,
     "detailedroute__route__drc_errors": 0,
 })
+
+
+# Routed netlist in the form the flow writes: pre from a flop through two
+# buffers, code[4] from a set flop, the others from reset flops, and
+# bias_en the one control behind a gate.
+NETLIST = """\
+module edern_ctrl (bias_en,
+    cal,
+    clk_ref,
+    en,
+    pre,
+    ring_en,
+    code);
+ output bias_en;
+ output cal;
+ input clk_ref;
+ input en;
+ output pre;
+ output ring_en;
+ output [4:0] code;
+
+ wire net5;
+ wire net6;
+ wire \\state[0] ;
+ wire \\state[1] ;
+ wire _012_;
+
+ sky130_fd_sc_hd__dfrtp_1 \\state[0]$_DFF_PN0_  (.D(_012_),
+    .Q(\\state[0] ),
+    .RESET_B(en),
+    .CLK(clk_ref));
+ sky130_fd_sc_hd__dfrtp_1 \\state[1]$_DFF_PN0_  (.D(_012_),
+    .Q(\\state[1] ),
+    .RESET_B(en),
+    .CLK(clk_ref));
+ sky130_fd_sc_hd__nor2_1 _300_ (.A(\\state[0] ),
+    .B(\\state[1] ),
+    .Y(bias_en));
+ sky130_fd_sc_hd__dfstp_1 \\pre$_DFF_PN1_  (.D(_012_),
+    .Q(net5),
+    .SET_B(en),
+    .CLK(clk_ref));
+ sky130_fd_sc_hd__buf_2 rebuffer3 (.A(net5),
+    .X(net6));
+ sky130_fd_sc_hd__clkdlybuf4s15_1 output16 (.A(net6),
+    .X(pre));
+ sky130_fd_sc_hd__dfrtp_1 \\cal$_DFF_PN0_  (.D(_012_),
+    .Q(cal),
+    .RESET_B(en),
+    .CLK(clk_ref));
+ sky130_fd_sc_hd__dfrtp_1 \\ring_en$_DFF_PN0_  (.D(_012_),
+    .Q(ring_en),
+    .RESET_B(en),
+    .CLK(clk_ref));
+ sky130_fd_sc_hd__dfstp_1 \\code[4]$_DFF_PN1_  (.D(_012_),
+    .Q(code[4]),
+    .SET_B(en),
+    .CLK(clk_ref));
+ sky130_fd_sc_hd__dfrtp_1 \\code[3]$_DFF_PN0_  (.D(_012_),
+    .Q(code[3]),
+    .RESET_B(en),
+    .CLK(clk_ref));
+ sky130_fd_sc_hd__dfrtp_1 \\code[2]$_DFF_PN0_  (.D(_012_),
+    .Q(code[2]),
+    .RESET_B(en),
+    .CLK(clk_ref));
+ sky130_fd_sc_hd__dfrtp_1 \\code[1]$_DFF_PN0_  (.D(_012_),
+    .Q(code[1]),
+    .RESET_B(en),
+    .CLK(clk_ref));
+ sky130_fd_sc_hd__dfrtp_1 \\code[0]$_DFF_PN0_  (.D(_012_),
+    .Q(code[0]),
+    .RESET_B(en),
+    .CLK(clk_ref));
+ sky130_fd_sc_hd__tapvpwrvgnd_1 TAP_12 ();
+endmodule
+"""
+
+GATED = ("sky130_fd_sc_hd__nor2_1 _300_ (.A(\\state[0] ),\n    .B(\\state[1] ),\n    .Y(bias_en));")
+FLOPPED = ("sky130_fd_sc_hd__dfrtp_1 _300_ (.D(\\state[0] ),\n    .Q(bias_en),\n"
+           "    .RESET_B(en),\n    .CLK(clk_ref));")
 
 
 def timing(slow_max, slow_min, fast_max, fast_min, antennas=0):
@@ -131,44 +213,117 @@ def test_antenna_line_missing_fails():
 
 
 # -----------------------------------------------------------------------------
+# Registered controls
+# -----------------------------------------------------------------------------
+
+def test_control_behind_a_gate_counts():
+    assert unregistered_controls(NETLIST) == 1
+
+
+def test_direct_and_buffered_flops_count_zero():
+    assert unregistered_controls(NETLIST.replace(GATED, FLOPPED)) == 0
+
+
+def test_inverter_is_not_a_buffer():
+    inverted = NETLIST.replace("sky130_fd_sc_hd__buf_2 rebuffer3", "sky130_fd_sc_hd__inv_2 rebuffer3")
+    inverted = inverted.replace(".X(net6)", ".Y(net6)")
+    assert unregistered_controls(inverted) == 2
+
+
+def test_control_from_an_input_or_a_latch_counts():
+    from_input = NETLIST.replace(".A(net5),\n    .X(net6)", ".A(en),\n    .X(net6)")
+    assert unregistered_controls(from_input) == 2
+    latch = NETLIST.replace("sky130_fd_sc_hd__dfrtp_1 \\cal$", "sky130_fd_sc_hd__dlxtp_1 \\cal$")
+    assert unregistered_controls(latch) == 2
+
+
+def test_control_through_an_assign_is_followed():
+    netlist = NETLIST.replace(".Q(ring_en)", ".Q(net9)").replace("endmodule", " assign ring_en = net9;\nendmodule")
+    assert unregistered_controls(netlist) == 1
+    tied = NETLIST.replace(".Q(ring_en)", ".Q(net9)").replace("endmodule", " assign ring_en = 1'b0;\nendmodule")
+    assert unregistered_controls(tied) == 2
+
+
+def test_missing_output_fails():
+    with pytest.raises(FigureError, match="no output code"):
+        unregistered_controls(NETLIST.replace("output [4:0] code;", "output [3:0] code;"))
+    with pytest.raises(FigureError, match="no output pre"):
+        unregistered_controls(NETLIST.replace(" output pre;\n", ""))
+
+
+def test_undriven_output_fails():
+    with pytest.raises(FigureError, match="no driver"):
+        unregistered_controls(NETLIST.replace(".Q(cal)", ".Q(net7)"))
+
+
+def test_garbled_netlist_fails():
+    with pytest.raises(FigureError):
+        unregistered_controls("")
+    with pytest.raises(FigureError, match="no module"):
+        unregistered_controls("Error: write_verilog failed\n")
+    with pytest.raises(FigureError, match="endmodule"):
+        unregistered_controls(NETLIST[:NETLIST.index(" sky130_fd_sc_hd__dfrtp_1 \\code[0]")])
+    with pytest.raises(FigureError):
+        unregistered_controls(NETLIST.replace(".Q(cal),", ".Q(cal) .D2,"))
+    with pytest.raises(FigureError, match="two drivers"):
+        unregistered_controls(NETLIST.replace(".Q(\\state[1] )", ".Q(\\state[0] )"))
+
+
+# -----------------------------------------------------------------------------
 # Printed figures
 # -----------------------------------------------------------------------------
 
 def test_figures_add_drc_and_antennas():
     route = json.dumps({"detailedroute__route__drc_errors": 2})
-    lines = figures(timing(4.0, 0.25, 3.5, 0.15, antennas=1), route)
+    lines = figures(timing(4.0, 0.25, 3.5, 0.15, antennas=1), route, NETLIST)
     assert lines == [
         "setup_slack_ns = 3.5000",
         "hold_slack_ns = 0.1500",
         "violations = 3",
+        "unregistered_controls = 1",
     ]
 
 
+def write_reports(folder, timing_text=TIMING, netlist=NETLIST):
+    if timing_text is not None:
+        (folder / "timing.log").write_text(timing_text)
+    (folder / "route.json").write_text(ROUTE)
+    if netlist is not None:
+        (folder / "6_final.v").write_text(netlist)
+    return ["--timing", str(folder / "timing.log"), "--route", str(folder / "route.json"),
+            "--netlist", str(folder / "6_final.v")]
+
+
 def test_main_prints_figures(tmp_path, capsys):
-    (tmp_path / "timing.log").write_text(TIMING)
-    (tmp_path / "route.json").write_text(ROUTE)
-    status = main(["--timing", str(tmp_path / "timing.log"),
-                   "--route", str(tmp_path / "route.json")])
+    status = main(write_reports(tmp_path, netlist=NETLIST.replace(GATED, FLOPPED)))
     assert status == 0
     assert capsys.readouterr().out.splitlines() == [
         "setup_slack_ns = 17.7875",
         "hold_slack_ns = 0.1281",
         "violations = 0",
+        "unregistered_controls = 0",
     ]
 
 
 def test_main_missing_report_fails(tmp_path, capsys):
-    (tmp_path / "route.json").write_text(ROUTE)
-    status = main(["--timing", str(tmp_path / "timing.log"),
-                   "--route", str(tmp_path / "route.json")])
+    status = main(write_reports(tmp_path, timing_text=None))
+    assert status != 0
+    assert capsys.readouterr().out == ""
+
+
+def test_main_missing_netlist_fails(tmp_path, capsys):
+    status = main(write_reports(tmp_path, netlist=None))
+    assert status != 0
+    assert capsys.readouterr().out == ""
+
+
+def test_main_garbled_netlist_fails(tmp_path, capsys):
+    status = main(write_reports(tmp_path, netlist=NETLIST[:400]))
     assert status != 0
     assert capsys.readouterr().out == ""
 
 
 def test_main_garbled_report_fails(tmp_path, capsys):
-    (tmp_path / "timing.log").write_text("Error: read_db failed\n")
-    (tmp_path / "route.json").write_text(ROUTE)
-    status = main(["--timing", str(tmp_path / "timing.log"),
-                   "--route", str(tmp_path / "route.json")])
+    status = main(write_reports(tmp_path, timing_text="Error: read_db failed\n"))
     assert status != 0
     assert capsys.readouterr().out == ""

@@ -5,13 +5,15 @@
 
 module edern_ctrl_reset_tb;
 
-    localparam real CLK_NS = 31.25;
+    localparam real CLK_NS     = 31.25;
+    localparam real LIMIT_NS   = 100000.0;
+    localparam int  BITS       = 2;
+    localparam int  RESET_SEED = 70001;
 
     logic        clk_ref = 1'b0;
     logic        clock_on = 1'b0;
     logic        en;
-    logic        slow   = 1'b0;
-    logic        sample = 1'b0;
+    logic        slow, sample;
     logic [12:0] outputs;
 
     always #(CLK_NS / 2.0) if (clock_on) clk_ref = !clk_ref;
@@ -30,6 +32,14 @@ module edern_ctrl_reset_tb;
         .valid    (outputs[2]),
         .cal_done (outputs[1]),
         .cal_fail (outputs[0])
+    );
+
+    edern_slow_model loop (
+        .pre    (outputs[11]),
+        .cal    (outputs[10]),
+        .code   (outputs[8:4]),
+        .slow   (slow),
+        .sample (sample)
     );
 
     function automatic logic [12:0] unknown_bits();
@@ -54,13 +64,15 @@ module edern_ctrl_reset_tb;
     endfunction
 
     // Registers power up unknown.  EN goes low with the clock stopped, then
-    // the clock runs with EN low, then EN is released.  After the release
-    // every output bit that is unknown on any of the next 16 cycles counts,
-    // because the decode hides some registers until the sequencer leaves IDLE.
+    // the clock runs with EN low, then EN is released.  From the release
+    // every output is read after every CLK_REF edge until CAL_DONE and BITS
+    // bits, and every bit that is ever unknown counts.
     initial begin
-        int          held, running, released;
+        int          held, running, released, cycles, bits;
         logic [12:0] seen;
 
+        loop.set_law(2000.0);
+        loop.seed = RESET_SEED;
         #5;
         en = 1'b0;
         #5;
@@ -72,18 +84,22 @@ module edern_ctrl_reset_tb;
         running = unknowns();
 
         en = 1'b1;
-        repeat (2) @(posedge clk_ref);
         #1;
-        seen = unknown_bits();
-        repeat (14) begin
+        seen   = unknown_bits();
+        cycles = 0;
+        bits   = 0;
+        while (!(outputs[1] === 1'b1 && bits >= BITS) && cycles < LIMIT_NS / CLK_NS) begin
             @(posedge clk_ref);
             #1;
             seen |= unknown_bits();
+            if (outputs[2] === 1'b1) bits++;
+            cycles++;
         end
         released = ones(seen);
 
         $display("case reset_en_low %s unknowns=%0d", held + running == 0 ? "PASS" : "FAIL", held + running);
-        $display("case reset_release %s unknowns=%0d", released == 0 ? "PASS" : "FAIL", released);
+        $display("case reset_release %s unknowns=%0d cycles=%0d bits=%0d",
+                 released == 0 && outputs[1] === 1'b1 && bits >= BITS ? "PASS" : "FAIL", released, cycles, bits);
         $display("end of bench");
         $finish;
     end

@@ -19,9 +19,18 @@ module edern_ctrl_tb;
     localparam int RELEASE_SEED = 30103;
     localparam int STALL_SEED   = 40009;
     localparam int RUN_SEED     = 50021;
+    localparam int LATENCY_SEED = 60013;
 
     localparam int SEARCH_RUNS  = 1000;
     localparam int CORNER_RUNS  = 40;
+
+    // A count may differ from T(code) / CLK_NS by the edge quantisation and
+    // four sigma of the calibration-mode jitter.
+    localparam real COUNT_SLACK   = 1.7;
+    localparam int  COUNT_FULL    = 127;
+    localparam int  STALL_CYCLES  = 512;
+    localparam int  BIAS_EN_EDGES = 3;
+    localparam int  VALID_EDGES   = 6;
 
     // -------------------------------------------------------------------------
     // Clock, device and slow loop
@@ -103,6 +112,43 @@ module edern_ctrl_tb;
             fail_errors++;
 
     // -------------------------------------------------------------------------
+    // Count monitor
+    // -------------------------------------------------------------------------
+
+    // Every count that ends in COUNT is checked against the settled period
+    // of the code that it ran at.
+    int count_errors, counts_checked;
+
+    always @(posedge clk_ref) begin
+        real settled;
+        if (en === 1'b1 && dut.state == dut.COUNT && dut.count_edge === 1'b1) begin
+            settled = $isunknown(code) ? 0.0 : loop.period_ns[code] / CLK_NS;
+            if (settled > COUNT_FULL) settled = COUNT_FULL;
+            counts_checked++;
+            if (dut.period_count > settled + COUNT_SLACK || dut.period_count < settled - COUNT_SLACK)
+                count_errors++;
+        end
+    end
+
+    // -------------------------------------------------------------------------
+    // Output edge monitor
+    // -------------------------------------------------------------------------
+
+    // Every output is a flip-flop, so it may change only on a rising CLK_REF
+    // edge or when EN falls and resets the logic.
+    realtime last_clock   = -1.0;
+    realtime last_en_fall = -1.0;
+    int      output_changes, off_clock_changes;
+
+    always @(posedge clk_ref) last_clock = $realtime;
+    always @(negedge en)      last_en_fall = $realtime;
+
+    always @(bias_en, pre, cal, ring_en, code, bit_out, valid, cal_done, cal_fail) begin
+        output_changes++;
+        if ($realtime != last_clock && $realtime != last_en_fall) off_clock_changes++;
+    end
+
+    // -------------------------------------------------------------------------
     // Helpers
     // -------------------------------------------------------------------------
 
@@ -164,6 +210,15 @@ module edern_ctrl_tb;
         timed_out = seen < pulses;
     endtask
 
+    task automatic wait_rises(input int rises, input realtime limit_ns, output bit timed_out);
+        fork
+            wait (loop.rise_count >= rises);
+            #(limit_ns);
+        join_any
+        disable fork;
+        timed_out = loop.rise_count < rises;
+    endtask
+
     // One search from release to CAL_DONE or CAL_FAIL.
     task automatic search(input int seed, input real phase_ns,
                           output logic [4:0] final_code, output logic failed, output bit timed_out);
@@ -194,6 +249,7 @@ module edern_ctrl_tb;
 
         loop.set_law(t16_ns);
         phase_seed = PHASE_SEED;
+        count_errors = 0; counts_checked = 0;
         fails = 0; outside = 0; timeouts = 0;
         low = 1.0; high = -1.0; total = 0.0;
         for (int run = 0; run < SEARCH_RUNS; run++) begin
@@ -210,9 +266,10 @@ module edern_ctrl_tb;
             if (residual > high) high = residual;
             total += residual;
         end
-        $display("case %s %s runs=%0d cal_fail=%0d outside=%0d timeouts=%0d residual_min=%s residual_max=%s residual_mean=%s",
-                 name, fails + outside + timeouts == 0 ? "PASS" : "FAIL", SEARCH_RUNS, fails, outside, timeouts,
-                 ratio(low), ratio(high), ratio(total / SEARCH_RUNS));
+        if (counts_checked < 5 * SEARCH_RUNS) count_errors++;
+        $display("case %s %s runs=%0d cal_fail=%0d outside=%0d timeouts=%0d counts=%0d count_errors=%0d residual_min=%s residual_max=%s residual_mean=%s",
+                 name, fails + outside + timeouts + count_errors == 0 ? "PASS" : "FAIL", SEARCH_RUNS, fails, outside,
+                 timeouts, counts_checked, count_errors, ratio(low), ratio(high), ratio(total / SEARCH_RUNS));
     endtask
 
     // -------------------------------------------------------------------------
@@ -220,7 +277,7 @@ module edern_ctrl_tb;
     // -------------------------------------------------------------------------
 
     // Runs CORNER_RUNS searches on the current table.  A run passes when it
-    // ends at one of the codes allowed and CAL_FAIL is as expected.
+    // ends at one of the codes allowed, with CAL_FAIL as expected.
     task automatic case_corner(input string name, input int allowed_a, input int allowed_b,
                                input bit expect_fail, input bit step_ramp);
         logic [4:0] final_code;
@@ -231,6 +288,7 @@ module edern_ctrl_tb;
         string      tally;
 
         phase_seed = PHASE_SEED;
+        count_errors = 0;
         wrong = 0; fails = 0;
         foreach (ends[value]) ends[value] = 0;
         for (int run = 0; run < CORNER_RUNS; run++) begin
@@ -238,21 +296,25 @@ module edern_ctrl_tb;
             search(SEARCH_SEED + run, step_ramp ? 0.0 : draw_phase(), final_code, failed, timed_out);
             if (failed === 1'b1) fails++;
             if (!timed_out) ends[final_code]++;
-            if (timed_out || failed !== expect_fail ||
-                (!expect_fail && final_code != allowed_a && final_code != allowed_b))
+            if (timed_out || failed !== expect_fail || (final_code != allowed_a && final_code != allowed_b))
                 wrong++;
         end
         loop.ramp_offset_ns = 0.0;
         tally = "";
         foreach (ends[value])
             if (ends[value] != 0) tally = {tally, $sformatf(" ended_at_%0d=%0d", value, ends[value])};
-        $display("case %s %s runs=%0d wrong=%0d cal_fail=%0d%s",
-                 name, wrong == 0 ? "PASS" : "FAIL", CORNER_RUNS, wrong, fails, tally);
+        $display("case %s %s runs=%0d wrong=%0d cal_fail=%0d count_errors=%0d%s",
+                 name, wrong + count_errors == 0 ? "PASS" : "FAIL", CORNER_RUNS, wrong, fails, count_errors, tally);
     endtask
 
     // Sets T(31) by the law and leaves every other code above 2.0 us.
     task automatic law_from_code31(input real t31_ns);
         loop.set_law(t31_ns * loop.dac_current(31) / loop.dac_current(16));
+    endtask
+
+    // Sets T(0) by the law and leaves every other code below 2.0 us.
+    task automatic law_from_code0(input real t0_ns);
+        loop.set_law(t0_ns * loop.dac_current(0) / loop.dac_current(16));
     endtask
 
     // -------------------------------------------------------------------------
@@ -274,11 +336,18 @@ module edern_ctrl_tb;
             if (timed_out || cal_done !== 1'b1) wrong++;
             wait_valid(2, 20000.0, timed_out);
             if (timed_out) wrong++;
-        end else
-            wait (loop.rise_count >= 3);
+        end else begin
+            wait_rises(3, SEARCH_NS, timed_out);
+            if (timed_out) wrong++;
+        end
 
-        if (level) @(posedge slow);
-        else       @(negedge slow);
+        fork
+            if (level) @(posedge slow);
+            else       @(negedge slow);
+            #(SEARCH_NS);
+        join_any
+        disable fork;
+        if (slow !== level) wrong++;
         loop.hold = 1'b1;
         if (pre !== 1'b0 || cal_done !== in_run) wrong++;
         stalled_at = $realtime;
@@ -304,11 +373,61 @@ module edern_ctrl_tb;
                  name, wrong == 0 ? "PASS" : "FAIL", delay_cycles, fail_errors);
     endtask
 
+    // A loop held from EN release never leaves DISCARD, and one held when
+    // CAL_DONE rises never leaves WARMUP. Either must fail STALL_CYCLES
+    // cycles after its last output change, PRE falling or CAL_DONE rising.
+    task automatic case_stall_early(input string name, input bit in_warmup);
+        realtime at, started_at;
+        bit      timed_out;
+        real     delay_cycles;
+        int      wrong;
+
+        loop.set_law(2000.0);
+        wrong = 0;
+        power_down();
+        loop.hold = !in_warmup;
+        raise_en(STALL_SEED, 0.0, at);
+        if (in_warmup) begin
+            wait_until(SEARCH_NS, timed_out);
+            loop.hold = 1'b1;
+            if (timed_out || cal_done !== 1'b1) wrong++;
+        end else begin
+            fork
+                wait (pre === 1'b0);
+                #(SEARCH_NS);
+            join_any
+            disable fork;
+            if (pre !== 1'b0 || loop.rise_count != 0) wrong++;
+        end
+        started_at = $realtime;
+
+        fork
+            wait (cal_fail === 1'b1);
+            #(40000.0);
+        join_any
+        disable fork;
+        delay_cycles = ($realtime - started_at) / CLK_NS;
+        if (cal_fail !== 1'b1 || delay_cycles < STALL_CYCLES - 0.01 || delay_cycles > STALL_CYCLES + 0.01) wrong++;
+
+        fail_errors = 0;
+        fail_watch  = 1'b1;
+        #(5000.0);
+        loop.hold = 1'b0;
+        #(30000.0);
+        fail_watch = 1'b0;
+        if (fail_errors != 0) wrong++;
+
+        $display("case %s %s delay_cycles=%.1f failed_cycle_errors=%0d",
+                 name, wrong == 0 ? "PASS" : "FAIL", delay_cycles, fail_errors);
+    endtask
+
     // -------------------------------------------------------------------------
     // Case 7: release phases and EN dropped
     // -------------------------------------------------------------------------
 
-    localparam real STEADY_T16_NS = 2165.0;
+    // Every code that the search visits keeps its decision under 0.46 cycles
+    // of jitter at any phase.
+    localparam real STEADY_T16_NS = 2080.0;
 
     task automatic case_release_phases();
         logic [4:0] final_code, first_code;
@@ -349,8 +468,10 @@ module edern_ctrl_tb;
         if (in_run) begin
             wait_valid(3, SEARCH_NS, timed_out);
             if (timed_out) wrong++;
-        end else
-            wait (loop.rise_count >= 4);
+        end else begin
+            wait_rises(4, SEARCH_NS, timed_out);
+            if (timed_out) wrong++;
+        end
         #(draw_phase() * 20.0);
         if (pre !== 1'b0 || cal_done !== in_run) wrong++;
         en = 1'b0;
@@ -411,6 +532,75 @@ module edern_ctrl_tb;
     endtask
 
     // -------------------------------------------------------------------------
+    // Case 9: exact latencies
+    // -------------------------------------------------------------------------
+
+    // BIAS_EN must rise on the BIAS_EN_EDGES-th CLK_REF edge after EN, for
+    // EN released at 16 phases of the clock, and VALID on the VALID_EDGES-th
+    // edge after each rising SLOW edge that gives a bit.
+    int edges_since_rise;
+
+    always @(posedge slow)    edges_since_rise = 0;
+    always @(posedge clk_ref) edges_since_rise++;
+
+    task automatic case_latency();
+        realtime at;
+        bit      timed_out;
+        int      wrong, edges, bias_low, bias_high, valid_low, valid_high, pulses;
+
+        loop.set_law(2000.0);
+        wrong = 0; pulses = 0;
+        bias_low = 1000; bias_high = 0; valid_low = 1000; valid_high = 0;
+        for (int run = 0; run < 16; run++) begin
+            power_down();
+            raise_en(LATENCY_SEED + run, 0.5 + run * (CLK_NS - 1.0) / 15.0, at);
+            edges = 0;
+            while (bias_en !== 1'b1 && edges < 10) begin
+                @(posedge clk_ref);
+                #0.01;
+                edges++;
+            end
+            if (edges < bias_low)  bias_low  = edges;
+            if (edges > bias_high) bias_high = edges;
+
+            wait_until(SEARCH_NS, timed_out);
+            if (timed_out || cal_done !== 1'b1) begin
+                wrong++;
+                continue;
+            end
+            for (int bit_index = 0; bit_index < 3; bit_index++) begin
+                fork
+                    @(posedge valid);
+                    #(20000.0);
+                join_any
+                disable fork;
+                if (valid !== 1'b1) begin
+                    wrong++;
+                    break;
+                end
+                pulses++;
+                if (edges_since_rise < valid_low)  valid_low  = edges_since_rise;
+                if (edges_since_rise > valid_high) valid_high = edges_since_rise;
+            end
+        end
+        if (bias_low != BIAS_EN_EDGES || bias_high != BIAS_EN_EDGES ||
+            valid_low != VALID_EDGES || valid_high != VALID_EDGES || pulses != 48)
+            wrong++;
+        $display("case latency %s runs=16 bits=%0d bias_en_edges_min=%0d bias_en_edges_max=%0d valid_edges_min=%0d valid_edges_max=%0d",
+                 wrong == 0 ? "PASS" : "FAIL", pulses, bias_low, bias_high, valid_low, valid_high);
+    endtask
+
+    // -------------------------------------------------------------------------
+    // Case 10: outputs change on CLK_REF edges only, over the whole bench
+    // -------------------------------------------------------------------------
+
+    task automatic case_outputs_on_clock();
+        $display("case outputs_on_clock %s changes=%0d off_clock=%0d",
+                 off_clock_changes == 0 && output_changes > 1000 ? "PASS" : "FAIL",
+                 output_changes, off_clock_changes);
+    endtask
+
+    // -------------------------------------------------------------------------
     // Cases
     // -------------------------------------------------------------------------
 
@@ -419,7 +609,7 @@ module edern_ctrl_tb;
         loop.set_law(2000.0);
         #1000;
 
-        case_residual("search_t16_1p25", 1250.0);
+        case_residual("search_t16_1p34", 1340.0);
         case_residual("search_t16_2p00", 2000.0);
         case_residual("search_t16_2p84", 2840.0);
 
@@ -448,12 +638,31 @@ module edern_ctrl_tb;
         case_stall("stall_search_low",  1'b0, 1'b0);
         case_stall("stall_run_high",    1'b1, 1'b1);
         case_stall("stall_run_low",     1'b1, 1'b0);
+        case_stall_early("stall_at_start",  1'b0);
+        case_stall_early("stall_in_warmup", 1'b1);
 
         case_release_phases();
         case_drop("drop_in_search", 1'b0);
         case_drop("drop_in_run",    1'b1);
 
         case_run_levels();
+        case_latency();
+
+        // Searches past the ends of the counter and of the DAC
+        loop.set_law(4200.0);
+        case_corner("count_saturated", 31, 31, 1'b1, 1'b0);
+        law_from_code31(67.2 * CLK_NS);
+        case_corner("code31_over", 31, 31, 1'b1, 1'b0);
+        law_from_code31(65.9 * CLK_NS);
+        case_corner("code31_under", 31, 31, 1'b0, 1'b0);
+        // T(1) is 60.7 cycles here, so a search that judges code 0 on code
+        // 1's count fails this part.
+        law_from_code0(62.7 * CLK_NS);
+        case_corner("code0_over", 0, 0, 1'b0, 1'b0);
+        law_from_code0(60.8 * CLK_NS);
+        case_corner("code0_under", 0, 0, 1'b1, 1'b0);
+
+        case_outputs_on_clock();
 
         $display("end of bench");
         $finish;

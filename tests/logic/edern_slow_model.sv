@@ -19,6 +19,7 @@ module edern_slow_model (
     real    cal_sigma_ns     = 5.0;
     real    run_sigma_ratio  = 0.075;
     real    ramp_offset_ns   = 0.0;
+    real    settle_ratio     = 1.0 / 3.0;
     integer seed             = 1;
     logic   hold             = 1'b0;
 
@@ -60,33 +61,54 @@ module edern_slow_model (
                / (period_ns[value] / 2.0);
     endfunction
 
-    task automatic ramp(input real fraction);
+    // The pump current lags a code change, modelled as a pause of
+    // settle_ratio T(code) in the half ramp where the code changes, so the
+    // period that holds the change is a third long. An unknown code stops
+    // the ramp, as a pump with a floating switch would.
+    task automatic ramp(input real fraction, input real lag_ns);
         real     progress;
         real     spread;
         real     length;
+        real     pause;
+        real     elapsed;
         realtime start;
         logic [4:0] value;
 
+        wait (!$isunknown(code) || pre !== 1'b0);
         progress = 0.0;
-        spread   = draw_spread(code);
+        pause    = lag_ns;
+        value    = code;
+        spread   = draw_spread(value);
+        length   = half_ns(value, spread);
         // Stop within half a picosecond, the time precision, to avoid a
         // zero-delay loop on the rounded remainder.
-        value  = code;
-        length = half_ns(value, spread);
-        while ((fraction - progress) * length > 0.0005 && pre === 1'b0) begin
+        while (((fraction - progress) * length + pause > 0.0005) && pre === 1'b0) begin
             start = $realtime;
             fork
-                #((fraction - progress) * length);
+                #(pause + (fraction - progress) * length);
                 @(code);
                 @(pre);
             join_any
             disable fork;
-            progress = progress + ($realtime - start) / length;
-            value    = code;
-            length   = half_ns(value, spread);
+            elapsed = $realtime - start;
+            if (elapsed <= pause)
+                pause = pause - elapsed;
+            else begin
+                progress = progress + (elapsed - pause) / length;
+                pause    = 0.0;
+            end
+            wait (!$isunknown(code) || pre !== 1'b0);
+            if (code !== value && pre === 1'b0) begin
+                value  = code;
+                length = half_ns(value, spread);
+                pause  = pause + settle_ratio * period_ns[value];
+            end
         end
     endtask
 
+    // The first ramp starts at VREF, half way to the upper threshold. The
+    // bias settles after PRE is released, so the first whole period, from
+    // the first rising edge, is a third long too.
     initial begin
         slow       = 1'b0;
         sample     = 1'b0;
@@ -95,9 +117,8 @@ module edern_slow_model (
             rise_count = 0;
             wait (pre === 1'b0);
 
-            // The first ramp starts at VREF, half way to the upper threshold.
             #(ramp_offset_ns);
-            ramp(0.5);
+            ramp(0.5, 0.0);
             while (pre === 1'b0) begin
                 wait (!hold || pre !== 1'b0);
                 if (pre !== 1'b0) break;
@@ -106,7 +127,7 @@ module edern_slow_model (
                     rise_count = rise_count + 1;
                     sample <= #2 $random(seed);
                 end
-                ramp(1.0);
+                ramp(1.0, rise_count == 1 && slow ? settle_ratio * period_ns[code] : 0.0);
             end
         end
     end

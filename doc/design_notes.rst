@@ -422,39 +422,88 @@ The amplifier's output spreads by 0.125 V (sigma) with its offset times 100, whi
 8. Calibration logic and flow
 -----------------------------
 
-The logic bench (tests/logic, run by `python3 -m edern.logic_bench`) drives edern_ctrl from a behavioural slow loop whose T(code) follows the DAC law I(code) = I0 + ILSB (16 b4 + (1 + 0.5 b4) CODE[3:0]) with ILSB = 0.04 I0, with single codes overridden by a case. Each half period gets seeded Gaussian jitter, 5 ns per period while CAL is high and 7.5 % of T_S while it is low. The table below gives every case of one run on commit 2a532cb (logic.failures 0, logic.reset_unknowns 0). A residual is the final T_S over 2.0 us, less one.
+The logic bench (tests/logic, run by `python3 -m edern.logic_bench`) drives edern_ctrl from a behavioural slow loop whose T(code) follows the DAC law I(code) = I0 (1 + (16 b4 + (1 + 0.5 b4) CODE[3:0])/30), with single codes overridden by a case. Each half period gets seeded Gaussian jitter, 5 ns per period while CAL is high and 7.5 % of T_S while it is low. The loop model settles as the circuit does: the half period in which the code changes, and the first whole period after PRE release, last a third of T(code) longer, and every count of the search is checked against the settled T(code) within 1.7 cycles. The table below gives every case of one run on commit e57d69c (logic.failures 0, logic.reset_unknowns 0). A residual is the final T_S over 2.0 us, less one.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 70
+   :widths: 40 60
 
    * - Case
      - Result
-   * - T(16) = 1.25 us, 1,000 seeds
-     - no CAL_FAIL, residual -1.44 % to +2.50 % (mean +2.10 %)
+   * - T(16) = 1.34 us, 1,000 seeds
+     - no CAL_FAIL, residual -0.58 % to +2.73 % (mean +0.61 %)
    * - T(16) = 2.00 us, 1,000 seeds
-     - no CAL_FAIL, residual 0.00 % to +2.50 % (mean +0.29 %)
+     - no CAL_FAIL, residual 0.00 % to +2.22 % (mean +0.16 %)
    * - T(16) = 2.84 us, 1,000 seeds
-     - no CAL_FAIL, residual -1.32 % to +1.25 % (mean +1.02 %)
+     - no CAL_FAIL, residual -0.27 % to +2.06 % (mean +0.15 %)
    * - T(0) = 2.05 us, T(1) = 1.97 us, 40 runs
-     - no CAL_FAIL, 38 end at code 0 and 2 at code 1 (section 1.29)
+     - no CAL_FAIL, 32 end at code 0 and 8 at code 1 (section 1.29)
    * - T(0) = 1.7 us, 40 runs
-     - CAL_FAIL in every run
+     - CAL_FAIL in every run, at code 0
    * - T(31) = 1.99 us and 2.05 us, 40 runs each
-     - no CAL_FAIL; 30 and 40 end at code 31, the rest at 30
+     - no CAL_FAIL; 31 and 40 end at code 31, the rest at 30
    * - T(31) = 2.5 us, 40 runs
-     - CAL_FAIL in every run
+     - CAL_FAIL in every run, at code 31
    * - T(1) = 1.99 us, T(0) = 2.08 us, 16 CLK_REF phases, 40 runs
      - no CAL_FAIL, 15 end at code 0 and 25 at code 1
+   * - count_saturated: T(16) = 4.2 us, 40 runs
+     - CAL_FAIL in every run, at code 31
+   * - code31_over and code31_under: 67.2 and 65.9 cycles at code 31, 40 runs each
+     - CAL_FAIL in every run, and none, at code 31
+   * - code0_over and code0_under: 62.7 and 60.8 cycles at code 0, 40 runs each
+     - no CAL_FAIL, and CAL_FAIL in every run, at code 0
    * - SLOW stalled high and low, in the search and while bits flow
-     - CAL_FAIL 514.1 to 514.9 cycles after the last edge, VALID low after
+     - CAL_FAIL 514.6 to 514.9 cycles after the last edge, VALID low after
+   * - stall_at_start and stall_in_warmup: no SLOW edge from PRE release, or from CAL_DONE
+     - CAL_FAIL 512.0 cycles after PRE falls, and after CAL_DONE rises
    * - EN released at 16 phases; EN dropped in the search and while bits flow
-     - code 18 every time; every output at its reset level while EN is low
+     - code 17 every time; every output at its reset level while EN is low
    * - run-mode levels, 8 runs, 96 bits
-     - CAL, PRE, RING_EN and BIAS_EN at run-mode levels on every cycle, one VALID per rising SLOW edge with BIT equal to SAMPLE, first VALID at most 33.29 us after EN with T(16) = 2.84 us
-   * - reset test, EN low and cycles 2 to 16 after its release
+     - CAL, PRE, RING_EN and BIAS_EN at run-mode levels on every cycle, one VALID per rising SLOW edge with BIT equal to SAMPLE, first VALID at most 37.43 us after EN with T(16) = 2.84 us
+   * - latency, 16 EN phases and 48 bits
+     - BIAS_EN on the third CLK_REF edge after EN and VALID on the sixth after a SLOW rise, every time
+   * - outputs_on_clock
+     - 28,740 output changes, none away from a CLK_REF edge or the fall of EN
+   * - reset test, EN low, then every output after every edge until CAL_DONE and two bits (1,111 cycles)
      - no unknown output bit
 
-With the planted fault search_wrong_side (a trial bit kept when its count is under 64) the same bench reports 10 failures. Yosys (`read_slang` and `synth`) gives 57 flip-flops and 246 generic cells with no latch.
+Two cases moved with the DAC law of section 1.36, on a run of the earlier RTL that had failed them. The residual case at T(16) = 1.25 us now gives T(0) = 1.917 us, outside the range, where CAL_FAIL is the right result and code0_short already covers it, so the fast end of the range is searched at T(16) = 1.34 us, which sits at the same place in the new range. The steady law of the run-mode cases moved from T(16) = 2.165 to 2.080 us, because at 2.165 us code 19 counts 63.1 cycles and the search's end then depended on the reference phase. With the planted fault search_wrong_side (a trial bit kept when its count is under 64) the bench reports 15 failures.
 
-The flow script (flow/run.sh) takes edern_ctrl through the stock OpenROAD flow for sky130_fd_sc_hd at 32 MHz with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty, a 0.95 and 1.05 derate and a fixed seed. One run on the search's RTL gave a worst setup slack of 15.90 ns, a worst hold slack of 0.116 ns (fast corner) and 0 routing and antenna violations, with 254 cells after synthesis and 416 after the flow, in 223 s on two cores. The flow's power report at its default switching activity gives 160 uW at the slow corner and 231 uW at the fast one, which is an upper bound for a block whose counter and synchronisers are most of its toggling; whole.idd_ua does not include the logic.
+The controls that reach analog pins (BIAS_EN, PRE, CAL, RING_EN and CODE) and CAL_DONE and CAL_FAIL are each a flip-flop loaded from the decode of the next state, so no decode of the state register reaches a pin. The levels in each phase and the cycle timing are those of the earlier RTL. The flow's bench counts, in the routed netlist, the nine controls that are not driven by a flip-flop's output directly or through buffers (flow.unregistered_controls, judged by the project's row flow_controls). The earlier RTL, synthesised by Yosys alone, gives 9 there.
+
+`make logic-mutants` applies each patch of tests/cases/mutants, the single-line changes of the search that the earlier bench missed plus COUNT_LOW at 61 and 63 and COUNT_HIGH at 67, to a copy of the logic and runs the bench on it. code0_on_code1_count, which judges code 0 on code 1's count, takes two lines in this RTL. The table below gives one run on commit e57d69c.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Mutant
+     - Caught by
+   * - no_saturation (count wraps past 127)
+     - count_saturated
+   * - count_low_61 (COUNT_LOW 61)
+     - code0_under
+   * - count_low_63 (COUNT_LOW 63)
+     - code0_over
+   * - count_high_67 (COUNT_HIGH 67)
+     - code31_over
+   * - code0_on_code1_count
+     - code0_over
+   * - watchdog_without_discard
+     - stall_at_start
+   * - watchdog_without_warmup
+     - stall_in_warmup
+   * - count_from_ending_edge
+     - 15 cases, every count a third long
+   * - no_discard
+     - 13 cases
+   * - no_en_sync
+     - latency
+   * - one_flop_slow
+     - latency and code31_under
+   * - trial_out_of_reset
+     - 23 cases, and 4 unknowns in the reset test
+
+Every mutant is caught, each by at least one case.
+
+The flow script (flow/run.sh) takes edern_ctrl through the stock OpenROAD flow for sky130_fd_sc_hd at 32 MHz with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty, a 0.95 and 1.05 derate and a fixed seed. One run on the registered RTL (signoff sim of the flow bench on two cores, before a rewrap of one line without a change of logic) gave a worst setup slack of 18.31 ns, a worst hold slack of 0.131 ns (fast corner), 0 routing and antenna violations and 0 unregistered controls, each control leaving a dfrtp or dfstp flip-flop through one output buffer. The flow's power report at its default switching activity gives 166 uW at the slow corner, about 104 uA from 1.60 V. That is an upper bound for a block whose counter and synchronisers are most of its toggling, and whole.idd_ua does not include it.

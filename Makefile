@@ -175,6 +175,7 @@ noise-check: venv netlists
 # read the folder of a sign-off run (RUN), and LABEL names that run.
 RUN   ?= build/signoff/edern
 LABEL ?= $(error LABEL must name the run, for example LABEL="CI run of commit abc1234")
+TRIM_LABEL ?= $(error TRIM_LABEL must name the trim runs, for example TRIM_LABEL="make datasheet-runs on commit abc1234")
 
 .PHONY: datasheet-runs plots
 
@@ -183,7 +184,8 @@ datasheet-runs: venv netlists
 	    --out build/datasheet/trim
 
 plots: venv
-	$(PYTHON) doc/plots.py --run $(RUN) --trim build/datasheet/trim --label "$(LABEL)"
+	$(PYTHON) doc/plots.py --run $(RUN) --trim build/datasheet/trim --label "$(LABEL)" \
+	    --trim-label "$(TRIM_LABEL)"
 
 # -----------------------------------------------------------------------------
 # DAC mismatch on both model sets, outside CI

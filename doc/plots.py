@@ -4,11 +4,11 @@
 """Draw the datasheet's plots from the folders that the runs leave.
 
     python3 doc/plots.py --run build/signoff/edern --trim build/datasheet/trim \
-        --label "CI run of commit abc1234"
+        --label "CI run of commit abc1234" --trim-label "make datasheet-runs on commit abc1234"
 
 --run is the output folder of `signoff run signoff/edern.toml`; --trim is the
-output folder of `make datasheet-runs`. Every plot carries the label, so a
-figure always names the run that made it.
+output folder of `make datasheet-runs`. The trim plot carries --trim-label and
+the others --label, so a figure always names the run that made it.
 """
 
 import argparse
@@ -157,10 +157,11 @@ def main(argv):
     parser.add_argument("--run", required=True)
     parser.add_argument("--trim", required=True)
     parser.add_argument("--label", required=True)
+    parser.add_argument("--trim-label", required=True)
     parser.add_argument("--out", default=str(Path(__file__).resolve().parent))
     args = parser.parse_args(argv)
     out = Path(args.out)
-    plot_trim(args.trim, args.label, out / "ts_vs_code.png")
+    plot_trim(args.trim, args.trim_label, out / "ts_vs_code.png")
     plot_noise(args.run, args.label, out / "noise_density.png")
     plot_startup(args.run, args.label, out / "startup.png")
     return 0

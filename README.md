@@ -109,6 +109,6 @@ These run longer checks outside CI, each writing its figures under build/:
 | make datasheet-runs | the trim bench once at each corner without mismatch, for the datasheet's plot |
 | make dac-mismatch | the DAC alone in DC over 40 fixed-seed samples on the kit's binned and continuous models, with the worst period step estimated from the currents |
 | make logic-mutants | the logic bench on copies of the RTL patched with the single-line changes of tests/cases/mutants, with a table of those caught |
-| make plots RUN=... LABEL=... | the datasheet's plots from a sign-off run folder and the trim runs, each labelled with its run |
+| make plots RUN=... LABEL=... TRIM_LABEL=... | the datasheet's plots from a sign-off run folder and the trim runs, each labelled with its run |
 
 .ci/run does all three from a clean tree and prints signoff/pending.

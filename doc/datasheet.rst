@@ -237,7 +237,7 @@ The table below gives every row of the specification at each corner, with the so
      - 0
      - model, 20 sequences of 10,000 bits
 
-The plot below shows T_S against the DAC code at each corner, nominal, from the trim bench of `make datasheet-runs` on commit 28f9439. The grey band is the calibrated-period limit of 1.84 to 2.16 us. At ss_cold codes 29 and 30 give nearly the same period and the step from code 28 is 4.02 %. Its cause was not traced.
+The plot below shows T_S against the DAC code at each corner, nominal, from the trim bench of `make datasheet-runs` on commit 963dacf. The grey band is the calibrated-period limit of 1.84 to 2.16 us. The largest nominal step is 2.83 % at tt, 2.73 % at ss_cold and 2.98 % at ff_hot. Over 20 mismatch samples the largest step is 3.15 %, 3.26 % and 3.32 % at the three corners and at most 3.52 % at the crossings, and a DC estimate on the kit's binned models, which also mismatch the units' voff, puts the worst step of 40 samples at 4.03 % from the ramp alone (design notes, 1.36).
 
 .. image:: ts_vs_code.png
    :width: 80 %
@@ -405,9 +405,9 @@ The layout plot is drawn by `make layout-png` from the built layout.
 The items below are not covered by a measured figure.
 
 - The jitter is an estimate from .noise (section 6). The model's first-order noise shift of the mean (-0.2 % to -0.5 %) is about four times smaller than the 1.5 % that the seeded-noise transient gave on an earlier comparator, and that transient was not repeated on the final comparator and OTA.
-- The logic's supply current is not in the supply-current figure, because the logic runs in d_cosim. The flow's power report at its default switching activity gives 160 uW at the slow corner, an upper bound.
+- The logic's supply current is not in the supply-current figure, because the logic runs in d_cosim. The flow's power report on the registered RTL at its default switching activity gives 166 uW at the slow corner (about 104 uA from 1.60 V), an upper bound.
 - With EN low the whole circuit draws 0.014 uA beside IBIAS at tt and 0.006 uA at ss_cold but 2.8 uA at ff_hot, above the design aim of 1 uA. No row limits it.
 - Only the noise amplifier is drawn. Every other block is simulated from its schematic with estimated wire capacitance, and the flow's layout of edern_ctrl was not checked by a DRC or LVS deck.
 - Mismatch is run on the trim rows (20 samples at tt in CI), and outside CI on amp_loop and jitter. The whole circuit is run without mismatch.
-- The crossings (ss at 105 C, ff at 1.62 V and 105 C, and each process with the other passive corner) were run before the last OTA change; only the OTA's loop bench was run at them again.
+- At the crossings (ss at 105 C, ff at 1.62 V and 105 C, and each process with the other passive corner) the trim bench over 20 samples and the start-up bench were run on the final DAC (commit 963dacf). The other benches were run there before the last OTA change, and only the OTA's loop bench again after it.
 - Edern has no power-on reset, no on-line health test and no post-processing.

@@ -321,6 +321,27 @@ module edern_ctrl_tb;
     // Case 6: SLOW stalled
     // -------------------------------------------------------------------------
 
+    // CLK_REF cycles from a time to the rise of CAL_FAIL, or 40 us without it
+    task automatic wait_cal_fail(input realtime from, output real delay_cycles);
+        fork
+            wait (cal_fail === 1'b1);
+            #(40000.0);
+        join_any
+        disable fork;
+        delay_cycles = ($realtime - from) / CLK_NS;
+    endtask
+
+    // A failed part stays failed once SLOW runs again.
+    task automatic check_failure_holds(inout int wrong);
+        fail_errors = 0;
+        fail_watch  = 1'b1;
+        #(5000.0);
+        loop.hold = 1'b0;
+        #(30000.0);
+        fail_watch = 1'b0;
+        if (fail_errors != 0) wrong++;
+    endtask
+
     task automatic case_stall(input string name, input bit in_run, input bit level);
         realtime at, stalled_at;
         bit      timed_out;
@@ -352,22 +373,10 @@ module edern_ctrl_tb;
         if (pre !== 1'b0 || cal_done !== in_run) wrong++;
         stalled_at = $realtime;
 
-        fork
-            wait (cal_fail === 1'b1);
-            #(40000.0);
-        join_any
-        disable fork;
-        delay_cycles = ($realtime - stalled_at) / CLK_NS;
+        wait_cal_fail(stalled_at, delay_cycles);
         if (cal_fail !== 1'b1 || delay_cycles < 512.0 || delay_cycles > 518.0) wrong++;
 
-        // A failed part stays failed once SLOW runs again.
-        fail_errors = 0;
-        fail_watch  = 1'b1;
-        #(5000.0);
-        loop.hold = 1'b0;
-        #(30000.0);
-        fail_watch = 1'b0;
-        if (fail_errors != 0) wrong++;
+        check_failure_holds(wrong);
 
         $display("case %s %s delay_cycles=%.1f failed_cycle_errors=%0d",
                  name, wrong == 0 ? "PASS" : "FAIL", delay_cycles, fail_errors);
@@ -401,21 +410,10 @@ module edern_ctrl_tb;
         end
         started_at = $realtime;
 
-        fork
-            wait (cal_fail === 1'b1);
-            #(40000.0);
-        join_any
-        disable fork;
-        delay_cycles = ($realtime - started_at) / CLK_NS;
+        wait_cal_fail(started_at, delay_cycles);
         if (cal_fail !== 1'b1 || delay_cycles < STALL_CYCLES - 0.01 || delay_cycles > STALL_CYCLES + 0.01) wrong++;
 
-        fail_errors = 0;
-        fail_watch  = 1'b1;
-        #(5000.0);
-        loop.hold = 1'b0;
-        #(30000.0);
-        fail_watch = 1'b0;
-        if (fail_errors != 0) wrong++;
+        check_failure_holds(wrong);
 
         $display("case %s %s delay_cycles=%.1f failed_cycle_errors=%0d",
                  name, wrong == 0 ? "PASS" : "FAIL", delay_cycles, fail_errors);

@@ -98,7 +98,7 @@ CLK_REF must be 32 MHz within the accuracy of the chip's reference, because the 
 4. Electrical characteristics
 -----------------------------
 
-The table below gives every row of the specification at each corner, with the source of its figure. Unless a row says otherwise, the figures come from the CI run of commit 28f9439 with HOME empty on a clean clone. Trim rows give the worst of 20 fixed-seed mismatch samples at tt, and nominal figures in parentheses at the other corners (make datasheet-runs on the same commit). A figure in parentheses is printed where its row is not judged.
+The table below gives every row of the specification at each corner, with the source of its figure. Unless a row says otherwise, the figures come from the CI run of commit e57d69c with HOME empty on a clean clone. Trim rows give the worst of 20 fixed-seed mismatch samples at tt, and in parentheses the worst of 20 samples at the other corners (signoff sim of the trim bench on commit 963dacf, the same circuit). The supply current includes the bench's 10 uA IBIAS source and excludes the logic, whose flow power report gives about 104 uA at the slow corner as an upper bound; the power-down current of section 10 has IBIAS subtracted. A figure in parentheses is printed where its row is not judged.
 
 .. list-table::
    :header-rows: 1
@@ -112,51 +112,51 @@ The table below gives every row of the specification at each corner, with the so
      - Source
    * - function_typical
      - whole.bits >= 4
-     - 5
+     - 7
      - -
      - -
      - schematic, extracted amplifier, logic in d_cosim
    * - function_corners
      - whole.bits >= 4
-     - 5
-     - 6
      - 7
+     - 7
+     - 6
      - schematic, extracted amplifier, logic in d_cosim
    * - jitter_ratio
      - sigma(T_S)/T_F >= 2
-     - 7.98
-     - 7.00
-     - 8.75
+     - 7.60
+     - 6.61
+     - 8.07
      - .noise estimate, extracted amplifier
    * - calibrated_period
      - 1.84 to 2.16 us
-     - 2.043
-     - 2.027
-     - 2.025
-     - schematic, with the search (codes 12, 16, 8)
+     - 1.978
+     - 2.002
+     - 2.015
+     - schematic, with the search (codes 14, 17, 8)
    * - first_bit
      - <= 40 us
-     - 31.75
-     - 30.94
-     - 30.41
+     - 31.69
+     - 31.25
+     - 30.47
      - schematic
    * - trim_code0
      - >= 2.0 us
-     - 2.697
-     - (2.946)
-     - (2.586)
+     - 2.586
+     - (2.661)
+     - (2.369)
      - schematic relaxation loop
    * - trim_code31
      - <= 2.0 us
-     - 1.456
-     - (1.389)
-     - (1.196)
+     - 1.490
+     - (1.592)
+     - (1.347)
      - schematic relaxation loop
    * - trim_step
      - <= 5 %
-     - 4.98
-     - (4.02)
-     - (3.37)
+     - 3.15
+     - (3.26)
+     - (3.32)
      - schematic relaxation loop
    * - amp_phase_margin (edern)
      - >= 55 deg
@@ -174,19 +174,19 @@ The table below gives every row of the specification at each corner, with the so
      - <= 600 uA
      - 197.0
      - (180.2)
-     - (216.5)
-     - schematic, logic excluded
+     - (216.4)
+     - schematic, logic excluded, the bench's 10 uA IBIAS included
    * - bit_bias
      - <= 0.005
-     - 0.00059
-     - 0.00162
-     - 0.00117
+     - 0.00120
+     - 0.00033
+     - 0.00064
      - model, 200,000 bits
    * - model_agreement
      - <= 5 %
-     - 2.23
-     - 1.69
-     - 4.31
+     - 2.29
+     - 1.64
+     - 4.39
      - model against the schematic relaxation loop
    * - ota_phase_margin
      - >= 55 deg
@@ -208,13 +208,13 @@ The table below gives every row of the specification at each corner, with the so
      - Icarus, RTL
    * - flow_setup
      - >= 0 ns
-     - 15.90
+     - 18.31
      - -
      - -
      - OpenROAD, slow and fast Liberty, 5 % derate
    * - flow_hold
      - >= 0 ns
-     - 0.116
+     - 0.131
      - -
      - -
      - OpenROAD, slow and fast Liberty, 5 % derate
@@ -224,11 +224,17 @@ The table below gives every row of the specification at each corner, with the so
      - -
      - -
      - OpenROAD, detailed route and antenna
+   * - flow_controls (the project's own row)
+     - 0 controls
+     - 0
+     - -
+     - -
+     - OpenROAD, routed netlist
    * - jitter_ratio_stretch
      - >= 4 (stretch)
-     - 7.98
-     - 7.00
-     - 8.75
+     - 7.60
+     - 6.61
+     - 8.07
      - .noise estimate
    * - bit_tests
      - 0 misses (stretch)
@@ -273,11 +279,11 @@ EN is Edern's reset. While EN is low every block is powered down, PRE holds the 
      - The first valid bit comes from the second rising SLOW edge after RING_EN, read three CLK_REF cycles after the synchronised edge; then one bit per slow period
      - about 2 T_S
 
-In the CI run of commit 28f9439 the first valid bit came 31.75, 30.94 and 30.41 us after EN at tt, ss_cold and ff_hot, against the 40 us limit, and the search ended at codes 12, 16 and 8. A search that ends at code 0 or 31 adds about 1.5 T_S; the logic bench's worst first bit with T(16) = 2.84 us is 33.3 us.
+In the CI run of commit e57d69c the first valid bit came 31.69, 31.25 and 30.47 us after EN at tt, ss_cold and ff_hot, against the 40 us limit, and the search ended at codes 14, 17 and 8. A search that ends at code 0 or 31 adds about 1.5 T_S. The logic bench's worst first bit with T(16) = 2.84 us is 37.4 us, with its loop model lengthening the first period after PRE release and each period in which the code changes by a third (design notes, section 8).
 
 The search ends on the largest code whose period counts at least 64, so the residual is one-sided, from -1.6 % to the largest step of the DAC. During calibration the comparator takes its threshold from VREFQ, which no amplifier drives, so the counts see only the loop's own noise. CAL_FAIL also rises when no SLOW edge comes within 512 CLK_REF cycles at any time after PRE is released.
 
-The plot below shows the capacitor voltage VTRI, the DAC code and the control levels of one start-up at tt, from the whole bench of the CI run of commit 28f9439.
+The plot below shows the capacitor voltage VTRI, the DAC code and the control levels of one start-up at tt, from the whole bench of the CI run of commit e57d69c. The CODE trace is read from the five code lines, so a change of several bits can show a brief intermediate code where the lines' buffers differ by a few nanoseconds.
 
 .. image:: startup.png
    :width: 80 %
@@ -287,7 +293,7 @@ The plot below shows the capacitor voltage VTRI, the DAC code and the control le
 
 The period jitter sigma(T_S) is the integral of the noise density at the comparator's threshold input VTHC, weighted by the period's response to threshold noise and by the comparator's own pole, which the bench fits at its corner from a threshold-step run of the comparator (edern/jitter.py, edern/comparator_pole.py), and divided by the triangle's slope. The density comes from ngspice's .noise analysis of edern_core with the control pins at their run-mode levels, and the slope from a transient of the loop. This is an estimate, because ngspice devices are silent in transient and ngspice has no periodic noise analysis, so no simulation of the running circuit shows the jitter itself. A seeded-noise transient of the relaxation loop, with a bench source that reproduces the .noise density at VTHC, agreed with the estimate within 3.7 % at tt on an earlier comparator, with a pole fitted from that run (design notes, section 5); it has not been run with the fitted pole.
 
-The plot below shows the noise density at VTHC in run mode and in calibration mode, with the period weight for T_S = 2.0 us, from the jitter bench of the CI run of commit 28f9439 at tt. In calibration mode the comparator takes VREFQ, so the amplified noise stays out of the counts.
+The plot below shows the noise density at VTHC in run mode and in calibration mode, with the envelope of the period weight for T_S = 2.0 us times the comparator's fitted response, from the jitter bench of the CI run of commit e57d69c at tt. In calibration mode the comparator takes VREFQ, so the amplified noise stays out of the counts.
 
 .. image:: noise_density.png
    :width: 80 %
@@ -301,7 +307,7 @@ The model (edern/model.py) computes T_S from block figures without simulating th
 
 The comparator is characterised alone on slow triangles at three slopes, and its switching level is fitted as V0 + a s + k sqrt(s). The OTA is taken as an ideal unity buffer, so the model has no OTA term, and an OTA fault shows as a disagreement. The model then runs the search on its T(code) with the count quantisation of 31.25 ns, adds the first-order noise shift of the mean, takes sigma(T_S) from the jitter integral of section 6, and draws raw bits by sampling a tff wave of period 2 T_F and the measured sampled duty at a phase that advances by T_S plus Gaussian jitter every period.
 
-Every parameter comes from short block runs that the model bench (edern/model_bench.py) makes at the corner. The table below gives them from one run of the bench at each corner (the CI run of commit 28f9439). The parameters down to the sampled duty are figures of transistor block runs on the schematics, the rows from the code onwards are the model's, and the transistor loop T_S is a transient of the schematic relaxation loop at the model's code.
+Every parameter comes from short block runs that the model bench (edern/model_bench.py) makes at the corner. The table below gives them from one run of the bench at each corner (the CI run of commit e57d69c). The parameters down to the sampled duty are figures of transistor block runs on the schematics, the rows from the code onwards are the model's, and the transistor loop T_S is a transient of the schematic relaxation loop at the model's code.
 
 .. list-table::
    :header-rows: 1
@@ -312,75 +318,79 @@ Every parameter comes from short block runs that the model bench (edern/model_be
      - ss_cold
      - ff_hot
    * - I0 (uA)
-     - 0.2421
-     - 0.2186
-     - 0.2583
+     - 0.2539
+     - 0.2292
+     - 0.2709
    * - ILSB (nA)
-     - 9.495
-     - 7.972
-     - 10.62
+     - 8.307
+     - 6.968
+     - 9.300
    * - C (pF)
-     - 4.66
+     - 4.660
      - 5.215
      - 4.133
    * - VH, static (mV)
-     - 55.51
-     - 49.89
-     - 54.23
+     - 55.6
+     - 50.1
+     - 54.3
    * - delay at the working slope (ns)
-     - 128.2
-     - 116.1
-     - 149.5
+     - 127.8
+     - 114.9
+     - 147.8
+   * - comparator pole, fitted (MHz)
+     - 2.37
+     - 2.62
+     - 2.13
    * - q_top (fC)
-     - 8.119
-     - 5.988
-     - 9.959
+     - 8.12
+     - 5.99
+     - 9.96
    * - q_bottom (fC)
-     - 2.532
-     - 2.396
-     - 4.964
+     - 2.53
+     - 2.40
+     - 4.96
    * - T_F (ns)
      - 20.03
      - 23.23
      - 19.29
    * - sampled duty
-     - 0.5008
-     - 0.5006
-     - 0.5006
+     - 0.50080
+     - 0.50062
+     - 0.50057
    * - code picked by the model's search
      - 12
      - 16
      - 6
    * - model T_S (us)
-     - 1.996
-     - 1.992
-     - 2.036
+     - 2.0076
+     - 2.0192
+     - 2.0119
    * - transistor loop T_S (us)
-     - 2.042
-     - 2.026
-     - 2.128
+     - 2.0547
+     - 2.0528
+     - 2.1043
    * - ts_error_pct (%)
-     - 2.231
-     - 1.69
-     - 4.306
+     - 2.29
+     - 1.64
+     - 4.39
    * - noise shift of the mean (%)
-     - -0.2973
-     - -0.2159
-     - -0.5462
+     - -0.090
+     - -0.088
+     - -0.127
    * - sigma(T_S) (ns)
-     - 164.1
-     - 162.8
-     - 179.4
+     - 155.8
+     - 158.5
+     - 163.7
    * - p1_bias
-     - 0.000585
-     - 0.00162
-     - 0.001165
+     - 0.00120
+     - 0.00033
+     - 0.00064
    * - test_misses
      - 0
      - 0
      - 0
 
-The model's T_S at the code that its search picks agrees with a transistor transient of the relaxation loop at that code within the specification's 5 %. 200,000 raw bits with a fixed seed give |p(1) - 0.5| of at most 0.00162 (at ss_cold), against 0.005, where the model's own sampling sigma is 0.0011.
+The model's T_S at the code that its search picks agrees with a transistor transient of the relaxation loop at that code within the specification's 5 %. 200,000 raw bits with a fixed seed give |p(1) - 0.5| of at most 0.00120 (at tt), against 0.005, where the model's own sampling sigma is 0.0011.
 
 8. Bit tests
 ------------
@@ -404,7 +414,7 @@ The layout plot is drawn by `make layout-png` from the built layout.
 
 The items below are not covered by a measured figure.
 
-- The jitter is an estimate from .noise (section 6). The model's first-order noise shift of the mean (-0.2 % to -0.5 %) is about four times smaller than the 1.5 % that the seeded-noise transient gave on an earlier comparator, and that transient was not repeated on the final comparator and OTA.
+- The jitter is an estimate from .noise (section 6). The model's first-order noise shift of the mean (-0.09 % to -0.13 % with the fitted comparator pole) is more than ten times smaller than the 1.5 % that the seeded-noise transient gave on an earlier comparator, and that transient was not repeated on the final comparator, OTA and DAC.
 - The logic's supply current is not in the supply-current figure, because the logic runs in d_cosim. The flow's power report on the registered RTL at its default switching activity gives 166 uW at the slow corner (about 104 uA from 1.60 V), an upper bound.
 - With EN low the whole circuit draws 0.014 uA beside IBIAS at tt and 0.006 uA at ss_cold but 2.8 uA at ff_hot, above the design aim of 1 uA. No row limits it.
 - Only the noise amplifier is drawn. Every other block is simulated from its schematic with estimated wire capacitance, and the flow's layout of edern_ctrl was not checked by a DRC or LVS deck.

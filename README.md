@@ -18,50 +18,52 @@ Edern is a true random bit source for the cryptographic processor of a SKY130 sm
 
 The table below holds every row of the specification (signoff/edern.limits.toml and, for the drawn amplifier, signoff/noise_amp.limits.toml), with its figure at each corner where a bench ran. The noise amplifier is drawn (layout/noise_amp.tcl), and its extracted netlist, with capacitance only, replaces its schematic in every bench of both configurations. Every other block is a transistor-level netlist of its xschem cell with estimated wire capacitance, listed as "schematic". The calibration logic runs as RTL in ngspice through d_cosim. sigma(T_S) is an estimate from .noise, because ngspice devices are silent in transient, and the model's rows are figures of the Python model with parameters from transistor block runs at the same corner.
 
-The figures come from .ci/run on clean clones of commit 28f9439 and of commit 59c71a6, which differs from it only in signoff/pending and the documents, each with HOME empty and the shared folder beside it, on 2026-12-23; both runs printed the same figures. The run of 28f9439 took 60 minutes on 8 cores and ended SIGNOFF FAIL for edern.toml, because the OTA fault's entry on trim_code31 was not caught (design notes, 1.35); that entry was then listed in signoff/pending. The run of 59c71a6 took 74 minutes on 8 cores, with the release run below sharing the machine, and ended SIGNOFF OPEN for edern.toml (every row met; the one open item is that fault entry). noise_amp.toml ended SIGNOFF PASS in both. Both runs are over the 30-minute aim of CI, because the whole bench takes about 22 CPU-minutes a corner and runs again for the sampler fault (design notes, 1.31 and 1.34). Trim rows give the worst of 20 fixed-seed mismatch samples at tt, where the specification sets the mismatch runs; the trim figures at ss_cold and ff_hot are nominal, from `make datasheet-runs` on the same commit, without mismatch.
+The figures come from one .ci/run on a clean clone of commit e57d69c, with HOME empty and the shared folder beside it, on 2026-12-23. It took 22 minutes on 8 cores, and the machine's busy time over the run, which includes a few short runs of the logic bench beside it, was 107 CPU-minutes. edern.toml ended SIGNOFF OPEN (every row met; the one open item is the OTA fault's entry on trim_code31, design notes 1.35) and noise_amp.toml SIGNOFF PASS. Trim rows give the worst of 20 fixed-seed mismatch samples at tt, where the specification sets the mismatch runs; the trim figures at ss_cold and ff_hot, in parentheses, are the worst of 20 samples from `signoff sim signoff/edern.toml trim --samples 20` on commit 963dacf, which has the same circuit.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |-----|-------|----|---------|--------|--------|--------|
-| function_typical | whole.bits >= 4 | 5 | - | - | schematic, extracted amplifier, logic in d_cosim | met |
-| function_corners | whole.bits >= 4 | 5 | 6 | 7 | schematic, extracted amplifier, logic in d_cosim | met |
-| jitter_ratio | sigma(T_S)/T_F >= 2 | 7.98 | 7.00 | 8.75 | .noise estimate, extracted amplifier | met |
-| calibrated_period | 1.84 to 2.16 us | 2.043 | 2.027 | 2.025 | schematic, with the search (codes 12, 16, 8) | met |
-| first_bit | <= 40 us | 31.75 | 30.94 | 30.41 | schematic | met |
-| trim_code0 | >= 2.0 us | 2.697 | (2.946) | (2.586) | schematic relaxation loop | met |
-| trim_code31 | <= 2.0 us | 1.456 | (1.389) | (1.196) | schematic relaxation loop | met |
-| trim_step | <= 5 % | 4.98 | (4.02) | (3.37) | schematic relaxation loop | met, 0.02 % from the limit in sample 11 |
+| function_typical | whole.bits >= 4 | 7 | - | - | schematic, extracted amplifier, logic in d_cosim | met |
+| function_corners | whole.bits >= 4 | 7 | 7 | 6 | schematic, extracted amplifier, logic in d_cosim | met |
+| jitter_ratio | sigma(T_S)/T_F >= 2 | 7.60 | 6.61 | 8.07 | .noise estimate, extracted amplifier | met |
+| calibrated_period | 1.84 to 2.16 us | 1.978 | 2.002 | 2.015 | schematic, with the search (codes 14, 17, 8) | met |
+| first_bit | <= 40 us | 31.69 | 31.25 | 30.47 | schematic | met |
+| trim_code0 | >= 2.0 us | 2.586 | (2.661) | (2.369) | schematic relaxation loop | met |
+| trim_code31 | <= 2.0 us | 1.490 | (1.592) | (1.347) | schematic relaxation loop | met |
+| trim_step | <= 5 % | 3.15 | (3.26) | (3.32) | schematic relaxation loop | met |
 | amp_phase_margin (edern) | >= 55 deg | 80.5 | 80.7 | 81.3 | extracted amplifier with the threshold and comparator cells | met |
 | amp_phase_margin (noise_amp) | >= 55 deg | 81.4 | 80.9 | 82.9 | extracted amplifier with a kit-device load | met, with DRC and LVS clean |
-| supply_current | <= 600 uA | 197.0 | (180.2) | (216.5) | schematic, logic excluded | met |
-| bit_bias | <= 0.005 | 0.00059 | 0.00162 | 0.00117 | model, 200,000 bits | met |
-| model_agreement | <= 5 % | 2.23 | 1.69 | 4.31 | model against the schematic relaxation loop | met |
+| supply_current | <= 600 uA | 197.0 | (180.2) | (216.4) | schematic, logic excluded, the bench's 10 uA IBIAS included | met |
+| bit_bias | <= 0.005 | 0.00120 | 0.00033 | 0.00064 | model, 200,000 bits | met |
+| model_agreement | <= 5 % | 2.29 | 1.64 | 4.39 | model against the schematic relaxation loop | met |
 | ota_phase_margin | >= 55 deg | 64.7 | 66.2 | 64.2 | schematic | met |
 | logic_bench | 0 failures | 0 | - | - | Icarus, RTL | met |
 | logic_reset | 0 unknowns | 0 | - | - | Icarus, RTL | met |
-| flow_setup | >= 0 ns | 15.90 | - | - | OpenROAD, slow and fast Liberty, 5 % derate | met |
-| flow_hold | >= 0 ns | 0.116 | - | - | OpenROAD, slow and fast Liberty, 5 % derate | met |
+| flow_setup | >= 0 ns | 18.31 | - | - | OpenROAD, slow and fast Liberty, 5 % derate | met |
+| flow_hold | >= 0 ns | 0.131 | - | - | OpenROAD, slow and fast Liberty, 5 % derate | met |
 | flow_routing | 0 violations | 0 | - | - | OpenROAD, detailed route and antenna | met |
-| jitter_ratio_stretch | >= 4 (stretch) | 7.98 | 7.00 | 8.75 | .noise estimate | met |
+| flow_controls (the project's own row) | 0 controls | 0 | - | - | OpenROAD, routed netlist | met |
+| jitter_ratio_stretch | >= 4 (stretch) | 7.60 | 6.61 | 8.07 | .noise estimate | met |
 | bit_tests | 0 misses (stretch) | 0 | 0 | 0 | model, 20 sequences of 10,000 bits | met |
 
-Figures in parentheses are printed at corners where the row is not judged. whole.idd_ua excludes the logic, which runs in d_cosim. The amplifier's phase margin is judged twice, in the whole circuit's configuration with its real load and in its own analog configuration, both on the extracted layout.
+Figures in parentheses are printed at corners where the row is not judged. whole.idd_ua is the mean supply current of the running circuit and includes the bench's 10 uA IBIAS source, while the power-down current below has IBIAS subtracted. Both exclude the logic, which runs in d_cosim; the flow's power report for edern_ctrl at its default switching activity gives 166 uW at the slow corner, about 104 uA from 1.60 V, an upper bound (design notes, section 8). The amplifier's phase margin is judged twice, in the whole circuit's configuration with its real load and in its own analog configuration, both on the extracted layout. flow_controls counts the controls that reach analog pins and are not driven by a flip-flop in the routed netlist.
 
 The benches also print the figures below, which the design review's cases need (same run).
 
 | Figure | Bench | tt | ss_cold | ff_hot |
 |--------|-------|----|---------|--------|
-| DAC code found by the search | whole | 12 | 16 | 8 |
-| Bits delivered, true, skipped at a tff edge | whole | 6, 5, 1 | 7, 6, 1 | 7, 7, 0 |
-| Power-down current beside IBIAS (uA) | whole | 0.014 | 0.006 | 2.80 |
+| DAC code found by the search | whole | 14 | 17 | 8 |
+| Bits delivered, true, skipped at a tff edge | whole | 7, 7, 0 | 7, 7, 0 | 7, 6, 1 |
+| Power-down current, IBIAS subtracted (uA) | whole | 0.014 | 0.006 | 2.80 |
 | SLOW edges while EN is low | whole | 0 | 0 | 0 |
 | PRE released after EN (us) | whole | 10.10 | 10.10 | 10.10 |
-| Count jitter in calibration mode (ns) | jitter | 1.32 | 1.31 | 1.47 |
+| Comparator pole fitted at the corner (MHz) | jitter | 2.39 | 2.64 | 2.16 |
+| Count jitter in calibration mode (ns) | jitter | 1.25 | 1.24 | 1.35 |
 | T_F (ns) | jitter | 20.01 | 23.23 | 19.22 |
 | OTA DC gain (dB), unity-gain frequency (MHz) | ota_loop | 38.4, 26.0 | 39.5, 29.6 | 33.5, 23.4 |
 
-`signoff run --release` was run once on each configuration, on a clean clone of commit 59c71a6: noise_amp.toml ended SIGNOFF PASS, and edern.toml ended SIGNOFF FAIL (spec 18 of 18 rows met, faults 3 of 4 caught). The release bars allow no open item, and signoff/pending holds one, the OTA fault's entry on trim_code31. In both CI runs the planted faults search_wrong_side (logic_bench, 10 failures), ota_mirror_diode_model (model_agreement, 47.8 to 48.9 %, a lower bound from the stopped loop), sampler_from_ring (function_typical, 0 bits), rn2_strap (LVS) and miller_open (amp_phase_margin, 40.6 deg on the extracted layout) were caught; ota_mirror_diode on trim_code31 was not (design notes, 1.35).
+In the same run the planted faults search_wrong_side (logic_bench, 15 failures), ota_mirror_diode_model (model_agreement, 48.2 to 48.5 %, a lower bound from the stopped loop), sampler_from_ring (function_typical, 0 bits), rn2_strap (LVS) and miller_open (amp_phase_margin on the extracted layout) were caught; ota_mirror_diode on trim_code31 was not (design notes, 1.35). `signoff run --release` was not run on this commit; it would end SIGNOFF FAIL for edern.toml while signoff/pending holds an item.
 
-The crossings (make crossings), the mismatch sweeps at tt (make mismatch), the seeded-noise check of the jitter estimate (make noise-check) and the review cases (make review-cases) are recorded with their runs in sections 4 to 7 of doc/design_notes.rst. They were run on the second release, before the search, the model and the last OTA change; only the OTA's loop bench was run at the crossings again (design notes, 1.32). The datasheet is doc/datasheet.rst, and doc/design_review.rst maps every finding of the design review to the bench or run that covers it.
+The trim rows at ss_cold, ff_hot and the four crossings over 20 samples, the start-up settling at every corner and crossing, the DAC's DC mismatch on both model sets (make dac-mismatch) and the logic mutants (make logic-mutants) were run on the final DAC and logic and are recorded with their commits in doc/design_notes.rst (sections 1.36, 2, 3, 4 and 8). The other benches of the crossings, the mismatch sweeps at tt (make mismatch), the seeded-noise check of the jitter estimate (make noise-check) and the review cases (make review-cases) were run on the second release, before the search, the model, the last OTA change, the DAC change and the fitted comparator pole, and were not run again (design notes, sections 4 to 7). The datasheet is doc/datasheet.rst, and doc/design_review.rst maps every finding of the design review to the bench or run that covers it.
 
 ## 2. Ports
 

@@ -115,7 +115,7 @@ Each failure met while designing Edern is listed below with its cause and its fi
    In the CI run of commit 28f9439 the largest step between adjacent codes over the 20 mismatch samples at tt was 4.98 % (sample 11). It was not the circuit. At code 16 of that sample `meas tran edge1 when v(SLOW)=0.9 rise=1 td=0.502u` returned 0.466 us, before its own td, while SLOW stayed at 0 V until its first rise at 0.505 us, so the period read 1.952 us against a true 1.911 us. The trim bench now counts rising edges with meas and no td (rise 1 to 6), picks by time the first edge at least one expected period after the PRE release and the edge after it, and checks each edge used: it must follow the release, with SLOW below VDD/2 10 ns before it and above 10 ns after. A code that fails the check prints an error and the bench then prints no figure, so the row fails. The expected period is 0.5 us + 1.7 us/w(code), with w the DAC law of section 1.36, a little short of the typical period, and the window holds it and two periods of up to 1.75 times it. Because the comparator can start in either state after the operating point, the first rising edge comes near a third of a period after the release at some codes and near one period at others, and picking by time takes the period between the second and third rising edges after the release at every code (nominal runs at tt, ss_cold and ff_hot on commit 963dacf).
 
 1.34 Whole bench time in CI
-   The CI run of commit 28f9439 spent 1,832 s on its spec check, set by the whole bench at the three corners side by side (about 22 CPU-minutes each with the step cap removed, section 1.31), and the faults check reruns the whole bench at tt for the sampler fault. CI therefore takes about an hour on 8 cores, against the 30-minute aim. The d_cosim logic triples the cost of every microsecond in which the ring runs, and the ring must run for the first bit and four periods after it.
+   The CI run of commit 28f9439 spent 1,832 s on its spec check, set by the whole bench at the three corners side by side (about 22 CPU-minutes each with the step cap removed, section 1.31), and the faults check reruns the whole bench at tt for the sampler fault. CI therefore takes about an hour on 8 cores, against the 30-minute aim. The d_cosim logic triples the cost of every microsecond in which the ring runs, and the ring must run for the first bit and four periods after it. In the CI run of commit e57d69c, on a machine where nothing else ran but a few short logic-bench runs, each corner of the whole bench took 11 to 12 minutes of one thread, the spec check 711 s and the faults check 566 s, and the whole run 22 minutes on 8 cores, with 107 CPU-minutes of busy time on the machine. The earlier figures were measured with other sweeps sharing the machine, which is the likely cause of most of the difference; it was not traced further.
 
 
 1.35 OTA fault no longer caught by trim_code31

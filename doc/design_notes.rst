@@ -322,7 +322,7 @@ Before the comparator of section 1.21, the ff, 1.62 V, 105 C crossing gave a loo
 5. Seeded-noise check of the jitter estimate
 --------------------------------------------
 
-`make noise-check` drives the relaxation loop alone at tt, biased as in the loop bench, with an XSPICE filesource at VTH through 36 k. Its waveform is seeded white Gaussian noise, shaped in frequency to the .noise density at VTHC of edern_core (run mode, then CAL mode) from 10 kHz to 250 MHz and sampled every 1 ns. A search on the silent loop picks the code nearest 2.0 us (16, 2.026 us), and each run covers over 300 slow periods. A silent run of the same deck gives the reference mean, and a run with flat noise of 30 nV/rtHz over 3 to 250 MHz fits the comparator pole of section 1.24. The seeds are named and hashed with SHA-256: edern-noise-check-run-1, edern-noise-check-cal-1 and edern-noise-check-white-1. The figures below come from one run of `make noise-check` at tt on the sources of commit 42cd3dd, with the comparator of section 1.9 and the 5.08 pF timing capacitor. It was not run again on the comparator of section 1.21.
+`make noise-check` drives the relaxation loop alone at tt, biased as in the loop bench, with an XSPICE filesource at VTH through 36 k. Its waveform is seeded white Gaussian noise, shaped in frequency to the .noise density at VTHC of edern_core (run mode, then CAL mode) from 10 kHz to 250 MHz and sampled every 1 ns. A search on the silent loop picks the code nearest 2.0 us (16, 2.026 us), and each run covers over 300 slow periods. A silent run of the same deck gives the reference mean, and a run with flat noise of 30 nV/rtHz over 3 to 250 MHz fits the comparator pole of section 1.24. The seeds are named and hashed with SHA-256: edern-noise-check-run-1, edern-noise-check-cal-1 and edern-noise-check-white-1. The figures below come from one run of `make noise-check` at tt on the sources of commit 42cd3dd, with the comparator of section 1.9 and the 5.08 pF timing capacitor. It was not run again on the comparator of section 1.21, the OTA of section 1.32, the DAC of section 1.36 or with the fitted pole of section 1.38.
 
 .. list-table::
    :header-rows: 1
@@ -357,7 +357,7 @@ Both sigma figures agree with the estimate within 10 %, and the noise shifts the
 6. Mismatch at typical
 ----------------------
 
-`make mismatch` runs amp_loop and jitter over 20 fixed-seed mismatch samples at tt, on the extracted amplifier. The figures below come from one run of it on the sources of commit 23e10f1. The amp_loop sweep finished; the jitter sweep was stopped after 17 of its 20 samples, to free the machine for a CI run, so its figures cover samples 1 to 17. Every matched device is its own instance in the netlists of build/netlist and in the extracted amplifier; none carries m or MF above 1.
+`make mismatch` runs amp_loop and jitter over 20 fixed-seed mismatch samples at tt, on the extracted amplifier. The figures below come from one run of it on the sources of commit 23e10f1, which predates the search, the OTA of section 1.32, the DAC of section 1.36 and the fitted pole of section 1.38; it was not run again. The amp_loop sweep finished; the jitter sweep was stopped after 17 of its 20 samples, to free the machine for a CI run, so its figures cover samples 1 to 17. Every matched device is its own instance in the netlists of build/netlist and in the extracted amplifier; none carries m or MF above 1.
 
 .. list-table::
    :header-rows: 1
@@ -393,7 +393,7 @@ The amplifier's output spreads by 0.125 V (sigma) with its offset times 100, whi
 7. Review cases
 ---------------
 
-`make review-cases` applies each patch of tests/cases/review to a copy of the committed tree and runs one bench at tt. Each patch is a deliberate slip of the kind that review findings 15, 18 and 19 name, and each must leave the rows that it targets failing. The figures below come from one run of `make review-cases` on commit 19f463c; the runs of the sampler and CAL_DONE cases timed out under load in that run and were run again by hand in the same copies with `signoff sim signoff/edern.toml whole --corner tt`.
+`make review-cases` applies each patch of tests/cases/review to a copy of the committed tree and runs one bench at tt. Each patch is a deliberate slip of the kind that review findings 15, 18 and 19 name, and each must leave the rows that it targets failing. The figures below come from one run of `make review-cases` on commit 19f463c, which predates the OTA of section 1.32, the DAC of section 1.36, the registered controls and the fitted pole, and was not run again; the runs of the sampler and CAL_DONE cases timed out under load in that run and were run again by hand in the same copies with `signoff sim signoff/edern.toml whole --corner tt`.
 
 .. list-table::
    :header-rows: 1

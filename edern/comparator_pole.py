@@ -166,6 +166,18 @@ def noise_pole(leads_s, response):
 # Block runs
 # -----------------------------------------------------------------------------
 
+# SLOW loaded as in the loop: the pump's switches, the logic's buffer and the
+# sampler's clock. VOUT holds the pump's output at VREF.
+COMPARATOR_LOAD = """CW_SLOW slow    0        13f
+IPIN    ipin    0        0.4u
+VOUT    out     0        {vout:.4f}
+XPUMP   vdd 0 ipin slow 0 vref out             charge_pump
+XBSLOW  slow 0 0 vdd vdd slow_buf              sky130_fd_sc_hd__buf_2
+CBUF    slow_buf 0       5f
+XSAMP   vdd 0 0 vdd slow sample                sampler
+CSAMP   sample  0        5f
+"""
+
 DECK = """
 VDD     vdd     0        {vdd}
 IBIAS   vdd     ibias    10u
@@ -185,15 +197,7 @@ RTRI    inp_s   inp      1k
 CW_INP  inp     0        3f
 
 XCMP    vdd 0 inp vthc ib_cmp slow 0           comparator
-CW_SLOW slow    0        13f
-IPIN    ipin    0        0.4u
-VOUT    out     0        {vout:.4f}
-XPUMP   vdd 0 ipin slow 0 vref out             charge_pump
-XBSLOW  slow 0 0 vdd vdd slow_buf              sky130_fd_sc_hd__buf_2
-CBUF    slow_buf 0       5f
-XSAMP   vdd 0 0 vdd slow sample                sampler
-CSAMP   sample  0        5f
-
+{load}
 .options {options}
 .control
 set num_threads=1
@@ -210,7 +214,7 @@ def block_run(paths, vdd, name, starts, step):
     """SLOW edge delays of one comparator run on the triangle whose ramps
     start at starts, with the threshold step given as PWL text."""
     header, netlist, folder = paths
-    body = DECK.format(vdd=vdd, vout=0.28 * vdd, step=step, triangle=triangle_pwl(starts), options=OPTIONS,
+    body = DECK.format(vdd=vdd, load=COMPARATOR_LOAD.format(vout=0.28 * vdd), step=step, triangle=triangle_pwl(starts), options=OPTIONS,
                        step_size=MAX_STEP, stop=starts[-1] + 10e-9, name=name)
     run_deck(folder, name, body, header, netlist)
     path = folder / f"{name}.txt"

@@ -16,7 +16,7 @@ import numpy as np
 
 from edern import model
 from edern.bit_tests import misses, run_tests
-from edern.comparator_pole import comparator_pole
+from edern.comparator_pole import COMPARATOR_LOAD, comparator_pole
 from edern.jitter_bench import LOOP_RELEASE_S, LOOP_STOP_S, loop_period, noise_density
 from edern.spice import SimulationError, run_deck, signoff_paths
 from edern.waves import crossings, mean_between, read_table
@@ -247,15 +247,7 @@ VTRI    tri_s   tri_e    pwl({pwl})
 RTRI    tri_s   inp      1k
 CW_INP  inp     0        3f
 XCMP    vdd 0 inp vrefq ib_cmp slow 0          comparator
-CW_SLOW slow    0        13f
-IPIN    ipin    0        0.4u
-VOUT    out     0        {0.28 * vdd:.4f}
-XPUMP   vdd 0 ipin slow 0 vref out             charge_pump
-XBSLOW  slow 0 0 vdd vdd slow_buf              sky130_fd_sc_hd__buf_2
-CBUF    slow_buf 0       5f
-XSAMP   vdd 0 0 vdd slow sample                sampler
-CSAMP   sample  0        5f
-.control
+{COMPARATOR_LOAD.format(vout=0.28 * vdd)}.control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames

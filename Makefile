@@ -48,14 +48,25 @@ KLAYOUT_LYP := $(PDK_ROOT)/$(PDK)/libs.tech/klayout/tech/$(PDK).lyp
 
 .PHONY: layout layout-png
 
-layout: build/layout/noise_amp.mag
+# The loop's cells keep their generated subcells in a folder each, because
+# the generator's subcell names can repeat between Magic sessions.
+LOOP_CELLS := timing_cap
+LOOP_GDS   := $(patsubst %,build/layout/%.gds,$(LOOP_CELLS))
+
+layout: build/layout/noise_amp.mag $(LOOP_GDS)
 
 # Magic reads commands from stdin after a script error, so stdin is closed.
-build/layout/noise_amp.mag: layout/noise_amp.tcl
+build/layout/noise_amp.mag: layout/noise_amp.tcl layout/primitives.tcl
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/noise_amp.tcl </dev/null >build/layout/noise_amp.log 2>&1
 	@grep -q ', 0 routing conflicts' build/layout/noise_amp.log || \
 	    { rm -f $@; echo "layout of noise_amp failed, see build/layout/noise_amp.log"; exit 1; }
+
+build/layout/%.gds: layout/%.tcl layout/primitives.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl </dev/null >build/layout/$*.log 2>&1
+	@grep -q '^$*: .*, 0 routing conflicts' build/layout/$*.log && test -s $@ || \
+	    { rm -f $@; echo "layout of $* failed, see build/layout/$*.log"; exit 1; }
 
 layout-png: layout
 	klayout -zz -rd gds=build/layout/noise_amp.gds -rd png=doc/noise_amp_layout.png \

@@ -1,0 +1,61 @@
+# =============================================================================
+# timing_cap.tcl    timing capacitor layout, one MiM plate
+# =============================================================================
+# Run from the project root. Every length below is in internal units of 5 nm.
+
+source layout/primitives.tcl
+
+set cell    timing_cap
+set out_dir build/layout/$cell
+file delete -force $out_dir
+file mkdir $out_dir
+cd $out_dir
+
+snap internal
+drc off
+load $cell -force
+
+# -----------------------------------------------------------------------------
+# Capacitor
+# -----------------------------------------------------------------------------
+# The generator stops at 30 um a side by default, so its limits are raised to
+# the 48 um plate. The bottom plate (metal3) carries the larger parasitic to
+# the substrate and is the BOT pin, joined to VSS one level up.
+
+place xc sky130_fd_pr__cap_mim_m3_1 0 0 w 48 l 48 wmax 48 lmax 48
+writeall force
+
+# top plate: metal4 over the contact, widest group; bottom strap: metal4
+# over the via3 column at the right edge
+set plates [lsort -command by_x [absolute xc [groups $dev(xc,def) metal4]]]
+set top_plate    [lindex $plates 0]
+set bottom_strap [lindex $plates end]
+if {[llength $plates] != 2} { error "expected two metal4 groups in the capacitor, found [llength $plates]" }
+
+# -----------------------------------------------------------------------------
+# Ports
+# -----------------------------------------------------------------------------
+
+set top_x [mid_x $top_plate]
+set top_y [mid_y $top_plate]
+rect metal4 TOP [expr {$top_x-200}] [expr {$top_y-200}] [expr {$top_x+200}] [expr {$top_y+200}]
+set bot_x [mid_x $bottom_strap]
+set bot_y [mid_y $bottom_strap]
+rect metal4 BOT [expr {$bot_x-40}] [expr {$bot_y-200}] [expr {$bot_x+40}] [expr {$bot_y+200}]
+
+set index 1
+foreach {name x y} [list TOP $top_x $top_y BOT $bot_x $bot_y] {
+    box values $x $y $x $y
+    label $name n metal4
+    port make $index
+    incr index
+}
+
+set faults [routing_conflicts]
+select top cell
+puts "$cell: [box values] internal units, $faults routing conflicts"
+writeall force
+gds write $cell
+file rename -force $cell.gds ../$cell.gds
+if {$faults > 0} { exit 1 }
+quit -noprompt

@@ -148,8 +148,9 @@ proc absolute {name rects} {
 
 proc by_x {a b} { return [expr {[lindex $a 0] - [lindex $b 0]}] }
 
-# source and drain stripes, gate pads and guard metal of a MOS, absolute
-proc mos_parts {name} {
+# source and drain stripes, gate pads and guard metal of a MOS, absolute;
+# a stripe is metal1 taller than $stripe_min
+proc mos_parts {name {stripe_min 150}} {
     lassign $::dev($name,fixed) fx1 fy1 fx2 fy2
     set width [expr {$fx2 - $fx1}]
     set stripes {}
@@ -159,7 +160,7 @@ proc mos_parts {name} {
         lassign $g x1 y1 x2 y2
         if {$x2 - $x1 > 0.7 * $width} {
             lappend ring $g
-        } elseif {$y2 - $y1 > 150} {
+        } elseif {$y2 - $y1 > $stripe_min} {
             lappend stripes $g
         } else {
             lappend gates $g

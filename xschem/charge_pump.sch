@@ -117,18 +117,3 @@ C {devices/lab_pin.sym} 2500 300 0 0 {name=l58 lab=PREB}
 C {devices/lab_pin.sym} 2540 330 0 0 {name=l59 lab=OUT}
 C {devices/lab_pin.sym} 2540 300 0 0 {name=l60 lab=VDD}
 T {preset gate, L=0.6 for low leakage} 2560 220 0 0 0.15 0.15 {}
-C {devices/capa.sym} 2940 300 0 0 {name=CW_UPS m=1 value=2f}
-C {devices/lab_pin.sym} 2940 270 0 0 {name=l61 lab=UPS}
-C {devices/lab_pin.sym} 2940 330 0 0 {name=l62 lab=VSS}
-C {devices/capa.sym} 0 600 0 0 {name=CW_DNS m=1 value=2f}
-C {devices/lab_pin.sym} 0 570 0 0 {name=l63 lab=DNS}
-C {devices/lab_pin.sym} 0 630 0 0 {name=l64 lab=VSS}
-C {devices/capa.sym} 420 600 0 0 {name=CW_NDN m=1 value=2f}
-C {devices/lab_pin.sym} 420 570 0 0 {name=l65 lab=NDN}
-C {devices/lab_pin.sym} 420 630 0 0 {name=l66 lab=VSS}
-C {devices/capa.sym} 840 600 0 0 {name=CW_SLOWB m=1 value=2f}
-C {devices/lab_pin.sym} 840 570 0 0 {name=l67 lab=SLOWB}
-C {devices/lab_pin.sym} 840 630 0 0 {name=l68 lab=VSS}
-C {devices/capa.sym} 1260 600 0 0 {name=CW_PREB m=1 value=2f}
-C {devices/lab_pin.sym} 1260 570 0 0 {name=l69 lab=PREB}
-C {devices/lab_pin.sym} 1260 630 0 0 {name=l70 lab=VSS}

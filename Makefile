@@ -68,9 +68,13 @@ build/layout/%.gds: layout/%.tcl layout/primitives.tcl
 	@grep -q '^$*: .*, 0 routing conflicts' build/layout/$*.log && test -s $@ || \
 	    { rm -f $@; echo "layout of $* failed, see build/layout/$*.log"; exit 1; }
 
+DRAWN_CELLS := noise_amp $(LOOP_CELLS)
+
 layout-png: layout
-	klayout -zz -rd gds=build/layout/noise_amp.gds -rd png=doc/noise_amp_layout.png \
-	    -rd lyp=$(KLAYOUT_LYP) -r layout/draw_png.py
+	for cell in $(DRAWN_CELLS); do \
+	    klayout -zz -rd gds=build/layout/$$cell.gds -rd png=doc/$${cell}_layout.png \
+	        -rd lyp=$(KLAYOUT_LYP) -r layout/draw_png.py || exit 1; \
+	done
 
 # -----------------------------------------------------------------------------
 # Python environment and tests

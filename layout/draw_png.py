@@ -1,5 +1,5 @@
 # =============================================================================
-# draw_png.py    noise amplifier layout drawn to a PNG by KLayout
+# draw_png.py    one cell layout drawn to a PNG by KLayout
 # =============================================================================
 # klayout -zz -rd gds=IN.gds -rd png=OUT.png [-rd lyp=LAYERS.lyp] [-rd source=SCRIPT] -r draw_png.py
 
@@ -38,10 +38,15 @@ source = globals().get("source", f"layout/{cell.name}.tcl")
 # Window around the cell, with a caption strip below it
 # -----------------------------------------------------------------------------
 
-side = max(bounds.width(), bounds.height()) * (1 + 2 * MARGIN)
+# The window keeps the cell's own aspect, no flatter than a quarter of its
+# width, so that a long cell is not drawn as a thin line in a square.
+side = bounds.width() * (1 + 2 * MARGIN)
+tall = max(bounds.height() * (1 + 2 * MARGIN), side * HEIGHT / WIDTH / 4)
+tall = max(tall, bounds.height() + side * 2 * MARGIN)
 strip = side * CAPTION / WIDTH
 centre = bounds.center()
-window = pya.DBox(centre.x - side / 2, centre.y - side / 2 - strip, centre.x + side / 2, centre.y + side / 2)
+window = pya.DBox(centre.x - side / 2, centre.y - tall / 2 - strip, centre.x + side / 2, centre.y + tall / 2)
+image_height = round(WIDTH * (tall + strip) / side)
 
 # -----------------------------------------------------------------------------
 # Scale bar and size, drawn as shapes on a spare layer
@@ -87,4 +92,4 @@ node.frame_color = 0x000000
 node.dither_pattern = 0
 view.insert_layer(view.end_layers(), node)
 
-view.save_image_with_options(png_path, WIDTH, HEIGHT + CAPTION, 1, 1, 0, window, False)
+view.save_image_with_options(png_path, WIDTH, image_height, 1, 1, 0, window, False)

@@ -50,7 +50,7 @@ KLAYOUT_LYP := $(PDK_ROOT)/$(PDK)/libs.tech/klayout/tech/$(PDK).lyp
 
 # The loop's cells keep their generated subcells in a folder each, because
 # the generator's subcell names can repeat between Magic sessions.
-LOOP_CELLS := charge_pump timing_cap
+LOOP_CELLS := charge_pump timing_cap ota
 LOOP_GDS   := $(patsubst %,build/layout/%.gds,$(LOOP_CELLS))
 
 layout: build/layout/noise_amp.mag $(LOOP_GDS)
@@ -95,7 +95,7 @@ test: venv netlists logic
 # -----------------------------------------------------------------------------
 
 signoff: venv netlists logic layout
-	for config in edern noise_amp; do \
+	for config in edern noise_amp relax_loop; do \
 	    PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run signoff/$$config.toml || exit 1; \
 	done
 

@@ -58,12 +58,6 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2520 0 0 0 {name=CC model=cap_mim_m3_1 W=8 L=8
 C {devices/lab_pin.sym} 2520 -30 0 0 {name=l25 lab=OUT}
 C {devices/lab_pin.sym} 2520 30 0 0 {name=l26 lab=VSS}
 T {output pole, small for the follower lag} 2560 -80 0 0 0.15 0.15 {}
-C {devices/capa.sym} 2940 0 0 0 {name=CW_TAIL m=1 value=2f}
-C {devices/lab_pin.sym} 2940 -30 0 0 {name=l27 lab=TAIL}
-C {devices/lab_pin.sym} 2940 30 0 0 {name=l28 lab=VSS}
-C {devices/capa.sym} 0 300 0 0 {name=CW_NM m=1 value=2f}
-C {devices/lab_pin.sym} 0 270 0 0 {name=l29 lab=NM}
-C {devices/lab_pin.sym} 0 330 0 0 {name=l30 lab=VSS}
 T {power-down} -100 530 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 660 0 0 {name=MNPD L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0}

@@ -485,54 +485,3 @@ C {devices/lab_pin.sym} -20 2700 0 0 {name=l290 lab=CODEB4}
 C {devices/lab_pin.sym} 20 2730 0 0 {name=l291 lab=DX3}
 C {devices/lab_pin.sym} 20 2700 0 0 {name=l292 lab=VSS}
 T {dump while CODE4 low} 40 2620 0 0 0.15 0.15 {}
-C {devices/capa.sym} 420 2700 0 0 {name=CW_NREF m=1 value=2f}
-C {devices/lab_pin.sym} 420 2670 0 0 {name=l293 lab=NREF}
-C {devices/lab_pin.sym} 420 2730 0 0 {name=l294 lab=VSS}
-C {devices/capa.sym} 840 2700 0 0 {name=CW_D0 m=1 value=2f}
-C {devices/lab_pin.sym} 840 2670 0 0 {name=l295 lab=D0}
-C {devices/lab_pin.sym} 840 2730 0 0 {name=l296 lab=VSS}
-C {devices/capa.sym} 1260 2700 0 0 {name=CW_DB0 m=1 value=2f}
-C {devices/lab_pin.sym} 1260 2670 0 0 {name=l297 lab=DB0}
-C {devices/lab_pin.sym} 1260 2730 0 0 {name=l298 lab=VSS}
-C {devices/capa.sym} 1680 2700 0 0 {name=CW_DB1 m=1 value=2f}
-C {devices/lab_pin.sym} 1680 2670 0 0 {name=l299 lab=DB1}
-C {devices/lab_pin.sym} 1680 2730 0 0 {name=l300 lab=VSS}
-C {devices/capa.sym} 2100 2700 0 0 {name=CW_DB2 m=1 value=2f}
-C {devices/lab_pin.sym} 2100 2670 0 0 {name=l301 lab=DB2}
-C {devices/lab_pin.sym} 2100 2730 0 0 {name=l302 lab=VSS}
-C {devices/capa.sym} 2520 2700 0 0 {name=CW_DB3 m=1 value=2f}
-C {devices/lab_pin.sym} 2520 2670 0 0 {name=l303 lab=DB3}
-C {devices/lab_pin.sym} 2520 2730 0 0 {name=l304 lab=VSS}
-C {devices/capa.sym} 2940 2700 0 0 {name=CW_DB4 m=1 value=2f}
-C {devices/lab_pin.sym} 2940 2670 0 0 {name=l305 lab=DB4}
-C {devices/lab_pin.sym} 2940 2730 0 0 {name=l306 lab=VSS}
-C {devices/capa.sym} 0 3000 0 0 {name=CW_DX0 m=1 value=2f}
-C {devices/lab_pin.sym} 0 2970 0 0 {name=l307 lab=DX0}
-C {devices/lab_pin.sym} 0 3030 0 0 {name=l308 lab=VSS}
-C {devices/capa.sym} 420 3000 0 0 {name=CW_DX1 m=1 value=2f}
-C {devices/lab_pin.sym} 420 2970 0 0 {name=l309 lab=DX1}
-C {devices/lab_pin.sym} 420 3030 0 0 {name=l310 lab=VSS}
-C {devices/capa.sym} 840 3000 0 0 {name=CW_DX2 m=1 value=2f}
-C {devices/lab_pin.sym} 840 2970 0 0 {name=l311 lab=DX2}
-C {devices/lab_pin.sym} 840 3030 0 0 {name=l312 lab=VSS}
-C {devices/capa.sym} 1260 3000 0 0 {name=CW_DX3 m=1 value=2f}
-C {devices/lab_pin.sym} 1260 2970 0 0 {name=l313 lab=DX3}
-C {devices/lab_pin.sym} 1260 3030 0 0 {name=l314 lab=VSS}
-C {devices/capa.sym} 1680 3000 0 0 {name=CW_CODEB0 m=1 value=2f}
-C {devices/lab_pin.sym} 1680 2970 0 0 {name=l315 lab=CODEB0}
-C {devices/lab_pin.sym} 1680 3030 0 0 {name=l316 lab=VSS}
-C {devices/capa.sym} 2100 3000 0 0 {name=CW_CODEB1 m=1 value=2f}
-C {devices/lab_pin.sym} 2100 2970 0 0 {name=l317 lab=CODEB1}
-C {devices/lab_pin.sym} 2100 3030 0 0 {name=l318 lab=VSS}
-C {devices/capa.sym} 2520 3000 0 0 {name=CW_CODEB2 m=1 value=2f}
-C {devices/lab_pin.sym} 2520 2970 0 0 {name=l319 lab=CODEB2}
-C {devices/lab_pin.sym} 2520 3030 0 0 {name=l320 lab=VSS}
-C {devices/capa.sym} 2940 3000 0 0 {name=CW_CODEB3 m=1 value=2f}
-C {devices/lab_pin.sym} 2940 2970 0 0 {name=l321 lab=CODEB3}
-C {devices/lab_pin.sym} 2940 3030 0 0 {name=l322 lab=VSS}
-C {devices/capa.sym} 0 3300 0 0 {name=CW_CODEB4 m=1 value=2f}
-C {devices/lab_pin.sym} 0 3270 0 0 {name=l323 lab=CODEB4}
-C {devices/lab_pin.sym} 0 3330 0 0 {name=l324 lab=VSS}
-C {devices/capa.sym} 420 3300 0 0 {name=CW_HMID m=1 value=2f}
-C {devices/lab_pin.sym} 420 3270 0 0 {name=l325 lab=HMID}
-C {devices/lab_pin.sym} 420 3330 0 0 {name=l326 lab=VSS}

@@ -50,7 +50,7 @@ KLAYOUT_LYP := $(PDK_ROOT)/$(PDK)/libs.tech/klayout/tech/$(PDK).lyp
 
 # The loop's cells keep their generated subcells in a folder each, because
 # the generator's subcell names can repeat between Magic sessions.
-LOOP_CELLS := idac charge_pump timing_cap ota
+LOOP_CELLS := idac charge_pump timing_cap ota comparator
 LOOP_GDS   := $(patsubst %,build/layout/%.gds,$(LOOP_CELLS))
 
 layout: build/layout/noise_amp.mag $(LOOP_GDS)

@@ -124,24 +124,6 @@ C {devices/lab_pin.sym} 2920 300 0 0 {name=l62 lab=XB}
 C {devices/lab_pin.sym} 2960 330 0 0 {name=l63 lab=OUT}
 C {devices/lab_pin.sym} 2960 300 0 0 {name=l64 lab=VDD}
 T {drives SLOW and the pump} 2980 220 0 0 0.15 0.15 {}
-C {devices/capa.sym} 0 600 0 0 {name=CW_TAIL m=1 value=2f}
-C {devices/lab_pin.sym} 0 570 0 0 {name=l65 lab=TAIL}
-C {devices/lab_pin.sym} 0 630 0 0 {name=l66 lab=VSS}
-C {devices/capa.sym} 420 600 0 0 {name=CW_NA m=1 value=2f}
-C {devices/lab_pin.sym} 420 570 0 0 {name=l67 lab=NA}
-C {devices/lab_pin.sym} 420 630 0 0 {name=l68 lab=VSS}
-C {devices/capa.sym} 840 600 0 0 {name=CW_NB m=1 value=2f}
-C {devices/lab_pin.sym} 840 570 0 0 {name=l69 lab=NB}
-C {devices/lab_pin.sym} 840 630 0 0 {name=l70 lab=VSS}
-C {devices/capa.sym} 1260 600 0 0 {name=CW_X m=1 value=2f}
-C {devices/lab_pin.sym} 1260 570 0 0 {name=l71 lab=X}
-C {devices/lab_pin.sym} 1260 630 0 0 {name=l72 lab=VSS}
-C {devices/capa.sym} 1680 600 0 0 {name=CW_Y m=1 value=2f}
-C {devices/lab_pin.sym} 1680 570 0 0 {name=l73 lab=Y}
-C {devices/lab_pin.sym} 1680 630 0 0 {name=l74 lab=VSS}
-C {devices/capa.sym} 2100 600 0 0 {name=CW_XB m=1 value=2f}
-C {devices/lab_pin.sym} 2100 570 0 0 {name=l75 lab=XB}
-C {devices/lab_pin.sym} 2100 630 0 0 {name=l76 lab=VSS}
 T {power-down} -100 830 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 960 0 0 {name=MNPD L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0}

@@ -19,10 +19,10 @@ load $cell -force
 # Capacitor
 # -----------------------------------------------------------------------------
 # The generator stops at 30 um a side by default, so its limits are raised to
-# the 48 um plate. The bottom plate (metal3) carries the larger parasitic to
+# the 44 um plate. The bottom plate (metal3) carries the larger parasitic to
 # the substrate and is the BOT pin, joined to VSS one level up.
 
-place xc sky130_fd_pr__cap_mim_m3_1 0 0 w 48 l 48 wmax 48 lmax 48
+place xc sky130_fd_pr__cap_mim_m3_1 0 0 w 44 l 44 wmax 44 lmax 44
 writeall force
 
 # top plate: metal4 over the contact, widest group; bottom strap: metal4

@@ -40,57 +40,57 @@ C {devices/lab_pin.sym} 1240 0 0 0 {name=l14 lab=INM}
 C {devices/lab_pin.sym} 1280 30 0 0 {name=l15 lab=NB}
 C {devices/lab_pin.sym} 1280 0 0 0 {name=l16 lab=TAIL}
 T {near weak inversion, VH ~ n UT ln(ratio)} 1300 -80 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 0 0 0 {name=M3 L=1.5 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 0 0 0 {name=M3 L=1.5 W=6 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+ad=0.87 as=1.74 pd=6.58 ps=13.16 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1700 -30 0 0 {name=l17 lab=NA}
 C {devices/lab_pin.sym} 1660 0 0 0 {name=l18 lab=NA}
 C {devices/lab_pin.sym} 1700 30 0 0 {name=l19 lab=VSS}
 C {devices/lab_pin.sym} 1700 0 0 0 {name=l20 lab=VSS}
 T {diode load, wide so that NA stays low and the pair saturated at ff, 1.62 V, 105 C} 1720 -80 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 0 0 0 {name=M4 L=1.5 W=9.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad=2.697 as=2.697 pd=19.18 ps=19.18 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 0 0 0 {name=M4 L=1.5 W=9.3 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+ad=1.3485 as=2.697 pd=9.88 ps=19.76 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 2120 -30 0 0 {name=l21 lab=NA}
 C {devices/lab_pin.sym} 2080 0 0 0 {name=l22 lab=NB}
 C {devices/lab_pin.sym} 2120 30 0 0 {name=l23 lab=VSS}
 C {devices/lab_pin.sym} 2120 0 0 0 {name=l24 lab=VSS}
 T {cross load, ratio 1.55 to the diode sets VH} 2140 -80 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2520 0 0 0 {name=M5 L=1.5 W=9.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad=2.697 as=2.697 pd=19.18 ps=19.18 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 2520 0 0 0 {name=M5 L=1.5 W=9.3 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+ad=1.3485 as=2.697 pd=9.88 ps=19.76 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 2540 -30 0 0 {name=l25 lab=NB}
 C {devices/lab_pin.sym} 2500 0 0 0 {name=l26 lab=NA}
 C {devices/lab_pin.sym} 2540 30 0 0 {name=l27 lab=VSS}
 C {devices/lab_pin.sym} 2540 0 0 0 {name=l28 lab=VSS}
 T {cross load, ratio 1.55 to the diode sets VH} 2560 -80 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2940 0 0 0 {name=M6 L=1.5 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 2940 0 0 0 {name=M6 L=1.5 W=6 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+ad=0.87 as=1.74 pd=6.58 ps=13.16 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 2960 -30 0 0 {name=l29 lab=NB}
 C {devices/lab_pin.sym} 2920 0 0 0 {name=l30 lab=NB}
 C {devices/lab_pin.sym} 2960 30 0 0 {name=l31 lab=VSS}
 C {devices/lab_pin.sym} 2960 0 0 0 {name=l32 lab=VSS}
 T {diode load} 2980 -80 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=M7 L=1.5 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=M7 L=1.5 W=6 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+ad=0.87 as=1.74 pd=6.58 ps=13.16 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 20 270 0 0 {name=l33 lab=X}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l34 lab=NA}
 C {devices/lab_pin.sym} 20 330 0 0 {name=l35 lab=VSS}
 C {devices/lab_pin.sym} 20 300 0 0 {name=l36 lab=VSS}
 T {copy of the NA diode} 40 220 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 300 0 0 {name=M8 L=1.5 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 420 300 0 0 {name=M8 L=1.5 W=6 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+ad=0.87 as=1.74 pd=6.58 ps=13.16 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 440 270 0 0 {name=l37 lab=Y}
 C {devices/lab_pin.sym} 400 300 0 0 {name=l38 lab=NB}
 C {devices/lab_pin.sym} 440 330 0 0 {name=l39 lab=VSS}
 C {devices/lab_pin.sym} 440 300 0 0 {name=l40 lab=VSS}
 T {copy of the NB diode} 460 220 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 300 0 0 {name=M9 L=0.6 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 840 300 0 0 {name=M9 L=0.6 W=4 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
+ad=0.58 as=1.16 pd=4.58 ps=9.16 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 860 270 0 0 {name=l41 lab=VDD}
 C {devices/lab_pin.sym} 820 300 0 0 {name=l42 lab=Y}
 C {devices/lab_pin.sym} 860 330 0 0 {name=l43 lab=Y}
 C {devices/lab_pin.sym} 860 300 0 0 {name=l44 lab=VDD}
 T {output mirror, short for speed} 880 220 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 300 0 0 {name=M10 L=0.6 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 300 0 0 {name=M10 L=0.6 W=4 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
+ad=0.58 as=1.16 pd=4.58 ps=9.16 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1280 270 0 0 {name=l45 lab=VDD}
 C {devices/lab_pin.sym} 1240 300 0 0 {name=l46 lab=Y}
 C {devices/lab_pin.sym} 1280 330 0 0 {name=l47 lab=X}

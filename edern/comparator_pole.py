@@ -32,6 +32,7 @@ from edern.waves import crossings, read_table
 # -----------------------------------------------------------------------------
 
 SPAN_V          = 0.07
+RAMP_MIN_S      = 2.4e-6
 START_S         = 1e-6
 STEP_V          = 2e-3
 LEADS_S         = tuple(np.arange(0, 201e-9, 10e-9)) + (250e-9, 300e-9, 400e-9, 500e-9, 700e-9, 900e-9, 1100e-9, 1300e-9)
@@ -50,17 +51,28 @@ SETTLED_TOL     = 0.01
 # -----------------------------------------------------------------------------
 
 
-def ramp_starts(slope_v_per_s, cycles, span_v=SPAN_V, start_s=START_S):
-    """Start times of the 2 cycles ramps of a triangle from -span_v to
-    +span_v about the threshold, rising ramps at even indices."""
-    if not slope_v_per_s > 0 or not span_v > 0 or cycles < 1:
-        raise ValueError("triangle needs a positive slope, span and cycle count")
-    return start_s + 2 * span_v / slope_v_per_s * np.arange(2 * cycles + 1)
+# A ramp must hold the longest lead before its edge and the pulse after it,
+# so at a steep slope the span grows until the ramp lasts RAMP_MIN_S.
+def triangle_span(slope_v_per_s):
+    """Half the peak-to-peak swing (V) of the triangle at the given slope."""
+    if not slope_v_per_s > 0:
+        raise ValueError("triangle needs a positive slope")
+    return max(SPAN_V, slope_v_per_s * RAMP_MIN_S / 2)
 
 
-def triangle_pwl(starts, span_v=SPAN_V):
+def ramp_starts(slope_v_per_s, cycles, start_s=START_S):
+    """Start times of the 2 cycles ramps of a triangle from -span to +span
+    about the threshold, rising ramps at even indices."""
+    if cycles < 1:
+        raise ValueError("triangle needs a cycle or more")
+    return start_s + 2 * triangle_span(slope_v_per_s) / slope_v_per_s * np.arange(2 * cycles + 1)
+
+
+def triangle_pwl(starts, span_v):
     """PWL text of the triangle whose ramps start at starts, the last entry
     being the end of the last ramp."""
+    if not span_v > 0:
+        raise ValueError("triangle needs a positive span")
     points = [(0.0, -span_v)] + [(time, span_v if index % 2 else -span_v) for index, time in enumerate(starts)]
     return " ".join(f"{time:.9e} {level:.6e}" for time, level in points)
 
@@ -210,11 +222,12 @@ wrdata {name}.txt v(slow)
 """
 
 
-def block_run(paths, vdd, name, starts, step):
+def block_run(paths, vdd, name, starts, span_v, step):
     """SLOW edge delays of one comparator run on the triangle whose ramps
     start at starts, with the threshold step given as PWL text."""
     header, netlist, folder = paths
-    body = DECK.format(vdd=vdd, load=COMPARATOR_LOAD.format(vout=0.28 * vdd), step=step, triangle=triangle_pwl(starts), options=OPTIONS,
+    body = DECK.format(vdd=vdd, load=COMPARATOR_LOAD.format(vout=0.28 * vdd), step=step,
+                       triangle=triangle_pwl(starts, span_v), options=OPTIONS,
                        step_size=MAX_STEP, stop=starts[-1] + 10e-9, name=name)
     run_deck(folder, name, body, header, netlist)
     path = folder / f"{name}.txt"
@@ -230,11 +243,12 @@ def comparator_pole(paths, vdd, slope_v_per_s, name="comparator"):
     """Pole of the comparator at the corner of the run, from a silent run
     that places the edges and a stepped run.  Returns a dict of the pole
     (Hz), the pole and settled gain of each edge and the edge delays (s)."""
-    silent = block_run(paths, vdd, f"{name}_silent", ramp_starts(slope_v_per_s, SILENT_CYCLES), "0 0")
+    span = triangle_span(slope_v_per_s)
+    silent = block_run(paths, vdd, f"{name}_silent", ramp_starts(slope_v_per_s, SILENT_CYCLES), span, "0 0")
     rise_delay, fall_delay = silent[-2], silent[-1]
 
     starts = ramp_starts(slope_v_per_s, SILENT_CYCLES + len(LEADS_S))
-    delays = block_run(paths, vdd, f"{name}_step", starts, step_pwl(starts, rise_delay, fall_delay, LEADS_S))
+    delays = block_run(paths, vdd, f"{name}_step", starts, span, step_pwl(starts, rise_delay, fall_delay, LEADS_S))
     drift = np.abs(delays[:2 * SILENT_CYCLES] - silent)
     if np.any(drift > REFERENCE_TOL_S):
         raise SimulationError(f"silent edges of the two runs differ by {np.max(drift) * 1e9:.3f} ns")

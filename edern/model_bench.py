@@ -554,7 +554,7 @@ def main():
             print(f"P-value {name} sequence {index:2d}: {value:.6f}")
     if failed:
         print("tests failing the proportion rule: " + ", ".join(failed))
-    print("figures below are from the model; ts_loop_us is the schematic relaxation loop")
+    print("figures below are from the model; ts_loop_us is the transistor-level relaxation loop")
 
     figures.update({
         "ts_error_pct": abs(ts_model - ts_loop) / ts_loop * 100,

@@ -147,3 +147,21 @@ def test_garbled_simulator_output_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(cp, "run_deck", garbled)
     with pytest.raises(ValueError):
         cp.comparator_pole((tmp_path / "header.spice", tmp_path / "netlist.spice", tmp_path), 1.8, SLOPE)
+
+
+def test_span_known_values():
+    assert cp.triangle_span(5e4) == pytest.approx(0.07)
+    assert cp.triangle_span(1e5) == pytest.approx(0.12)
+    with pytest.raises(ValueError):
+        cp.triangle_span(0.0)
+
+
+def test_steep_ramp_holds_the_longest_lead():
+    # At 100 mV/us a 70 mV span gave 1.4 us ramps, too short for the 1.3 us
+    # lead, the pulse after the edge and the comparator's delay.
+    slope = 1e5
+    starts = cp.ramp_starts(slope, cp.SILENT_CYCLES + len(cp.LEADS_S))
+    assert np.diff(starts) == pytest.approx(cp.RAMP_MIN_S)
+    delay = (cp.triangle_span(slope) + 0.03) / slope + 150e-9
+    text = cp.step_pwl(starts, delay, delay, cp.LEADS_S)
+    assert np.count_nonzero(np.array(text.split(), dtype=float)[1::2] == cp.STEP_V) == 4 * len(cp.LEADS_S)

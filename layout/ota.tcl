@@ -234,7 +234,7 @@ set chan_y0 [expr {max($mirror_top, [fixed_edge xmnpd top]) + 200}]
 set chan_y1 [expr {$chan_y0 + ([llength $tracks] - 1) * $pitch}]
 
 set pair {xpdl xm1a xm2a xm2b xm1b xm1c xm2c xm2d xm1d xpdr}
-finger_row $pair sky130_fd_pr__pfet_01v8_lvt $pair_x 0 w 3 l 2.5 nf 1 guard 0 topc 0
+finger_row $pair sky130_fd_pr__pfet_01v8_lvt $pair_x 0 w 6 l 5 nf 1 guard 0 topc 0
 set pair_bottom [fixed_edge xpdl bottom]
 set inm_y [expr {$pair_bottom - 120}]
 set inp_y [expr {$pair_bottom - 320}]

@@ -26,29 +26,29 @@ C {devices/lab_pin.sym} 400 0 0 0 {name=l6 lab=IB}
 C {devices/lab_pin.sym} 440 30 0 0 {name=l7 lab=TAIL}
 C {devices/lab_pin.sym} 440 0 0 0 {name=l8 lab=VDD}
 T {tail 5 x IB = 10 uA} 460 -80 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 0 0 0 {name=M1 L=2.5 W=12 nf=3 mult=1 model=pfet_01v8_lvt spiceprefix=X
-ad=2.32 as=2.32 pd=17.16 ps=17.16 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 0 0 0 {name=M1 L=5 W=24 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad=3.48 as=3.48 pd=25.16 ps=25.16 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 860 -30 0 0 {name=l9 lab=TAIL}
 C {devices/lab_pin.sym} 820 0 0 0 {name=l10 lab=INP}
 C {devices/lab_pin.sym} 860 30 0 0 {name=l11 lab=NM}
 C {devices/lab_pin.sym} 860 0 0 0 {name=l12 lab=TAIL}
-T {lvt pair, long L keeps gm and UGF low} 880 -80 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1260 0 0 0 {name=M2 L=2.5 W=12 nf=3 mult=1 model=pfet_01v8_lvt spiceprefix=X
-ad=2.32 as=2.32 pd=17.16 ps=17.16 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+T {lvt pair, L = 5 for the follower gain at ff, 105 C, W/L kept} 880 -80 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1260 0 0 0 {name=M2 L=5 W=24 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad=3.48 as=3.48 pd=25.16 ps=25.16 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1280 -30 0 0 {name=l13 lab=TAIL}
 C {devices/lab_pin.sym} 1240 0 0 0 {name=l14 lab=INM}
 C {devices/lab_pin.sym} 1280 30 0 0 {name=l15 lab=OUT}
 C {devices/lab_pin.sym} 1280 0 0 0 {name=l16 lab=TAIL}
 T {lvt pair, well on TAIL for headroom} 1300 -80 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 0 0 0 {name=M3 L=4 W=5.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad=1.537 as=1.537 pd=11.18 ps=11.18 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 0 0 0 {name=M3 L=4 W=5.3 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+ad=0.7685 as=1.537 pd=5.88 ps=11.76 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1700 -30 0 0 {name=l17 lab=NM}
 C {devices/lab_pin.sym} 1660 0 0 0 {name=l18 lab=NM}
 C {devices/lab_pin.sym} 1700 30 0 0 {name=l19 lab=VSS}
 C {devices/lab_pin.sym} 1700 0 0 0 {name=l20 lab=VSS}
 T {mirror, L = 4 for the follower gain} 1720 -80 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 0 0 0 {name=M4 L=4 W=5.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad=1.537 as=1.537 pd=11.18 ps=11.18 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 0 0 0 {name=M4 L=4 W=5.3 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+ad=0.7685 as=1.537 pd=5.88 ps=11.76 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 2120 -30 0 0 {name=l21 lab=OUT}
 C {devices/lab_pin.sym} 2080 0 0 0 {name=l22 lab=NM}
 C {devices/lab_pin.sym} 2120 30 0 0 {name=l23 lab=VSS}

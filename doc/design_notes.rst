@@ -133,6 +133,22 @@ Each failure met while designing Edern is listed below with its cause and its fi
    The pole f_C of section 1.24 was fitted once at tt on an earlier comparator and weighted the jitter estimate, the count jitter and the model's noise shift and sigma at every corner. The jitter and model benches now fit it at their own corner from a block run of the comparator (edern/comparator_pole.py). The comparator runs alone, biased from the bias cell's mirror and loaded as in the loop, with a triangle at the bench's own ramp slope on its input. A 2 mV step on the threshold input at 28 lead times before each edge gives the edge's shift, and so the step response g of the crossing time to the threshold. The pole is the one-pole response with the same noise bandwidth, the integral of g' squared over pi A^2 with A the settled value of g, averaged over the rising and falling edges. At tt it gave 2.39 MHz (2.80 MHz on rising edges and 1.97 MHz on falling ones), and a 30-cycle seeded white-noise run of the same comparator gave 2.35 MHz. At ss_cold it gave 2.64 MHz, so this comparator is not slower there. With the fitted pole sigma(T_S)/T_F fell from 8.06 to 7.60 at tt and is 6.61 at ss_cold, and the count jitter is 1.25 ns at tt (signoff sim of the jitter bench at each corner while designing). The seeded-noise check of section 5 was not run again with the fitted pole.
 
 
+1.39 Drawn relaxation loop ran 17 % slow
+   With the five loop cells extracted the trim bench at tt gave 3.189 us at code 0 and 1.610 us at code 31, against 2.725 and 1.373 us on the schematics (signoff sim of the trim bench on relax_loop.toml without mismatch). Scratch runs with one cell extracted at a time split the shift. The comparator added about 9 %, 6 points of it from its load transistors M3 to M6, which are drawn as two fingers each for the common centroid: the narrower fingers change the kit model's behaviour (the schematic split the same way gave the same shift, with its junction areas corrected too), and the rest from its wiring. The charge pump and the timing capacitor added about 7 %: the extracted capacitor carries 0.20 pF of plate fringe beside its 4.64 pF, and the model bench's AC run read 4.90 pF on the timing node at tt against 4.65 pF before. The DAC and the OTA moved the periods by under 1 %. Because every sample at the ss, 105 C crossing would then have moved close to the 2.0 us limit at code 31, the capacitor is now 44 um square (3.9 pF drawn, 4.13 pF on the node in the model bench at tt), and the comparator's schematic carries nf = 2 on M3 to M10 as drawn, so that its schematic and its layout agree. Without mismatch the extracted loop then gives 2.776 / 2.808 / 2.689 us at code 0 and 1.420 / 1.424 / 1.394 us at code 31 at tt / ss_cold / ff_hot, with steps of at most 2.83 %. The crossings were not run again on the drawn loop (section 4).
+
+1.40 Comparator pole fit outgrew its triangle
+   After the capacitor change the model bench stopped at tt with "a lead of 1300 ns does not fit its ramp". The pole fit of section 1.38 drives the comparator with a triangle of 70 mV either side of the threshold at the loop's ramp slope, and at code 13 the steeper ramp of the smaller capacitor made each ramp about 1.5 us long, too short for the longest lead of 1.3 us, the 0.3 us pulse after the edge and the comparator's delay. The span now grows with the slope until each ramp lasts at least 2.4 us (edern/comparator_pole.py, with tests of a steep slope).
+
+1.41 Layout scripts met limits of the generator and the rules
+   The kit's MiM generator stops at 30 um a side, so the timing capacitor's script raises the generator's own limits for its one plate. The DAC's 23 by 11 sites of units and dummies failed Magic's latch-up rule (LU.2, every n diffusion within 15 um of a substrate tap) inside its outer ring, so each row of units runs its VSS strap on a tap strip joined to the ring. The generator writes a subcell whose coordinates are all even without `magscale 1 2`, in 10 nm units, and a device with no guard ring has no fixed box, so the terminal readers of layout/primitives.tcl read such subcells at half size and put their origin at the centre of the bounding box. The OTA, comparator and DAC scripts read those devices with their own procedures; primitives.tcl was left as noise_amp's script uses it. The generator's `w` is a finger's width, so a schematic device of W = 8 um and nf = 4 is placed as `w 2 nf 4`.
+
+1.42 Planted faults moved off the drawn cells
+   Once the OTA is drawn, the schematic patch of its mirror diode reaches no simulated netlist, because every bench runs the OTA's extracted layout. The same slip is now planted in layout/ota.tcl, where the mirror gates' strap is tapped from the output drain in place of NM, and the fault's build is `make layout`. A second circuit fault that moves a model figure is planted in spice/relax_loop.spice, which stays simulated: the wiring estimate of the timing node typed as 5 pF in place of 5 fF. The loop transient then slows while the model's block runs keep their own estimate, so model_agreement reads 47.7 % at tt (signoff sim of the model bench on a patched copy of commit 8f828f0). The DAC's layout fault, bit 4's units left off the output strap, gives at most 1.884 us at code 31 over the 20 samples at tt, under the 2.0 us limit, because bit 4 carries 16 of the 38.5 units at code 31 and the half-weight extension still joins bits 0 to 3. trim_code31 therefore can't catch it; its entry stands in signoff/pending as a listed miss, and a second entry of the same patch is caught in LVS.
+
+
+1.43 Model missed the drawn loop by 5.6 % at ff_hot
+   With the loop drawn the model bench gave 5.56 % at ff_hot (1.77 % at ss_cold and 2.33 % at tt), against 4.39 % on the schematics. A run with the OTA from its schematic and the other cells extracted gave 3.95 %, and one with the comparator from its schematic 5.78 %, so the drawn OTA carried the change. In the loop transient at code 10 the buffer's output moved 0.937 V for each volt of the capacitor's ramp across the window, and a DC sweep of the OTA as a follower with the comparator on its output gave the same secant gain of 0.937 at ff_hot (0.979 at tt, 0.986 at ss_cold): the pair's four 3 um fingers and the mirror's 2.65 um fingers, narrower than the schematic's, lowered the open-loop gain at 105 C. The model takes the buffer as a unity gain, so the window that the capacitor must cross was 6.7 % wider than the model's. The same sweep on the drawn sizes gave 0.965 with the pair at L = 4 um, 0.973 at L = 5 um, 0.966 with the mirror twice as wide and 0.980 with both (scratch decks on the extracted netlists of the model bench at ff_hot). The pair is now L = 5 um with its W/L kept (24 um, four fingers of 6 um), so the mirror pole and the phase margin barely move. A buffer term in the model was tried and set aside: with the planted mirror-diode slip the buffer's output never reaches the comparator's window, so the model bench stopped with an error in place of a failed row. With the new pair model_agreement is 1.83 / 1.58 / 3.19 % at tt / ss_cold / ff_hot, the OTA loop's phase margin 61.4 / 63.2 / 60.7 deg with a DC gain of 40.9 / 41.7 / 37.7 dB, and the patched copy with the slip still gives 48.3 % at tt (signoff sim of the model and ota_loop benches at each corner on the circuit of commit 70da608).
+
 2. Attempts at missed limits
 ----------------------------
 
@@ -166,6 +182,9 @@ The table below records each attempt at a limit that a run missed, with the run 
    * - trim_step (design margins of 3 % nominal and 4 % over 20 samples at tt), trim_code0, trim_code31
      - 7: DAC unit cut to I0/30 with I0 kept near 253 nA (section 1.36), trim edges of section 1.33
      - nominal worst step 2.83 / 2.73 / 2.98 % at tt / ss_cold / ff_hot (make datasheet-runs); over 20 samples worst step 3.15 / 3.26 / 3.32 %, code 0 at least 2.586 / 2.661 / 2.369 us, code 31 at most 1.490 / 1.592 / 1.347 us (signoff sim trim --samples 20 at each corner); at the crossings code 0 at least 2.114 us, code 31 at most 1.794 us, steps at most 3.52 % (section 4); every margin met, all on commit 963dacf
+   * - trim_code0, trim_code31 (design margins)
+     - 8: the five loop cells drawn and extracted (section 1.39), capacitor cut from 48 to 44 um square, comparator schematic in its drawn fingers
+     - nominal: code 0 at 2.776 / 2.808 / 2.689 us and code 31 at 1.420 / 1.424 / 1.394 us at tt / ss_cold / ff_hot, steps at most 2.83 % (signoff sim of the trim bench on relax_loop.toml without mismatch, circuit of commit 9afde01); over 20 samples at tt code 31 at most 1.526 us (signoff run of relax_loop.toml, same circuit); the crossings over 20 samples were not run on the drawn loop
 
    * - model_agreement (5 %)
      - 1: comparator window and delay on a straight line through two slopes, no pump term
@@ -182,6 +201,12 @@ The table below records each attempt at a limit that a run missed, with the run 
    * - model_agreement
      - 5: both (section 1.32), adopted
      - 2.20 % at tt, 1.60 % at ss_cold, 4.34 % at ff_hot, phase margin 64.1 to 66.2 deg (signoff sim on a patched copy)
+   * - model_agreement
+     - 6: the drawn loop (section 1.43) with the OTA pair of 12/2.5 um in four fingers
+     - 2.33 % at tt, 1.77 % at ss_cold, 5.56 % at ff_hot, missed at ff_hot (signoff sim of the model bench at each corner)
+   * - model_agreement
+     - 7: OTA pair at L = 5 um, W = 24 um (section 1.43), adopted
+     - 1.83 % at tt, 1.58 % at ss_cold, 3.19 % at ff_hot, phase margin 60.7 to 63.2 deg (signoff sim at each corner, commit 70da608)
 
 
 3. Start-up and power-down

@@ -21,7 +21,7 @@ The block diagram below shows the signal path.
     R1-R2 tap --[Rn2]--                    CAL: VTH held at VREF, VTHC = VREFQ
                                            run: VTHC = VTH            |
     IBIAS -> bias --> currents, VREF, VREFQ, VCM                       v VTHC
-    CODE[4:0] -> idac -> charge_pump -> timing_cap (4.65 pF)   comparator --> SLOW
+    CODE[4:0] -> idac -> charge_pump -> timing_cap (3.9 pF)    comparator --> SLOW
                                 ^            |                      ^
                                 | SLOW       '--> ota (buffer) -----' VTRI
     RING_EN -> ring (T_F) --> tff --> sampler (clocked by SLOW) --> SAMPLE
@@ -98,7 +98,7 @@ CLK_REF must be 32 MHz within the accuracy of the chip's reference, because the 
 4. Electrical characteristics
 -----------------------------
 
-The table below gives every row of the specification at each corner, with the source of its figure. Unless a row says otherwise, the figures come from the CI run of commit e57d69c with HOME empty on a clean clone. Trim rows give the worst of 20 fixed-seed mismatch samples at tt, and in parentheses the worst of 20 samples at the other corners (signoff sim of the trim bench on commit 963dacf, the same circuit). The supply current includes the bench's 10 uA IBIAS source and excludes the logic, whose flow power report gives about 104 uA at the slow corner as an upper bound; the power-down current of section 10 has IBIAS subtracted. A figure in parentheses is printed where its row is not judged.
+The table below gives every row of the specification at each corner, with the source of its figure. The figures come from the CI run of commit 225526e with HOME empty on a clean clone. The five cells of the relaxation loop and the noise amplifier are drawn, and their extracted netlists replace their schematics in every bench; "mixed" marks a bench that also holds the schematic cells (bias, threshold, ring, tff, sampler). Trim rows give the worst of 20 fixed-seed mismatch samples at tt. The supply current includes the bench's 10 uA IBIAS source and excludes the logic, whose flow power report gives about 104 uA at the slow corner as an upper bound; the power-down current of section 10 has IBIAS subtracted. A figure in parentheses is printed where its row is not judged. The loop's own configuration (signoff/relax_loop.toml) judges trim_code31 again on the five extracted cells alone: 1.520 us at most over the 20 samples at tt.
 
 .. list-table::
    :header-rows: 1
@@ -112,58 +112,58 @@ The table below gives every row of the specification at each corner, with the so
      - Source
    * - function_typical
      - whole.bits >= 4
-     - 7
+     - 6
      - -
      - -
-     - schematic, extracted amplifier, logic in d_cosim
+     - mixed (drawn loop and amplifier, other cells schematic), logic in d_cosim
    * - function_corners
      - whole.bits >= 4
-     - 7
-     - 7
      - 6
-     - schematic, extracted amplifier, logic in d_cosim
+     - 7
+     - 7
+     - mixed, logic in d_cosim
    * - jitter_ratio
      - sigma(T_S)/T_F >= 2
-     - 7.60
-     - 6.61
-     - 8.07
-     - .noise estimate, extracted amplifier
+     - 6.49
+     - 5.78
+     - 6.69
+     - .noise estimate, mixed
    * - calibrated_period
      - 1.84 to 2.16 us
-     - 1.978
-     - 2.002
-     - 2.015
-     - schematic, with the search (codes 14, 17, 8)
+     - 1.982
+     - 1.960
+     - 1.981
+     - mixed, with the search (codes 15, 17, 12)
    * - first_bit
      - <= 40 us
-     - 31.69
-     - 31.25
-     - 30.47
-     - schematic
+     - 32.66
+     - 31.72
+     - 31.60
+     - mixed
    * - trim_code0
      - >= 2.0 us
-     - 2.586
-     - (2.661)
-     - (2.369)
-     - schematic relaxation loop
+     - 2.604
+     - -
+     - -
+     - extracted relaxation loop
    * - trim_code31
      - <= 2.0 us
-     - 1.490
-     - (1.592)
-     - (1.347)
-     - schematic relaxation loop
+     - 1.520
+     - -
+     - -
+     - extracted relaxation loop
    * - trim_step
      - <= 5 %
-     - 3.15
-     - (3.26)
-     - (3.32)
-     - schematic relaxation loop
+     - 3.13
+     - -
+     - -
+     - extracted relaxation loop
    * - amp_phase_margin (edern)
      - >= 55 deg
      - 80.5
      - 80.7
      - 81.3
-     - extracted amplifier with the threshold and comparator cells
+     - extracted amplifier with the threshold (schematic) and comparator (extracted) cells
    * - amp_phase_margin (noise_amp)
      - >= 55 deg
      - 81.4
@@ -172,28 +172,28 @@ The table below gives every row of the specification at each corner, with the so
      - extracted amplifier with a kit-device load
    * - supply_current
      - <= 600 uA
-     - 197.0
+     - 197.1
      - (180.2)
-     - (216.4)
-     - schematic, logic excluded, the bench's 10 uA IBIAS included
+     - (217.1)
+     - mixed, logic excluded, the bench's 10 uA IBIAS included
    * - bit_bias
      - <= 0.005
-     - 0.00120
-     - 0.00033
-     - 0.00064
+     - 0.00040
+     - 0.00047
+     - 0.00161
      - model, 200,000 bits
    * - model_agreement
      - <= 5 %
-     - 2.29
-     - 1.64
-     - 4.39
-     - model against the schematic relaxation loop
+     - 1.83
+     - 1.58
+     - 3.19
+     - model against the transistor loop (mixed)
    * - ota_phase_margin
      - >= 55 deg
-     - 64.7
-     - 66.2
-     - 64.2
-     - schematic
+     - 61.4
+     - 63.2
+     - 60.7
+     - extracted OTA, comparator and capacitor
    * - logic_bench
      - 0 failures
      - 0
@@ -232,9 +232,9 @@ The table below gives every row of the specification at each corner, with the so
      - OpenROAD, routed netlist
    * - jitter_ratio_stretch
      - >= 4 (stretch)
-     - 7.60
-     - 6.61
-     - 8.07
+     - 6.49
+     - 5.78
+     - 6.69
      - .noise estimate
    * - bit_tests
      - 0 misses (stretch)
@@ -243,7 +243,7 @@ The table below gives every row of the specification at each corner, with the so
      - 0
      - model, 20 sequences of 10,000 bits
 
-The plot below shows T_S against the DAC code at each corner, nominal, from the trim bench of `make datasheet-runs` on commit 963dacf. The grey band is the calibrated-period limit of 1.84 to 2.16 us. The largest nominal step is 2.83 % at tt, 2.73 % at ss_cold and 2.98 % at ff_hot. Over 20 mismatch samples the largest step is 3.15 %, 3.26 % and 3.32 % at the three corners and at most 3.52 % at the crossings, and a DC estimate on the kit's binned models, which also mismatch the units' voff, puts the worst step of 40 samples at 4.03 % from the ramp alone (design notes, 1.36).
+The plot below shows T_S against the DAC code at each corner, nominal, from the trim bench of `make datasheet-runs` on commit 225526e, on the drawn and extracted loop. The grey band is the calibrated-period limit of 1.84 to 2.16 us. Code 0 gives 2.760 / 2.798 / 2.621 us and code 31 1.412 / 1.427 / 1.360 us at tt / ss_cold / ff_hot, and the largest nominal step is 2.90 %, 2.86 % and 2.74 %. Over 20 mismatch samples at tt the largest step is 3.13 % (CI run). The 20-sample runs at ss_cold, ff_hot and the crossings, and the DC estimate on the kit's binned models (worst step of 40 samples at 4.03 % from the ramp alone, design notes 1.36), were made on the schematic loop and were not run again.
 
 .. image:: ts_vs_code.png
    :width: 80 %
@@ -279,11 +279,11 @@ EN is Edern's reset. While EN is low every block is powered down, PRE holds the 
      - The first valid bit comes from the second rising SLOW edge after RING_EN, read three CLK_REF cycles after the synchronised edge; then one bit per slow period
      - about 2 T_S
 
-In the CI run of commit e57d69c the first valid bit came 31.69, 31.25 and 30.47 us after EN at tt, ss_cold and ff_hot, against the 40 us limit, and the search ended at codes 14, 17 and 8. A search that ends at code 0 or 31 adds about 1.5 T_S. The logic bench's worst first bit with T(16) = 2.84 us is 37.4 us, with its loop model lengthening the first period after PRE release and each period in which the code changes by a third (design notes, section 8).
+In the CI run of commit 225526e the first valid bit came 32.66, 31.72 and 31.60 us after EN at tt, ss_cold and ff_hot, against the 40 us limit, and the search ended at codes 15, 17 and 12. A search that ends at code 0 or 31 adds about 1.5 T_S. The logic bench's worst first bit with T(16) = 2.84 us is 37.4 us, with its loop model lengthening the first period after PRE release and each period in which the code changes by a third (design notes, section 8).
 
 The search ends on the largest code whose period counts at least 64, so the residual is one-sided, from -1.6 % to the largest step of the DAC. During calibration the comparator takes its threshold from VREFQ, which no amplifier drives, so the counts see only the loop's own noise. CAL_FAIL also rises when no SLOW edge comes within 512 CLK_REF cycles at any time after PRE is released.
 
-The plot below shows the capacitor voltage VTRI, the DAC code and the control levels of one start-up at tt, from the whole bench of the CI run of commit e57d69c. The CODE trace is read from the five code lines, so a change of several bits can show a brief intermediate code where the lines' buffers differ by a few nanoseconds.
+The plot below shows the capacitor voltage VTRI, the DAC code and the control levels of one start-up at tt, from the whole bench of the CI run of commit 225526e. The CODE trace is read from the five code lines, so a change of several bits can show a brief intermediate code where the lines' buffers differ by a few nanoseconds.
 
 .. image:: startup.png
    :width: 80 %
@@ -293,7 +293,7 @@ The plot below shows the capacitor voltage VTRI, the DAC code and the control le
 
 The period jitter sigma(T_S) is the integral of the noise density at the comparator's threshold input VTHC, weighted by the period's response to threshold noise and by the comparator's own pole, which the bench fits at its corner from a threshold-step run of the comparator (edern/jitter.py, edern/comparator_pole.py), and divided by the triangle's slope. The density comes from ngspice's .noise analysis of edern_core with the control pins at their run-mode levels, and the slope from a transient of the loop. This is an estimate, because ngspice devices are silent in transient and ngspice has no periodic noise analysis, so no simulation of the running circuit shows the jitter itself. A seeded-noise transient of the relaxation loop, with a bench source that reproduces the .noise density at VTHC, agreed with the estimate within 3.7 % at tt on an earlier comparator, with a pole fitted from that run (design notes, section 5); it has not been run with the fitted pole.
 
-The plot below shows the noise density at VTHC in run mode and in calibration mode, with the envelope of the period weight for T_S = 2.0 us times the comparator's fitted response, from the jitter bench of the CI run of commit e57d69c at tt. In calibration mode the comparator takes VREFQ, so the amplified noise stays out of the counts.
+The plot below shows the noise density at VTHC in run mode and in calibration mode, with the envelope of the period weight for T_S = 2.0 us times the comparator's fitted response, from the jitter bench of the CI run of commit 225526e at tt. In calibration mode the comparator takes VREFQ, so the amplified noise stays out of the counts.
 
 .. image:: noise_density.png
    :width: 80 %
@@ -307,7 +307,7 @@ The model (edern/model.py) computes T_S from block figures without simulating th
 
 The comparator is characterised alone on slow triangles at three slopes, and its switching level is fitted as V0 + a s + k sqrt(s). The OTA is taken as an ideal unity buffer, so the model has no OTA term, and an OTA fault shows as a disagreement. The model then runs the search on its T(code) with the count quantisation of 31.25 ns, adds the first-order noise shift of the mean, takes sigma(T_S) from the jitter integral of section 6, and draws raw bits by sampling a tff wave of period 2 T_F and the measured sampled duty at a phase that advances by T_S plus Gaussian jitter every period.
 
-Every parameter comes from short block runs that the model bench (edern/model_bench.py) makes at the corner. The table below gives them from one run of the bench at each corner (the CI run of commit e57d69c). The parameters down to the sampled duty are figures of transistor block runs on the schematics, the rows from the code onwards are the model's, and the transistor loop T_S is a transient of the schematic relaxation loop at the model's code.
+Every parameter comes from short block runs that the model bench (edern/model_bench.py) makes at the corner. The table below gives them from one run of the bench at each corner (the CI run of commit 225526e). The parameters down to the sampled duty are figures of transistor block runs, on the extracted netlists of the drawn cells (DAC, pump, capacitor, comparator) and the schematics of the others, the rows from the code onwards are the model's, and the transistor loop T_S is a transient of the relaxation loop, drawn and extracted, inside edern_core at the model's code.
 
 .. list-table::
    :header-rows: 1
@@ -318,79 +318,79 @@ Every parameter comes from short block runs that the model bench (edern/model_be
      - ss_cold
      - ff_hot
    * - I0 (uA)
-     - 0.2539
-     - 0.2292
-     - 0.2709
+     - 0.2546
+     - 0.2297
+     - 0.2718
    * - ILSB (nA)
-     - 8.307
-     - 6.968
-     - 9.300
+     - 8.330
+     - 7.509
+     - 8.893
    * - C (pF)
-     - 4.660
-     - 5.215
-     - 4.133
+     - 4.126
+     - 4.594
+     - 3.682
    * - VH, static (mV)
-     - 55.6
-     - 50.1
-     - 54.3
+     - 59.5
+     - 52.6
+     - 60.9
    * - delay at the working slope (ns)
-     - 127.8
-     - 114.9
-     - 147.8
+     - 139.8
+     - 129.1
+     - 154.1
    * - comparator pole, fitted (MHz)
-     - 2.37
-     - 2.62
-     - 2.13
+     - 2.15
+     - 2.33
+     - 2.02
    * - q_top (fC)
-     - 8.12
-     - 5.99
-     - 9.96
+     - 27.73
+     - 21.48
+     - 34.13
    * - q_bottom (fC)
-     - 2.53
-     - 2.40
-     - 4.96
+     - 10.25
+     - 9.08
+     - 12.27
    * - T_F (ns)
      - 20.03
-     - 23.23
+     - 23.24
      - 19.29
    * - sampled duty
      - 0.50080
      - 0.50062
-     - 0.50057
+     - 0.50058
    * - code picked by the model's search
-     - 12
-     - 16
-     - 6
+     - 13
+     - 15
+     - 10
    * - model T_S (us)
-     - 2.0076
-     - 2.0192
-     - 2.0119
+     - 2.0169
+     - 2.0167
+     - 1.9890
    * - transistor loop T_S (us)
+     - 2.0545
+     - 2.0491
      - 2.0547
-     - 2.0528
-     - 2.1043
    * - ts_error_pct (%)
-     - 2.29
-     - 1.64
-     - 4.39
+     - 1.83
+     - 1.58
+     - 3.19
    * - noise shift of the mean (%)
-     - -0.090
-     - -0.088
-     - -0.127
+     - -0.018
+     - -0.020
+     - -0.019
    * - sigma(T_S) (ns)
-     - 155.8
-     - 158.5
-     - 163.7
+     - 132.8
+     - 137.3
+     - 131.3
    * - p1_bias
-     - 0.00120
-     - 0.00033
-     - 0.00064
+     - 0.00040
+     - 0.00047
+     - 0.00161
    * - test_misses
      - 0
      - 0
      - 0
 
-The model's T_S at the code that its search picks agrees with a transistor transient of the relaxation loop at that code within the specification's 5 %. 200,000 raw bits with a fixed seed give |p(1) - 0.5| of at most 0.00120 (at tt), against 0.005, where the model's own sampling sigma is 0.0011.
+The model's T_S at the code that its search picks agrees with a transistor transient of the relaxation loop at that code within the specification's 5 %. 200,000 raw bits with a fixed seed give |p(1) - 0.5| of at most 0.00161 (at ff_hot), against 0.005, where the model's own sampling sigma is 0.0011.
 
 8. Bit tests
 ------------
@@ -402,22 +402,70 @@ These tests run on model bits, not on bits from the transistor circuit, whose tr
 9. Layout
 ---------
 
-The noise amplifier is drawn by a Magic Tcl script (layout/noise_amp.tcl) from the PDK's own device generators. Rn1 and Rn2 are interleaved ABBA with a dummy at each end, R1 and R2 sit beside them, the input pair is a common-centroid quad with dummies, and the Miller capacitor sits beside the second stage. It has zero DRC errors in KLayout's and Magic's decks and matches its schematic in LVS. Its extracted netlist, with capacitance only, replaces the schematic in every bench of both sign-off configurations.
+Six cells are drawn by Magic Tcl scripts (layout/CELL.tcl) from the PDK's own device generators, with the drawing primitives of layout/primitives.tcl. Each has zero DRC errors in KLayout's and Magic's decks and matches its schematic in LVS, and its extracted netlist, with capacitance only, replaces the schematic in every bench of every sign-off configuration. The table below gives each cell's size and area (signoff's area figure, CI run of commit 225526e).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 22 14 46
+
+   * - Cell
+     - Size (um)
+     - Area (um2)
+     - Matching
+   * - noise_amp
+     - 73.21 x 74.79
+     - 5475
+     - Rn1 and Rn2 interleaved ABBA with a dummy at each end, input pair a common-centroid quad with dummies
+   * - idac
+     - 179.37 x 96.85
+     - 17371
+     - 189 units (1.5/6 um) in one 21 by 9 array, every bit, the half-weight extension, I0 and the reference diode point-symmetric about the centre, a border of dummy units and one substrate ring
+   * - charge_pump
+     - 174.09 x 20.45
+     - 3559
+     - up mirror (three devices) and down mirror (two devices) each as two rows of 1 um fingers mirrored about the centre, with dummies, in one ring each
+   * - timing_cap
+     - 45.86 x 44.40
+     - 2036
+     - one 44 um cap_mim_m3_1 plate, bottom plate (metal3) on the BOT pin, joined to VSS
+   * - ota
+     - 97.77 x 21.99
+     - 2149
+     - pair ABBAABBA with dummies in its own TAIL well and ring, mirror interdigitated ABBA with dummies in one substrate ring
+   * - comparator
+     - 49.75 x 26.99
+     - 1343
+     - pair ABBA with dummies in its own TAIL well, cross-coupled and diode loads common-centroid with dummies in one ring, output mirrors likewise
+
+The five cells of the relaxation loop take 26458 um2 together; they are not yet placed as one block. Their own configuration, signoff/relax_loop.toml, judges trim_code31 on the five extracted cells alone. The plots below are drawn by `make layout-png` from the built layouts.
 
 .. image:: noise_amp_layout.png
-   :width: 60 %
+   :width: 50 %
 
-The layout plot is drawn by `make layout-png` from the built layout.
+.. image:: idac_layout.png
+   :width: 80 %
+
+.. image:: charge_pump_layout.png
+   :width: 80 %
+
+.. image:: timing_cap_layout.png
+   :width: 40 %
+
+.. image:: ota_layout.png
+   :width: 80 %
+
+.. image:: comparator_layout.png
+   :width: 60 %
 
 10. Not covered
 ---------------
 
 The items below are not covered by a measured figure.
 
-- The jitter is an estimate from .noise (section 6). The model's first-order noise shift of the mean (-0.09 % to -0.13 % with the fitted comparator pole) is more than ten times smaller than the 1.5 % that the seeded-noise transient gave on an earlier comparator, and that transient was not repeated on the final comparator, OTA and DAC.
+- The jitter is an estimate from .noise (section 6). The model's first-order noise shift of the mean (-0.018 % to -0.020 % with the fitted comparator pole) is far smaller than the 1.5 % that the seeded-noise transient gave on an earlier comparator, and that transient was not repeated on the final comparator, OTA, DAC and the drawn loop.
 - The logic's supply current is not in the supply-current figure, because the logic runs in d_cosim. The flow's power report on the registered RTL at its default switching activity gives 166 uW at the slow corner (about 104 uA from 1.60 V), an upper bound.
-- With EN low the whole circuit draws 0.014 uA beside IBIAS at tt and 0.006 uA at ss_cold but 2.8 uA at ff_hot, above the design aim of 1 uA. No row limits it.
-- Only the noise amplifier is drawn. Every other block is simulated from its schematic with estimated wire capacitance, and the flow's layout of edern_ctrl was not checked by a DRC or LVS deck.
+- With EN low the whole circuit draws 0.022 uA beside IBIAS at tt and 0.013 uA at ss_cold but 2.8 uA at ff_hot, above the design aim of 1 uA. No row limits it.
+- The noise amplifier and the five cells of the relaxation loop are drawn, each on its own. The bias, threshold, ring, tff and sampler cells are simulated from their schematics with estimated wire capacitance, the wiring between cells is an estimate in edern_core and relax_loop, and the flow's layout of edern_ctrl was not checked by a DRC or LVS deck.
 - Mismatch is run on the trim rows (20 samples at tt in CI), and outside CI on amp_loop and jitter. The whole circuit is run without mismatch.
-- At the crossings (ss at 105 C, ff at 1.62 V and 105 C, and each process with the other passive corner) the trim bench over 20 samples and the start-up bench were run on the final DAC (commit 963dacf). The other benches were run there before the last OTA change, and only the OTA's loop bench again after it.
+- At the crossings (ss at 105 C, ff at 1.62 V and 105 C, and each process with the other passive corner) the trim bench over 20 samples and the start-up bench were run on the schematic loop (commit 963dacf), before the loop was drawn and its capacitor cut to 44 um, and not again since. The other benches were run there on the second release.
 - Edern has no power-on reset, no on-line health test and no post-processing.

@@ -143,11 +143,14 @@ Each failure met while designing Edern is listed below with its cause and its fi
    The kit's MiM generator stops at 30 um a side, so the timing capacitor's script raises the generator's own limits for its one plate. The DAC's 23 by 11 sites of units and dummies failed Magic's latch-up rule (LU.2, every n diffusion within 15 um of a substrate tap) inside its outer ring, so each row of units runs its VSS strap on a tap strip joined to the ring. The generator writes a subcell whose coordinates are all even without `magscale 1 2`, in 10 nm units, and a device with no guard ring has no fixed box, so the terminal readers of layout/primitives.tcl read such subcells at half size and put their origin at the centre of the bounding box. The OTA, comparator and DAC scripts read those devices with their own procedures; primitives.tcl was left as noise_amp's script uses it. The generator's `w` is a finger's width, so a schematic device of W = 8 um and nf = 4 is placed as `w 2 nf 4`.
 
 1.42 Planted faults moved off the drawn cells
-   Once the OTA is drawn, the schematic patch of its mirror diode reaches no simulated netlist, because every bench runs the OTA's extracted layout. The same slip is now planted in layout/ota.tcl, where the mirror gates' strap is tapped from the output drain in place of NM, and the fault's build is `make layout`. A second circuit fault that moves a model figure is planted in spice/relax_loop.spice, which stays simulated: the wiring estimate of the timing node typed as 5 pF in place of 5 fF. The loop transient then slows while the model's block runs keep their own estimate, so model_agreement reads 47.7 % at tt (signoff sim of the model bench on a patched copy of commit 8f828f0). The DAC's layout fault, bit 4's units left off the output strap, gives at most 1.884 us at code 31 over the 20 samples at tt, under the 2.0 us limit, because bit 4 carries 16 of the 38.5 units at code 31 and the half-weight extension still joins bits 0 to 3. trim_code31 therefore can't catch it; its entry stands in signoff/pending as a listed miss, and a second entry of the same patch is caught in LVS.
+   Once the OTA is drawn, the schematic patch of its mirror diode reaches no simulated netlist, because every bench runs the OTA's extracted layout. The same slip is now planted in layout/ota.tcl, where the mirror gates' strap is tapped from the output drain in place of NM, and the fault's build is `make layout`. A second circuit fault that moves a model figure is planted in spice/relax_loop.spice, which stays simulated: the wiring estimate of the timing node typed as 5 pF in place of 5 fF. The loop transient then slows while the model's block runs keep their own estimate, so model_agreement reads 47.7 % at tt (signoff sim of the model bench on a patched copy of commit 8f828f0, before the loop was drawn). In the CI run of commit 225526e, on the drawn loop, this fault gave 46.5 to 51.2 % and the OTA slip in its layout script 48.3 to 49.0 % at the three corners, both caught. The DAC's layout fault, bit 4's units left off the output strap, gives at most 1.884 us at code 31 over the 20 samples at tt (1.876 us in the CI run of commit 225526e), under the 2.0 us limit, because bit 4 carries 16 of the 38.5 units at code 31 and the half-weight extension still joins bits 0 to 3. trim_code31 therefore can't catch it; its entry stands in signoff/pending as a listed miss, and a second entry of the same patch is caught in LVS.
 
 
 1.43 Model missed the drawn loop by 5.6 % at ff_hot
    With the loop drawn the model bench gave 5.56 % at ff_hot (1.77 % at ss_cold and 2.33 % at tt), against 4.39 % on the schematics. A run with the OTA from its schematic and the other cells extracted gave 3.95 %, and one with the comparator from its schematic 5.78 %, so the drawn OTA carried the change. In the loop transient at code 10 the buffer's output moved 0.937 V for each volt of the capacitor's ramp across the window, and a DC sweep of the OTA as a follower with the comparator on its output gave the same secant gain of 0.937 at ff_hot (0.979 at tt, 0.986 at ss_cold): the pair's four 3 um fingers and the mirror's 2.65 um fingers, narrower than the schematic's, lowered the open-loop gain at 105 C. The model takes the buffer as a unity gain, so the window that the capacitor must cross was 6.7 % wider than the model's. The same sweep on the drawn sizes gave 0.965 with the pair at L = 4 um, 0.973 at L = 5 um, 0.966 with the mirror twice as wide and 0.980 with both (scratch decks on the extracted netlists of the model bench at ff_hot). The pair is now L = 5 um with its W/L kept (24 um, four fingers of 6 um), so the mirror pole and the phase margin barely move. A buffer term in the model was tried and set aside: with the planted mirror-diode slip the buffer's output never reaches the comparator's window, so the model bench stopped with an error in place of a failed row. With the new pair model_agreement is 1.83 / 1.58 / 3.19 % at tt / ss_cold / ff_hot, the OTA loop's phase margin 61.4 / 63.2 / 60.7 deg with a DC gain of 40.9 / 41.7 / 37.7 dB, and the patched copy with the slip still gives 48.3 % at tt (signoff sim of the model and ota_loop benches at each corner on the circuit of commit 70da608).
+
+1.44 CI run far over its CPU budget
+   The CI run of commit 225526e, the first with the drawn loop, took 89 minutes on 8 cores and about 350 CPU-minutes, against 22 minutes and 107 CPU-minutes for commit e57d69c and an aim of 150 CPU-minutes. Every bench now simulates the extracted cells, whose parasitic nodes slow each transient (the time of a clean extracted trim sample was not measured on its own; one on the schematics took 48 s at tt), and the drawn loop adds its own 20-sample trim row and a fault entry that reruns it. The OTA fault's entry on trim_code31, which is not caught (section 1.35), ran its 20 samples one after another, about 2.2 minutes each and 44 minutes in all (its run folders' times), because its loop stops and each sample runs code 31 again for 12 us. On a 2-core machine the run would pass CI's 120 minutes. The budget was not met in this release; the trim bench's time step and window, and the entries that rerun 20-sample rows, are the first places to look.
 
 2. Attempts at missed limits
 ----------------------------

@@ -213,8 +213,8 @@ The plan of Edern was read against the specification before design work, by read
    * - 39
      - Drawing the loop hides the planted OTA fault, whose patch edits a schematic that no simulation then reads
      - serious
-     - Not built yet: the relaxation loop is drawn in a later release, with the fault moved into the OTA's layout script
-     - not built; listed in signoff/pending
+     - The slip is planted in layout/ota.tcl (built by make layout) with its two entries, and a second circuit fault that moves a model figure, the timing node's wiring estimate typed as 5 pF, is planted in spice/relax_loop.spice, which stays simulated (design notes, 1.42)
+     - CI run of commit 225526e: ota_mirror_diode_model caught on model_agreement (48.3 to 49.0 %), vtri_wire_pico caught on model_agreement (46.5 to 51.2 %); the OTA entry on trim_code31 stays a 'tool:' row of signoff/pending (finding 35)
    * - 40
      - The health tests can't see the loss of the amplified noise
      - serious
@@ -223,8 +223,8 @@ The plan of Edern was read against the specification before design work, by read
    * - 41
      - The CI budget still holds the first circuit's figures
      - minor
-     - Not done yet: the budget is restated from measured figures when the drawn loop's configuration adds its extracted trim samples, in a later release
-     - not built; the CI time of each run is recorded in README.md section 1
+     - The CI time and busy CPU-minutes of the run that made the README's figures are recorded there, with the drawn loop's configuration and its extracted trim samples included
+     - CI run of commit 225526e: 89 minutes on 8 cores and about 350 CPU-minutes, over the 150 CPU-minute aim (design notes, 1.44); the budget is not yet met
    * - 42
      - The supply table disagrees with its text
      - minor

@@ -7,7 +7,7 @@ Edern is a true random bit source for the cryptographic processor of a SKY130 sm
  R1-R2 tap --[Rn2]-- -                   CAL: VTH shorted to VREF,            |
                                          VTHC = VREFQ; run: VTHC = VTH        v VTHC
  IBIAS -> bias --> currents, VREF, VREFQ, VCM, power-down    comparator (Schmitt) --> SLOW
- timing_cap (4.65 pF) <-- charge_pump <-- idac <-- CODE[4:0]          ^                   |
+ timing_cap (3.9 pF)  <-- charge_pump <-- idac <-- CODE[4:0]          ^                   |
        |  PRE: held at VREF          ^ steered by SLOW               |                   |
        '--> ota (5T, unity buffer) ---------------------------------> VTRI            |
  ring (4 starved inverters + starved NAND, RING_EN) --> tff --> sampler (SLOW rising) --> SAMPLE
@@ -16,33 +16,34 @@ Edern is a true random bit source for the cryptographic processor of a SKY130 sm
 
 ## 1. Results
 
-The table below holds every row of the specification (signoff/edern.limits.toml and, for the drawn amplifier, signoff/noise_amp.limits.toml), with its figure at each corner where a bench ran. The noise amplifier is drawn (layout/noise_amp.tcl), and its extracted netlist, with capacitance only, replaces its schematic in every bench of both configurations. Every other block is a transistor-level netlist of its xschem cell with estimated wire capacitance, listed as "schematic". The calibration logic runs as RTL in ngspice through d_cosim. sigma(T_S) is an estimate from .noise, because ngspice devices are silent in transient, and the model's rows are figures of the Python model with parameters from transistor block runs at the same corner.
+The table below holds every row of the specification (signoff/edern.limits.toml, and for the drawn cells signoff/noise_amp.limits.toml and signoff/relax_loop.limits.toml), with its figure at each corner where a bench ran. Six cells are drawn by Magic Tcl scripts (layout/): the noise amplifier and the five cells of the relaxation loop (idac, charge_pump, timing_cap, ota, comparator). Their extracted netlists, with capacitance only, replace their schematics in every bench of every configuration. The bias, threshold, ring, tff and sampler cells are transistor-level netlists of their xschem schematics with estimated wire capacitance. In the Source column, "extracted" marks a figure whose bench runs on extracted cells alone (besides kit devices and the bench's own sources), and "mixed" one whose bench also holds schematic cells. The calibration logic runs as RTL in ngspice through d_cosim. sigma(T_S) is an estimate from .noise, because ngspice devices are silent in transient, and the model's rows are figures of the Python model with parameters from transistor block runs at the same corner.
 
-The figures come from one .ci/run on a clean clone of commit e57d69c, with HOME empty and the shared folder beside it, on 2026-12-23. It took 22 minutes on 8 cores, and the machine's busy time over the run, which includes a few short runs of the logic bench beside it, was 107 CPU-minutes. edern.toml ended SIGNOFF OPEN (every row met; the one open item is the OTA fault's entry on trim_code31, design notes 1.35) and noise_amp.toml SIGNOFF PASS. Trim rows give the worst of 20 fixed-seed mismatch samples at tt, where the specification sets the mismatch runs; the trim figures at ss_cold and ff_hot, in parentheses, are the worst of 20 samples from `signoff sim signoff/edern.toml trim --samples 20` on commit 963dacf, which has the same circuit.
+The figures come from one .ci/run on a clean clone of commit 225526e, with HOME empty and the shared folder beside it, on 2026-12-23. It took 89 minutes on 8 cores (5,335 s), and the machine's busy time over the run was 360 CPU-minutes, of which about 9 were the datasheet's trim runs and plots made beside it, so the run alone used about 350 CPU-minutes, more than twice the 150 CPU-minute aim; on a 2-core machine it would pass CI's 120 minutes (design notes 1.44). edern.toml ended SIGNOFF OPEN (every row met; the open item is the OTA fault's entry on trim_code31, design notes 1.35), noise_amp.toml SIGNOFF PASS and relax_loop.toml SIGNOFF OPEN (its row met; the open item is the DAC fault's entry on trim_code31, design notes 1.42). Trim rows give the worst of 20 fixed-seed mismatch samples at tt, where the specification sets the mismatch runs.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |-----|-------|----|---------|--------|--------|--------|
-| function_typical | whole.bits >= 4 | 7 | - | - | schematic, extracted amplifier, logic in d_cosim | met |
-| function_corners | whole.bits >= 4 | 7 | 7 | 6 | schematic, extracted amplifier, logic in d_cosim | met |
-| jitter_ratio | sigma(T_S)/T_F >= 2 | 7.60 | 6.61 | 8.07 | .noise estimate, extracted amplifier | met |
-| calibrated_period | 1.84 to 2.16 us | 1.978 | 2.002 | 2.015 | schematic, with the search (codes 14, 17, 8) | met |
-| first_bit | <= 40 us | 31.69 | 31.25 | 30.47 | schematic | met |
-| trim_code0 | >= 2.0 us | 2.586 | (2.661) | (2.369) | schematic relaxation loop | met |
-| trim_code31 | <= 2.0 us | 1.490 | (1.592) | (1.347) | schematic relaxation loop | met |
-| trim_step | <= 5 % | 3.15 | (3.26) | (3.32) | schematic relaxation loop | met |
-| amp_phase_margin (edern) | >= 55 deg | 80.5 | 80.7 | 81.3 | extracted amplifier with the threshold and comparator cells | met |
+| function_typical | whole.bits >= 4 | 6 | - | - | mixed, logic in d_cosim | met |
+| function_corners | whole.bits >= 4 | 6 | 7 | 7 | mixed, logic in d_cosim | met |
+| jitter_ratio | sigma(T_S)/T_F >= 2 | 6.49 | 5.78 | 6.69 | .noise estimate, mixed | met |
+| calibrated_period | 1.84 to 2.16 us | 1.982 | 1.960 | 1.981 | mixed, with the search (codes 15, 17, 12) | met |
+| first_bit | <= 40 us | 32.66 | 31.72 | 31.60 | mixed | met |
+| trim_code0 | >= 2.0 us | 2.604 | - | - | extracted relaxation loop | met |
+| trim_code31 | <= 2.0 us | 1.520 | - | - | extracted relaxation loop | met |
+| trim_step | <= 5 % | 3.13 | - | - | extracted relaxation loop | met |
+| trim_code31 (relax_loop) | <= 2.0 us | 1.520 | - | - | extracted relaxation loop | met, with DRC and LVS clean on the five cells |
+| amp_phase_margin (edern) | >= 55 deg | 80.5 | 80.7 | 81.3 | extracted amplifier with the threshold (schematic) and comparator (extracted) cells | met |
 | amp_phase_margin (noise_amp) | >= 55 deg | 81.4 | 80.9 | 82.9 | extracted amplifier with a kit-device load | met, with DRC and LVS clean |
-| supply_current | <= 600 uA | 197.0 | (180.2) | (216.4) | schematic, logic excluded, the bench's 10 uA IBIAS included | met |
-| bit_bias | <= 0.005 | 0.00120 | 0.00033 | 0.00064 | model, 200,000 bits | met |
-| model_agreement | <= 5 % | 2.29 | 1.64 | 4.39 | model against the schematic relaxation loop | met |
-| ota_phase_margin | >= 55 deg | 64.7 | 66.2 | 64.2 | schematic | met |
+| supply_current | <= 600 uA | 197.1 | (180.2) | (217.1) | mixed, logic excluded, the bench's 10 uA IBIAS included | met |
+| bit_bias | <= 0.005 | 0.00040 | 0.00047 | 0.00161 | model, 200,000 bits | met |
+| model_agreement | <= 5 % | 1.83 | 1.58 | 3.19 | model against the transistor loop (mixed) | met |
+| ota_phase_margin | >= 55 deg | 61.4 | 63.2 | 60.7 | extracted OTA, comparator and capacitor | met |
 | logic_bench | 0 failures | 0 | - | - | Icarus, RTL | met |
 | logic_reset | 0 unknowns | 0 | - | - | Icarus, RTL | met |
 | flow_setup | >= 0 ns | 18.31 | - | - | OpenROAD, slow and fast Liberty, 5 % derate | met |
 | flow_hold | >= 0 ns | 0.131 | - | - | OpenROAD, slow and fast Liberty, 5 % derate | met |
 | flow_routing | 0 violations | 0 | - | - | OpenROAD, detailed route and antenna | met |
 | flow_controls (the project's own row) | 0 controls | 0 | - | - | OpenROAD, routed netlist | met |
-| jitter_ratio_stretch | >= 4 (stretch) | 7.60 | 6.61 | 8.07 | .noise estimate | met |
+| jitter_ratio_stretch | >= 4 (stretch) | 6.49 | 5.78 | 6.69 | .noise estimate | met |
 | bit_tests | 0 misses (stretch) | 0 | 0 | 0 | model, 20 sequences of 10,000 bits | met |
 
 Figures in parentheses are printed at corners where the row is not judged. whole.idd_ua is the mean supply current of the running circuit and includes the bench's 10 uA IBIAS source, while the power-down current below has IBIAS subtracted. Both exclude the logic, which runs in d_cosim; the flow's power report for edern_ctrl at its default switching activity gives 166 uW at the slow corner, about 104 uA from 1.60 V, an upper bound (design notes, section 8). The amplifier's phase margin is judged twice, in the whole circuit's configuration with its real load and in its own analog configuration, both on the extracted layout. flow_controls counts the controls that reach analog pins and are not driven by a flip-flop in the routed netlist.
@@ -51,19 +52,31 @@ The benches also print the figures below, which the design review's cases need (
 
 | Figure | Bench | tt | ss_cold | ff_hot |
 |--------|-------|----|---------|--------|
-| DAC code found by the search | whole | 14 | 17 | 8 |
-| Bits delivered, true, skipped at a tff edge | whole | 7, 7, 0 | 7, 7, 0 | 7, 6, 1 |
-| Power-down current, IBIAS subtracted (uA) | whole | 0.014 | 0.006 | 2.80 |
+| DAC code found by the search | whole | 15 | 17 | 12 |
+| Bits delivered, true, skipped at a tff edge | whole | 6, 6, 0 | 7, 7, 0 | 7, 7, 0 |
+| Power-down current, IBIAS subtracted (uA) | whole | 0.022 | 0.013 | 2.80 |
 | SLOW edges while EN is low | whole | 0 | 0 | 0 |
 | PRE released after EN (us) | whole | 10.10 | 10.10 | 10.10 |
-| Comparator pole fitted at the corner (MHz) | jitter | 2.39 | 2.64 | 2.16 |
-| Count jitter in calibration mode (ns) | jitter | 1.25 | 1.24 | 1.35 |
+| Comparator pole fitted at the corner (MHz) | jitter | 2.16 | 2.34 | 2.04 |
+| Count jitter in calibration mode (ns) | jitter | 1.07 | 1.11 | 1.12 |
 | T_F (ns) | jitter | 20.01 | 23.23 | 19.22 |
-| OTA DC gain (dB), unity-gain frequency (MHz) | ota_loop | 38.4, 26.0 | 39.5, 29.6 | 33.5, 23.4 |
+| OTA DC gain (dB), unity-gain frequency (MHz) | ota_loop | 40.9, 13.2 | 41.7, 15.8 | 37.7, 11.4 |
 
-In the same run the planted faults search_wrong_side (logic_bench, 15 failures), ota_mirror_diode_model (model_agreement, 48.2 to 48.5 %, a lower bound from the stopped loop), sampler_from_ring (function_typical, 0 bits), rn2_strap (LVS) and miller_open (amp_phase_margin on the extracted layout) were caught; ota_mirror_diode on trim_code31 was not (design notes, 1.35). `signoff run --release` was not run on this commit; it would end SIGNOFF FAIL for edern.toml while signoff/pending holds an item.
+The drawn cells have the areas below (signoff's area figure of each cell, from the same run). The loop's cells are not yet placed together, so the loop's total is the sum of its cells' areas.
 
-The trim rows at ss_cold, ff_hot and the four crossings over 20 samples, the start-up settling at every corner and crossing, the DAC's DC mismatch on both model sets (make dac-mismatch) and the logic mutants (make logic-mutants) were run on the final DAC and logic and are recorded with their commits in doc/design_notes.rst (sections 1.36, 2, 3, 4 and 8). The other benches of the crossings, the mismatch sweeps at tt (make mismatch), the seeded-noise check of the jitter estimate (make noise-check) and the review cases (make review-cases) were run on the second release, before the search, the model, the last OTA change, the DAC change and the fitted comparator pole, and were not run again (design notes, sections 4 to 7). The datasheet is doc/datasheet.rst, and doc/design_review.rst maps every finding of the design review to the bench or run that covers it.
+| Cell | Size (um) | Area (um2) |
+|------|-----------|------------|
+| noise_amp | 73.21 x 74.79 | 5475 |
+| idac | 179.37 x 96.85 | 17371 |
+| charge_pump | 174.09 x 20.45 | 3559 |
+| timing_cap | 45.86 x 44.40 | 2036 |
+| ota | 97.77 x 21.99 | 2149 |
+| comparator | 49.75 x 26.99 | 1343 |
+| relaxation loop, five cells | - | 26458 |
+
+In the same run the planted faults search_wrong_side (logic_bench, 15 failures), ota_mirror_diode_model (the OTA's mirror diode on its output side, now in layout/ota.tcl: model_agreement, 48.3 to 49.0 %, a lower bound from the stopped loop), vtri_wire_pico (the timing node's wiring estimate typed as 5 pF in spice/relax_loop.spice: model_agreement, 46.5 to 51.2 %), sampler_from_ring (function_typical, 0 bits), rn2_strap (LVS), miller_open (amp_phase_margin on the extracted layout) and idac_bit4_strap_lvs (LVS) were caught. Two were not: ota_mirror_diode on trim_code31 (design notes, 1.35) and idac_bit4_strap on trim_code31 of relax_loop.toml, where code 31 without bit 4 still gives at most 1.876 us over the 20 samples (design notes, 1.42). Both stand in signoff/pending. `signoff run --release` was not run on this commit; it would end SIGNOFF FAIL for edern.toml and relax_loop.toml while signoff/pending holds an item.
+
+The trim rows at ss_cold, ff_hot and the four crossings over 20 samples, the start-up settling at every corner and crossing, the DAC's DC mismatch on both model sets (make dac-mismatch) and the logic mutants (make logic-mutants) were run on the schematic loop and are recorded with their commits in doc/design_notes.rst (sections 1.36, 2, 3, 4 and 8); they predate the drawn loop, the 44 um capacitor and the OTA pair of design notes 1.43 and were not run again. The other benches of the crossings, the mismatch sweeps at tt (make mismatch), the seeded-noise check of the jitter estimate (make noise-check) and the review cases (make review-cases) were run on the second release and were not run again (design notes, sections 4 to 7). The datasheet is doc/datasheet.rst, and doc/design_review.rst maps every finding of the design review to the bench or run that covers it.
 
 ## 2. Ports
 
@@ -87,7 +100,7 @@ After EN rises the sequencer waits 320 CLK_REF cycles (10.1 us) for the referenc
 
 The project needs the `signoff` command, ngspice 45, xschem, Icarus Verilog, Magic, Netgen, KLayout, Yosys and OpenROAD from the machine image, OpenROAD-flow-scripts under FLOW_HOME, and the SKY130 PDK under PDK_ROOT (default /opt/pdk). The Python packages (numpy, scipy, pytest and matplotlib) come from requirements.txt. Only `SIGNOFF PASS` on the last line of `signoff run` means signed off; `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending.
 
-On a fresh machine, this installs the Python packages into .venv and builds the netlists, the logic and the layout of noise_amp (build/layout, never committed):
+On a fresh machine, this installs the Python packages into .venv and builds the netlists, the logic and the six drawn cells (build/layout, never committed):
 
     make all venv
 
@@ -95,7 +108,7 @@ This runs the tests:
 
     make test
 
-This runs the sign-off of both configurations, signoff/edern.toml (the whole circuit, kind models) and signoff/noise_amp.toml (the drawn amplifier, kind analog):
+This runs the sign-off of the three configurations, signoff/edern.toml (the whole circuit, kind models), signoff/noise_amp.toml (the drawn amplifier, kind analog) and signoff/relax_loop.toml (the drawn relaxation loop, kind analog):
 
     make signoff
 
@@ -107,7 +120,7 @@ These run longer checks outside CI, each writing its figures under build/:
 | make mismatch | amp_loop and jitter over 20 fixed-seed samples at tt |
 | make noise-check | the seeded-noise transient of the relaxation loop against the jitter estimate |
 | make review-cases | the whole bench at tt on copies patched with the review cases of tests/cases/review |
-| make layout-png | doc/noise_amp_layout.png from the built layout |
+| make layout-png | doc/CELL_layout.png of each drawn cell from the built layout |
 | make datasheet-runs | the trim bench once at each corner without mismatch, for the datasheet's plot |
 | make dac-mismatch | the DAC alone in DC over 40 fixed-seed samples on the kit's binned and continuous models, with the worst period step estimated from the currents |
 | make logic-mutants | the logic bench on copies of the RTL patched with the single-line changes of tests/cases/mutants, with a table of those caught |

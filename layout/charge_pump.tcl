@@ -5,15 +5,8 @@
 
 source layout/primitives.tcl
 
-set cell    charge_pump
-set out_dir build/layout/$cell
-file delete -force $out_dir
-file mkdir $out_dir
-cd $out_dir
-
-snap internal
-drc off
-load $cell -force
+set cell charge_pump
+open_cell $cell
 
 # -----------------------------------------------------------------------------
 # Mirror groups: one generated device a group, wired finger by finger
@@ -284,16 +277,5 @@ set ports [list \
     PRE  metal4 [lindex $track(PRE) 0]  [lindex $track(PRE) 1] \
     VREF metal4 [lindex $track(VREF) 0] [lindex $track(VREF) 1] \
     OUT  metal4 [lindex $track(OUT) 0]  [lindex $track(OUT) 1]]
-set index 1
-foreach {name layer x y} $ports {
-    port_label $name $index $layer $x $y
-    incr index
-}
-
-select top cell
-puts "$cell: [box values] internal units, $faults routing conflicts"
-writeall force
-gds write $cell
-file rename -force $cell.gds ../$cell.gds
-if {$faults > 0} { exit 1 }
-quit -noprompt
+label_ports $ports
+close_cell $cell $faults

@@ -5,15 +5,8 @@
 
 source layout/primitives.tcl
 
-set cell    comparator
-set out_dir build/layout/$cell
-file delete -force $out_dir
-file mkdir $out_dir
-cd $out_dir
-
-snap internal
-drc off
-load $cell -force
+set cell comparator
+open_cell $cell
 
 # -----------------------------------------------------------------------------
 # Procedures for this cell
@@ -435,16 +428,5 @@ set ports [list \
 foreach net {INP INM IB OUT PD} {
     lappend ports $net metal4 [lindex $track($net) 0] [lindex $track($net) 1]
 }
-set index 1
-foreach {name layer x y} $ports {
-    port_label $name $index $layer $x $y
-    incr index
-}
-
-select top cell
-puts "$cell: [box values] internal units, $faults routing conflicts"
-writeall force
-gds write $cell
-file rename -force $cell.gds ../$cell.gds
-if {$faults > 0} { exit 1 }
-quit -noprompt
+label_ports $ports
+close_cell $cell $faults

@@ -5,15 +5,8 @@
 
 source layout/primitives.tcl
 
-set cell    ota
-set out_dir build/layout/$cell
-file delete -force $out_dir
-file mkdir $out_dir
-cd $out_dir
-
-snap internal
-drc off
-load $cell -force
+set cell ota
+open_cell $cell
 
 # -----------------------------------------------------------------------------
 # Procedures of this cell
@@ -389,16 +382,5 @@ set ports [list \
     IB  metal4 [lindex $track(IB) 0]  [lindex $track(IB) 1] \
     OUT metal4 [lindex $track(OUT) 0] [lindex $track(OUT) 1] \
     PD  metal4 [lindex $track(PD) 0]  [lindex $track(PD) 1]]
-set index 1
-foreach {name layer x y} $ports {
-    port_label $name $index $layer $x $y
-    incr index
-}
-
-select top cell
-puts "$cell: [box values] internal units, $faults routing conflicts"
-writeall force
-gds write $cell
-file rename -force $cell.gds ../$cell.gds
-if {$faults > 0} { exit 1 }
-quit -noprompt
+label_ports $ports
+close_cell $cell $faults

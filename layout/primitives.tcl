@@ -313,3 +313,39 @@ proc port_label {name index layer x y} {
     label $name n $layer
     port make $index
 }
+
+# -----------------------------------------------------------------------------
+# Cell frame of the loop's scripts
+# -----------------------------------------------------------------------------
+
+# a fresh folder for the cell and its generated subcells, and the cell loaded
+proc open_cell {cell} {
+    set dir build/layout/$cell
+    file delete -force $dir
+    file mkdir $dir
+    cd $dir
+    snap internal
+    drc off
+    load $cell -force
+}
+
+# ports from a list of name, layer, x and y, numbered in the list's order
+proc label_ports {ports} {
+    set index 1
+    foreach {name layer x y} $ports {
+        port_label $name $index $layer $x $y
+        incr index
+    }
+}
+
+# the cell and its subcells saved, its GDS beside the folder, and the
+# routing check's count reported for make
+proc close_cell {cell faults} {
+    select top cell
+    puts "$cell: [box values] internal units, $faults routing conflicts"
+    writeall force
+    gds write $cell
+    file rename -force $cell.gds ../$cell.gds
+    if {$faults > 0} { exit 1 }
+    quit -noprompt
+}

@@ -5,15 +5,8 @@
 
 source layout/primitives.tcl
 
-set cell    timing_cap
-set out_dir build/layout/$cell
-file delete -force $out_dir
-file mkdir $out_dir
-cd $out_dir
-
-snap internal
-drc off
-load $cell -force
+set cell timing_cap
+open_cell $cell
 
 # -----------------------------------------------------------------------------
 # Capacitor
@@ -51,11 +44,4 @@ foreach {name x y} [list TOP $top_x $top_y BOT $bot_x $bot_y] {
     incr index
 }
 
-set faults [routing_conflicts]
-select top cell
-puts "$cell: [box values] internal units, $faults routing conflicts"
-writeall force
-gds write $cell
-file rename -force $cell.gds ../$cell.gds
-if {$faults > 0} { exit 1 }
-quit -noprompt
+close_cell $cell [routing_conflicts]

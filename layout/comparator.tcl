@@ -58,14 +58,15 @@ proc shift_group {group dx dy} {
 }
 
 # The magic writer leaves magscale out of a subcell whose coordinates are all
-# even, and such a file is in units of 10 nm, so its groups are doubled here.
+# even, and such a file is in units of 10 nm, so its raw shapes are doubled
+# here as groups does for its own.
 proc parts {name} {
     set def $::dev($name,def)
     set file [open $def.mag]
     set text [read $file]
     close $file
     set scale [expr {[string first "magscale 1 2" $text] >= 0 ? 1 : 2}]
-    set rects [lmap g [groups $def metal1] {lmap v $g {expr {$v * $scale}}}]
+    set rects [groups $def metal1]
 
     # A finger with its gate contacted on one side only is not centred on its
     # origin, so place's centre is moved to the origin here.

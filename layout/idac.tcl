@@ -12,17 +12,6 @@ open_cell $cell
 # Local procedures
 # -----------------------------------------------------------------------------
 
-# Magic writes a subcell without "magscale 1 2" when all its coordinates are
-# even, and groups then reads half lengths, so those files are scaled here.
-proc scaled_groups {def layer} {
-    set file [open $def.mag]
-    set text [read $file]
-    close $file
-    set rects [groups $def $layer]
-    if {[string first "magscale 1 2" $text] >= 0} { return $rects }
-    return [lmap r $rects {lmap v $r {expr {2 * $v}}}]
-}
-
 # Stripes, gate pads and ring metal of a MOS. mos_parts takes the inverters'
 # short stripes for gate pads, so stripes are told apart by their shape here.
 proc parts {name} {
@@ -31,7 +20,7 @@ proc parts {name} {
     set stripes {}
     set gates {}
     set ring {}
-    foreach g [absolute $name [scaled_groups $::dev($name,def) metal1]] {
+    foreach g [absolute $name [groups $::dev($name,def) metal1]] {
         lassign $g x1 y1 x2 y2
         if {$x2 - $x1 > 0.7 * $width} {
             lappend ring $g

@@ -12,16 +12,6 @@ open_cell $cell
 # Procedures of this cell
 # -----------------------------------------------------------------------------
 
-# Magic writes a subcell whose shapes all sit on the 10 nm grid without the
-# magscale line, in 10 nm units, so such groups are doubled here.
-proc device_groups {def layer} {
-    set file [open $def.mag]
-    set text [read $file]
-    close $file
-    set scale [expr {[string match "*magscale 1 2*" $text] ? 1 : 2}]
-    return [lmap r [groups $def $layer] {lmap v $r {expr {$v * $scale}}}]
-}
-
 # A device drawn without a fixed box is placed by its bounding box, whose
 # centre need not be the subcell's origin, so the origin is taken from the
 # subcell's own shapes.
@@ -58,7 +48,7 @@ proc parts {name {ringed 0}} {
     set stripes {}
     set gates {}
     set ring {}
-    foreach g [absolute $name [device_groups $::dev($name,def) metal1]] {
+    foreach g [absolute $name [groups $::dev($name,def) metal1]] {
         lassign $g x1 y1 x2 y2
         if {$y1 < $cy && $y2 > $cy} {
             lappend stripes $g
@@ -345,9 +335,9 @@ mos_gate xmpt IB 0 bottom
 # which other metal3 must clear by 1.34 um. The bottom plate drops in metal3
 # to the VSS rail at the capacitor's right edge.
 
-set plates [lsort -command by_x [absolute xcc [device_groups $dev(xcc,def) metal4]]]
+set plates [lsort -command by_x [absolute xcc [groups $dev(xcc,def) metal4]]]
 set top_plate [lindex $plates 0]
-set bottom    [lindex [absolute xcc [device_groups $dev(xcc,def) metal3]] 0]
+set bottom    [lindex [absolute xcc [groups $dev(xcc,def) metal3]] 0]
 set cap_y [expr {[lindex $bottom 1] - 340}]
 set out_x [mid_x $top_plate]
 rect metal4 OUT [expr {$out_x-40}] [expr {$cap_y-40}] [expr {$out_x+40}] [lindex $top_plate 1]

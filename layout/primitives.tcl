@@ -98,13 +98,18 @@ proc fixed_edge {name side} {
     }
 }
 
-# bounding boxes of the touching groups of one layer in a subcell file
+# bounding boxes of the touching groups of one layer in a subcell file, in
+# internal units; Magic writes a subcell whose shapes all lie on the 10 nm
+# grid without its magscale line, in 10 nm units, so such a file is doubled
 proc groups {def layer} {
     set rects {}
     set in 0
+    set scale 2
     set file [open $def.mag]
     while {[gets $file line] >= 0} {
-        if {[string match "<< * >>" $line]} {
+        if {$line eq "magscale 1 2"} {
+            set scale 1
+        } elseif {[string match "<< * >>" $line]} {
             set in [expr {$line eq "<< $layer >>"}]
         } elseif {$in && [lindex $line 0] eq "rect"} {
             lappend rects [lrange $line 1 4]
@@ -132,7 +137,7 @@ proc groups {def layer} {
         }
         set rects $result
     }
-    return $rects
+    return [lmap r $rects {lmap v $r {expr {$v * $scale}}}]
 }
 
 # absolute copy of a group list

@@ -140,7 +140,7 @@ Each failure met while designing Edern is listed below with its cause and its fi
    After the capacitor change the model bench stopped at tt with "a lead of 1300 ns does not fit its ramp". The pole fit of section 1.38 drives the comparator with a triangle of 70 mV either side of the threshold at the loop's ramp slope, and at code 13 the steeper ramp of the smaller capacitor made each ramp about 1.5 us long, too short for the longest lead of 1.3 us, the 0.3 us pulse after the edge and the comparator's delay. The span now grows with the slope until each ramp lasts at least 2.4 us (edern/comparator_pole.py, with tests of a steep slope).
 
 1.41 Layout scripts met limits of the generator and the rules
-   The kit's MiM generator stops at 30 um a side, so the timing capacitor's script raises the generator's own limits for its one plate. The DAC's 23 by 11 sites of units and dummies failed Magic's latch-up rule (LU.2, every n diffusion within 15 um of a substrate tap) inside its outer ring, so each row of units runs its VSS strap on a tap strip joined to the ring. The generator writes a subcell whose coordinates are all even without `magscale 1 2`, in 10 nm units, and a device with no guard ring has no fixed box, so the terminal readers of layout/primitives.tcl read such subcells at half size and put their origin at the centre of the bounding box. The OTA, comparator and DAC scripts read those devices with their own procedures; primitives.tcl was left as noise_amp's script uses it. The generator's `w` is a finger's width, so a schematic device of W = 8 um and nf = 4 is placed as `w 2 nf 4`.
+   The kit's MiM generator stops at 30 um a side, so the timing capacitor's script raises the generator's own limits for its one plate. The DAC's 23 by 11 sites of units and dummies failed Magic's latch-up rule (LU.2, every n diffusion within 15 um of a substrate tap) inside its outer ring, so each row of units runs its VSS strap on a tap strip joined to the ring. The generator writes a subcell whose coordinates are all even without `magscale 1 2`, in 10 nm units, and a device with no guard ring has no fixed box, so the terminal readers of layout/primitives.tcl read such subcells at half size and put their origin at the centre of the bounding box. groups in primitives.tcl now reads such a file in internal units; the OTA, comparator and DAC scripts still find the origin of a device without a guard ring and tell stripes from gate pads with their own procedures. The generator's `w` is a finger's width, so a schematic device of W = 8 um and nf = 4 is placed as `w 2 nf 4`.
 
 1.42 Planted faults moved off the drawn cells
    Once the OTA is drawn, the schematic patch of its mirror diode reaches no simulated netlist, because every bench runs the OTA's extracted layout. The same slip is now planted in layout/ota.tcl, where the mirror gates' strap is tapped from the output drain in place of NM, and the fault's build is `make layout`. A second circuit fault that moves a model figure is planted in spice/relax_loop.spice, which stays simulated: the wiring estimate of the timing node typed as 5 pF in place of 5 fF. The loop transient then slows while the model's block runs keep their own estimate, so model_agreement reads 47.7 % at tt (signoff sim of the model bench on a patched copy of commit 8f828f0, before the loop was drawn). In the CI run of commit 225526e, on the drawn loop, this fault gave 46.5 to 51.2 % and the OTA slip in its layout script 48.3 to 49.0 % at the three corners, both caught. The DAC's layout fault, bit 4's units left off the output strap, gives at most 1.884 us at code 31 over the 20 samples at tt (1.876 us in the CI run of commit 225526e), under the 2.0 us limit, because bit 4 carries 16 of the 38.5 units at code 31 and the half-weight extension still joins bits 0 to 3. trim_code31 therefore can't catch it; its entry stands in signoff/pending as a listed miss, and a second entry of the same patch is caught in LVS.

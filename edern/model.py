@@ -15,6 +15,7 @@ from dataclasses import dataclass
 
 import numpy as np
 from scipy.special import erfc
+from scipy.stats import binom, norm
 
 from edern.jitter import comparator_response, density_on_grid, sigma_ts
 
@@ -30,6 +31,20 @@ CODE0_MIN_COUNT    = 62
 CODE31_MAX_COUNT   = 66
 CODE_BITS          = 5
 BIT_SEED_NAME      = "edern-model-bits-1"
+
+# Health tests at the claimed entropy and a false alarm of 2^-30 a test.
+# The jitter floor is set for a source at sigma(T_S) = 2 T_F, with T_F the
+# fastest ring of the three corners (19.22 ns at ff_hot in the jitter
+# bench of the CI run of commit 225526e).
+CLAIMED_ENTROPY    = 0.8
+ALARM_LOG2         = 30
+RCT_CUTOFF         = 39
+APT_WINDOW         = 1024
+APT_CUTOFF         = 683
+JITTER_BLOCK       = 64
+JITTER_STEP        = 2
+JITTER_FLOOR       = 3
+JITTER_SIGMA_S     = 2 * 19.22e-9
 
 
 def seed_value(name):
@@ -359,6 +374,16 @@ def period_jitter(freq_hz, density_v_rthz, slope, ts, pole_hz):
 # Raw bits
 # -----------------------------------------------------------------------------
 
+def slow_periods(ts, sigma, count, seed_name=BIT_SEED_NAME):
+    """count slow periods T_S + sigma(T_S) n (s), n seeded standard normal."""
+    if not (ts > 0 and sigma >= 0):
+        raise ValueError("period and jitter are out of range")
+    if int(count) != count or count < 1:
+        raise ValueError("period count must be a positive whole number")
+    generator = np.random.default_rng(seed_value(seed_name))
+    return ts + sigma * generator.standard_normal(int(count))
+
+
 def raw_bits(ts, sigma, tf, duty, count, seed_name=BIT_SEED_NAME, start_phase=0.0):
     """Raw bits sampled by rising SLOW edges, as a uint8 array.
 
@@ -375,8 +400,7 @@ def raw_bits(ts, sigma, tf, duty, count, seed_name=BIT_SEED_NAME, start_phase=0.
         raise ValueError("period, ring period, jitter and duty are out of range")
     if int(count) != count or count < 1:
         raise ValueError("bit count must be a positive whole number")
-    generator = np.random.default_rng(seed_value(seed_name))
-    steps = (ts + sigma * generator.standard_normal(int(count))) / (2 * tf)
+    steps = slow_periods(ts, sigma, count, seed_name) / (2 * tf)
     phase = np.mod(start_phase + np.cumsum(np.mod(steps, 1.0)), 1.0)
     return (phase < duty).astype(np.uint8)
 
@@ -387,3 +411,149 @@ def bit_bias(bits):
     if bits.size == 0:
         raise ValueError("no bits")
     return float(abs(bits.mean() - 0.5))
+
+
+# -----------------------------------------------------------------------------
+# Health tests
+# -----------------------------------------------------------------------------
+
+def repetition_cutoff(entropy=CLAIMED_ENTROPY, alpha_log2=ALARM_LOG2):
+    """Repetition-count cutoff C = 1 + ceil(-log2(alpha) / H), NIST SP
+    800-90B section 4.4.1: a run of C equal raw bits fails."""
+    if not (0 < entropy <= 1 and alpha_log2 > 0):
+        raise ValueError("entropy must lie in (0, 1] and alpha below 1")
+    return 1 + int(np.ceil(alpha_log2 / entropy))
+
+
+def proportion_cutoff(entropy=CLAIMED_ENTROPY, window=APT_WINDOW, alpha_log2=ALARM_LOG2):
+    """Adaptive-proportion cutoff C = 1 + CRITBINOM(W, 2^-H, 1 - alpha),
+    section 4.4.2: the window's first value seen C times or more fails.
+    CRITBINOM is the smallest k with P(X > k) <= alpha."""
+    if not (0 < entropy <= 1 and alpha_log2 > 0 and window >= 2):
+        raise ValueError("entropy must lie in (0, 1], alpha below 1 and the window hold two bits")
+    alpha = 2.0 ** -alpha_log2
+    tails = binom.sf(np.arange(window + 1), window, 2.0 ** -entropy)
+    return 1 + int(np.argmax(tails <= alpha))
+
+
+def jitter_hits(sigma_s, mean_s, comparisons=JITTER_BLOCK, step=JITTER_STEP, bins=60, levels=None):
+    """Probability of each number of hits in one jitter-test block.
+
+    Each slow period lasts mean_s + sigma_s n (n Gaussian and white) and
+    counts floor(phi + T/T_ref) reference cycles, phi the reference's phase
+    at its start, which the period then advances. A comparison hits when a
+    count differs from the one before it by step or more. The chain of
+    (phase, previous count) is followed over the block on a grid of bins
+    phases, from a uniform phase and one seeding count. The last entry of
+    the result holds every number of hits from levels - 1 up.
+    """
+    if not (sigma_s > 0 and mean_s > 0 and comparisons >= 1 and step >= 1 and bins >= 2):
+        raise ValueError("jitter, period, block and grid must be positive")
+    levels = comparisons + 1 if levels is None else levels
+    scale = sigma_s / CLK_REF_PERIOD_S
+    mean = mean_s / CLK_REF_PERIOD_S
+    counts = np.arange(int(np.floor(mean - 9 * scale)) - 1, int(np.ceil(mean + 9 * scale)) + 2)
+    edges = np.arange(bins + 1) / bins
+    phases = (edges[:-1] + edges[1:]) / 2
+
+    # phase -> (count, next phase)
+    levels_cdf = norm.cdf((counts[None, :, None] + edges[None, None, :] - phases[:, None, None] - mean) / scale)
+    transition = np.diff(levels_cdf, axis=2).reshape(bins, -1)
+    hit = np.abs(counts[:, None] - counts[None, :]) >= step
+
+    state = np.zeros((levels, counts.size, bins))
+    state[0] = (np.full(bins, 1 / bins) @ transition).reshape(counts.size, bins)
+    for _ in range(comparisons):
+        moved = (state.reshape(-1, bins) @ transition).reshape(levels, counts.size, counts.size, bins)
+        struck = (moved * hit[None, :, :, None]).sum(axis=1)
+        state = moved.sum(axis=1) - struck
+        state[1:] += struck[:-1]
+        state[-1] += struck[-1]
+    return state.sum(axis=(1, 2))
+
+
+def jitter_floor(sigma_s=JITTER_SIGMA_S, alpha_log2=ALARM_LOG2, fractions=8, levels=12):
+    """Largest floor F for which a block of a source at sigma_s has fewer
+    than F hits with probability under alpha, at the worst mean period
+    between 64 and 65 reference cycles."""
+    alpha = 2.0 ** -alpha_log2
+    worst = np.zeros(levels)
+    for fraction in np.arange(fractions) / fractions:
+        below = np.cumsum(jitter_hits(sigma_s, (TARGET_COUNT + fraction) * CLK_REF_PERIOD_S, levels=levels))
+        worst = np.maximum(worst, below)
+    under = np.flatnonzero(worst >= alpha)
+    if under.size == 0 or under[0] == 0:
+        raise ValueError("no floor of at least 1 keeps the block's alarm probability under alpha")
+    if under[0] == levels - 1:
+        raise ValueError(f"the floor is {levels - 1} or more, beyond the {levels} levels followed")
+    return int(under[0]), float(worst[under[0] - 1])
+
+
+def period_counts(periods_s, phase=0.0):
+    """Reference cycles counted over each slow period, from reference
+    phase phase (in cycles) at the first edge."""
+    periods = np.asarray(periods_s, dtype=float)
+    if periods.ndim != 1 or periods.size < 2 or not np.all(periods > 0):
+        raise ValueError("period counts need two positive periods or more")
+    if not 0 <= phase < 1:
+        raise ValueError("reference phase must lie in [0, 1)")
+    edges = phase + np.concatenate([[0.0], np.cumsum(periods)]) / CLK_REF_PERIOD_S
+    return np.minimum(np.diff(np.floor(edges)), COUNT_LIMIT).astype(int)
+
+
+def repetition_alarms(bits, cutoff=RCT_CUTOFF):
+    """Runs of cutoff or more equal bits."""
+    bits = _bit_array(bits)
+    starts = np.flatnonzero(np.diff(bits) != 0) + 1
+    lengths = np.diff(np.concatenate([[0], starts, [bits.size]]))
+    return int(np.sum(lengths >= cutoff))
+
+
+def proportion_alarms(bits, window=APT_WINDOW, cutoff=APT_CUTOFF):
+    """Whole windows in which the first bit's value is seen cutoff times
+    or more, the first bit included."""
+    bits = _bit_array(bits)
+    windows = bits[:bits.size // window * window].reshape(-1, window)
+    same = np.sum(windows == windows[:, :1], axis=1)
+    return int(np.sum(same >= cutoff))
+
+
+def jitter_alarms(counts, block=JITTER_BLOCK, step=JITTER_STEP, floor=JITTER_FLOOR):
+    """Whole blocks of block comparisons with fewer than floor counts that
+    differ from the one before them by step or more. The first count only
+    seeds the comparison."""
+    counts = np.asarray(counts)
+    if counts.ndim != 1 or counts.size < 2:
+        raise ValueError("the jitter test needs two counts or more")
+    hits = np.abs(np.diff(counts)) >= step
+    blocks = hits[:hits.size // block * block].reshape(-1, block)
+    return int(np.sum(blocks.sum(axis=1) < floor))
+
+
+def min_entropy(bits):
+    """Min-entropy per raw bit (bit) of a first-order Markov chain with
+    the bits' p(1) and lag-one correlation rho.
+
+        P11 = p + rho (1 - p)        P00 = 1 - p + rho p
+        H   = -log2 max(P00, P11, sqrt(P01 P10))
+
+    Over a long sequence the likeliest path repeats the likeliest step
+    or alternates, so its probability per bit is the largest of the three.
+    """
+    bits = _bit_array(bits).astype(float)
+    p = bits.mean()
+    if bits.size < 3 or p in (0.0, 1.0):
+        raise ValueError("min-entropy needs three bits or more of both values")
+    rho = np.corrcoef(bits[:-1], bits[1:])[0, 1]
+    p11 = p + rho * (1 - p)
+    p00 = 1 - p + rho * p
+    return float(-np.log2(max(p00, p11, np.sqrt((1 - p00) * (1 - p11)))))
+
+
+def _bit_array(bits):
+    bits = np.asarray(bits)
+    if bits.ndim != 1 or bits.size == 0:
+        raise ValueError("no bits")
+    if not np.all((bits == 0) | (bits == 1)):
+        raise ValueError("bits must be 0 or 1")
+    return bits.astype(np.uint8)

@@ -547,6 +547,12 @@ def main():
 
     # bits and tests
     bits = model.raw_bits(ts_run, sigma, tf, duty, BITS)
+    counts = model.period_counts(model.slow_periods(ts_run, sigma, BITS))
+    alarms = {"repetition": model.repetition_alarms(bits),
+              "proportion": model.proportion_alarms(bits),
+              "jitter": model.jitter_alarms(counts)}
+    print("health-test alarms over the model's bits: "
+          + ", ".join(f"{name} {count}" for name, count in alarms.items()))
     p_values = run_tests(bits.reshape(SEQUENCES, SEQUENCE_BITS))
     failed = misses(p_values)
     for name, values in p_values.items():
@@ -560,6 +566,8 @@ def main():
         "ts_error_pct": abs(ts_model - ts_loop) / ts_loop * 100,
         "p1_bias": model.bit_bias(bits),
         "test_misses": len(failed),
+        "health_alarms": sum(alarms.values()),
+        "min_entropy": model.min_entropy(bits),
         "i0_ua": (i0_up + i0_down) / 2 * 1e6,
         "i0_up_ua": i0_up * 1e6,
         "i0_down_ua": i0_down * 1e6,

@@ -398,3 +398,108 @@ def test_duty_from_thresholds():
 def test_extended_edges():
     assert bench.extended([1.0, 3.0], 2.0, 4) == pytest.approx([1.0, 3.0, 5.0, 7.0])
     assert bench.extended([1.0, 3.0, 5.0], 2.0, 2) == pytest.approx([1.0, 3.0, 5.0])
+
+
+# -----------------------------------------------------------------------------
+# Health tests
+# -----------------------------------------------------------------------------
+
+def test_health_cutoffs_at_the_claimed_entropy():
+    assert model.repetition_cutoff(0.8) == 39
+    assert model.proportion_cutoff(0.8) == 683
+    assert model.repetition_cutoff(0.4) == 76
+    assert model.proportion_cutoff(1.0) < 620
+    assert (model.RCT_CUTOFF, model.APT_CUTOFF) == (model.repetition_cutoff(), model.proportion_cutoff())
+
+
+def test_health_cutoffs_reject_bad_entropy():
+    with pytest.raises(ValueError):
+        model.repetition_cutoff(0.0)
+    with pytest.raises(ValueError):
+        model.proportion_cutoff(1.5)
+
+
+def test_jitter_floor_at_twice_the_ring_period():
+    floor, chance = model.jitter_floor()
+    assert floor == model.JITTER_FLOOR == 3
+    assert chance < 2.0 ** -30
+    below = np.cumsum(model.jitter_hits(model.JITTER_SIGMA_S, 64.5 * model.CLK_REF_PERIOD_S))
+    assert below[floor - 1] < 2.0 ** -30 < below[floor + 4]
+    assert model.jitter_floor(sigma_s=80e-9, levels=30)[0] > 2 * floor
+
+
+def test_jitter_hits_of_a_silent_loop_are_none():
+    hits = model.jitter_hits(1.3e-9, 64.3 * model.CLK_REF_PERIOD_S, levels=4)
+    assert hits[0] == pytest.approx(1.0, abs=1e-9)
+
+
+def test_jitter_hits_mean_matches_a_seeded_draw():
+    sigma, mean = 40e-9, 64.25 * model.CLK_REF_PERIOD_S
+    hits = model.jitter_hits(sigma, mean)
+    expected = np.sum(np.arange(hits.size) * hits)
+    generator = np.random.default_rng(model.seed_value("edern-test-jitter-pairs"))
+    periods = mean + sigma * generator.standard_normal(200_000)
+    counts = model.period_counts(periods, phase=0.37)
+    share = np.mean(np.abs(np.diff(counts)) >= 2)
+    assert expected == pytest.approx(64 * share, rel=0.02)
+
+
+def test_period_counts_follow_the_reference_phase():
+    period = 64.5 * model.CLK_REF_PERIOD_S
+    assert list(model.period_counts([period] * 4)) == [64, 65, 64, 65]
+    assert list(model.period_counts([period] * 4, phase=0.75)) == [65, 64, 65, 64]
+    assert list(model.period_counts([200 * model.CLK_REF_PERIOD_S] * 2)) == [127, 127]
+    with pytest.raises(ValueError):
+        model.period_counts([period])
+    with pytest.raises(ValueError):
+        model.period_counts([period, -period])
+
+
+@pytest.mark.parametrize("value", [0, 1])
+def test_repetition_alarms_at_the_cutoff(value):
+    other = 1 - value
+    passing = [other] + [value] * 38 + [other]
+    failing = [other] + [value] * 39 + [other]
+    assert model.repetition_alarms(passing) == 0
+    assert model.repetition_alarms(failing) == 1
+    assert model.repetition_alarms(failing + passing + failing) == 2
+
+
+@pytest.mark.parametrize("value", [0, 1])
+def test_proportion_alarms_at_the_cutoff(value):
+    def window(same):
+        return [value] * same + [1 - value] * (1024 - same)
+    assert model.proportion_alarms(window(682)) == 0
+    assert model.proportion_alarms(window(683)) == 1
+    assert model.proportion_alarms(window(683) + window(682) + window(700)[:1000]) == 1
+
+
+def test_jitter_alarms_count_short_blocks():
+    still = [64] * 129
+    assert model.jitter_alarms(still) == 2
+    lively = [64, 66] * 65
+    assert model.jitter_alarms(lively[:129]) == 0
+    two_hits = [64] * 60 + [66, 64] + [64] * 3
+    assert model.jitter_alarms(two_hits) == 1
+    three_hits = [64] * 60 + [66, 64, 66] + [66] * 2
+    assert model.jitter_alarms(three_hits) == 0
+
+
+def test_min_entropy_of_known_chains():
+    generator = np.random.default_rng(model.seed_value("edern-test-entropy"))
+    fair = (generator.random(400_000) < 0.5).astype(np.uint8)
+    biased = (generator.random(400_000) < 0.75).astype(np.uint8)
+    assert model.min_entropy(fair) == pytest.approx(1.0, abs=0.01)
+    assert model.min_entropy(biased) == pytest.approx(-np.log2(0.75), abs=0.01)
+    assert model.min_entropy(1 - biased) == pytest.approx(-np.log2(0.75), abs=0.01)
+    sticky = np.repeat(fair[:100_000], 4)
+    assert model.min_entropy(sticky) == pytest.approx(-np.log2(0.875), abs=0.01)
+
+
+def test_min_entropy_rejects_garbled_bits():
+    with pytest.raises(ValueError):
+        model.min_entropy([0, 1, 2, 1])
+    with pytest.raises(ValueError):
+        model.min_entropy([1, 1, 1, 1])
+    with pytest.raises(ValueError):
+        model.repetition_alarms([])

@@ -35,7 +35,7 @@ build/netlist/%.spice: xschem/%.sch
 
 logic: build/logic/edern_ctrl.vvp
 
-build/logic/edern_ctrl.vvp: rtl/edern_ctrl_cosim.sv rtl/edern_ctrl.sv
+build/logic/edern_ctrl.vvp: rtl/edern_ctrl_cosim.sv rtl/edern_ctrl.sv rtl/edern_health.sv
 	@mkdir -p build/logic
 	iverilog -g2012 -o $@ $^
 

@@ -1,5 +1,5 @@
 # =============================================================================
-# flow_figures.py    Slack and violation figures from the flow
+# flow_figures.py    Slack, violation and power figures from the flow
 # =============================================================================
 
 import argparse
@@ -15,9 +15,11 @@ DRC_METRIC = "detailedroute__route__drc_errors"
 # OpenSTA reports an endpoint-free corner as a slack near 1e30.
 NO_PATH_NS = 1.0e6
 
-# Outputs that reach an analog pin, and the cells that may pass them on
+# Outputs that must leave a flip-flop (the controls to analog pins and the
+# health status), and the cells that may pass them on
 CONTROLS = ("bias_en", "pre", "cal", "ring_en",
-            "code[4]", "code[3]", "code[2]", "code[1]", "code[0]")
+            "code[4]", "code[3]", "code[2]", "code[1]", "code[0]",
+            "ready", "health_fail")
 CELL_PREFIX = "sky130_fd_sc_hd__"
 FLOP_CELL = re.compile(r"s?e?df[a-z0-9]*")
 BUFFER_CELL = re.compile(r"(buf|clkbuf|bufbuf|clkdlybuf4s[0-9]+|dlygate4sd[0-9]|dlymetal6s[0-9]s)")
@@ -26,6 +28,8 @@ OUTPUT_PINS = ("X", "Y", "Q", "Q_N", "COUT", "SUM", "HI", "LO", "GCLK")
 
 SLACK_LINE = re.compile(r"^slack[ \t]+(\S+)[ \t]+(\S+)[ \t]+(\S+)[ \t]*$", re.MULTILINE)
 ANTENNA_LINE = re.compile(r"^antenna_nets[ \t]+(\S+)[ \t]*$", re.MULTILINE)
+POWER_LINE = re.compile(r"^power[ \t]+(\S+)[ \t]+supply[ \t]+(\S+)[ \t]*$", re.MULTILINE)
+TOTAL_LINE = re.compile(r"^Total[ \t]+(\S+)[ \t]+(\S+)[ \t]+(\S+)[ \t]+(\S+)[ \t]+\S+%[ \t]*$", re.MULTILINE)
 
 
 class FigureError(Exception):
@@ -82,6 +86,53 @@ def antenna_nets(text):
     if len(found) != 1:
         raise FigureError(f"expected one antenna_nets line, found {len(found)}")
     return read_count(found[0], "antenna_nets")
+
+
+# -----------------------------------------------------------------------------
+# Power report
+# -----------------------------------------------------------------------------
+
+def read_number(value, what):
+    try:
+        number = float(value)
+    except ValueError:
+        raise FigureError(f"{what} is not a number: {value}") from None
+    if not math.isfinite(number):
+        raise FigureError(f"{what} is not finite: {value}")
+    return number
+
+
+def corner_currents(text):
+    """Total current in A at each corner, from the power report and its supply."""
+    markers = list(POWER_LINE.finditer(text))
+    currents = {}
+    for index, marker in enumerate(markers):
+        corner = marker.group(1)
+        if corner not in CORNERS:
+            raise FigureError(f"unknown power corner: {corner}")
+        if corner in currents:
+            raise FigureError(f"power {corner} is reported twice")
+        supply = read_number(marker.group(2), f"supply of {corner}")
+        if supply <= 0:
+            raise FigureError(f"supply of {corner} is not positive: {marker.group(2)}")
+        end = markers[index + 1].start() if index + 1 < len(markers) else len(text)
+        totals = TOTAL_LINE.findall(text, marker.end(), end)
+        if len(totals) != 1:
+            raise FigureError(f"power {corner} has {len(totals)} Total lines")
+        power = read_number(totals[0][3], f"total power of {corner}")
+        if power < 0:
+            raise FigureError(f"total power of {corner} is negative: {totals[0][3]}")
+        currents[corner] = power / supply
+
+    missing = [corner for corner in CORNERS if corner not in currents]
+    if missing:
+        raise FigureError("no power for " + ", ".join(missing))
+    return currents
+
+
+def logic_current_ua(text):
+    """The larger of the corners' currents, in uA."""
+    return max(corner_currents(text).values()) * 1e6
 
 
 # -----------------------------------------------------------------------------
@@ -295,17 +346,19 @@ def figures(timing_text, route_text, netlist_text):
     setup, hold = worst_slacks(timing_text)
     violations = drc_errors(route_text) + antenna_nets(timing_text)
     unregistered = unregistered_controls(netlist_text)
+    current = logic_current_ua(timing_text)
     return [
         f"setup_slack_ns = {setup:.4f}",
         f"hold_slack_ns = {hold:.4f}",
         f"violations = {violations}",
         f"unregistered_controls = {unregistered}",
+        f"logic_current_ua = {current:.2f}",
     ]
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m edern.flow_figures")
-    parser.add_argument("--timing", required=True, help="log of final_timing.tcl")
+    parser.add_argument("--timing", required=True, help="log of final_timing.tcl, with its power reports")
     parser.add_argument("--route", required=True, help="metrics JSON of detailed routing")
     parser.add_argument("--netlist", required=True, help="final Verilog netlist of the flow")
     args = parser.parse_args(argv)

@@ -1,5 +1,5 @@
 # =============================================================================
-# logic_bench.py    Icarus testbench and reset test of edern_ctrl
+# logic_bench.py    Icarus testbenches and reset test of edern_ctrl
 # =============================================================================
 import os
 import re
@@ -9,7 +9,7 @@ from pathlib import Path
 
 from edern.spice import ROOT
 
-RTL = ("rtl/edern_ctrl.sv",)
+RTL = ("rtl/edern_ctrl.sv", "rtl/edern_health.sv")
 
 # Testbench top, its sources and the cases that it must report
 BENCHES = {
@@ -22,6 +22,12 @@ BENCHES = {
          "release_phases", "drop_in_search", "drop_in_run", "run_levels", "latency",
          "count_saturated", "code31_over", "code31_under", "code0_over", "code0_under",
          "outputs_on_clock"),
+    ),
+    "edern_health_tb": (
+        ("tests/logic/edern_slow_model.sv", "tests/logic/edern_health_tb.sv"),
+        ("rct_38", "rct_39", "apt_682", "apt_683", "stuck_stream", "biased_p75", "silent_loop",
+         "drop_in_startup", "mode_xor", "mode_xor_stuck", "mode_latched", "health_fail_sticky",
+         "unbiased_stream", "jitter_40ns"),
     ),
     "edern_ctrl_reset_tb": (
         ("tests/logic/edern_slow_model.sv", "tests/logic/edern_ctrl_reset_tb.sv"),

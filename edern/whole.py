@@ -29,19 +29,21 @@ BENCH_IBIAS_A = 10e-6
 POWER_DOWN_WINDOW_S = 0.5e-6
 
 SIGNALS = {
-    "vdd":      "v(vdd)",
-    "en":       "v(en)",
-    "bit":      "v(bit)",
-    "valid":    "v(valid)",
-    "slow":     "v(xtrng.xcore.slow_int)",
-    "tff":      "v(xtrng.xcore.tff_q)",
-    "bias_en":  "v(xtrng.ctl_bias_en)",
-    "pre":      "v(xtrng.ctl_pre)",
-    "cal":      "v(xtrng.ctl_cal)",
-    "ring_en":  "v(xtrng.ctl_ring_en)",
-    "cal_done": "v(cal_done)",
-    "cal_fail": "v(cal_fail)",
-    "idd":      "i(vdd)",
+    "vdd":         "v(vdd)",
+    "en":          "v(en)",
+    "bit":         "v(bit)",
+    "valid":       "v(valid)",
+    "slow":        "v(xtrng.xcore.slow_int)",
+    "tff":         "v(xtrng.xcore.tff_q)",
+    "bias_en":     "v(xtrng.ctl_bias_en)",
+    "pre":         "v(xtrng.ctl_pre)",
+    "cal":         "v(xtrng.ctl_cal)",
+    "ring_en":     "v(xtrng.ctl_ring_en)",
+    "cal_done":    "v(cal_done)",
+    "cal_fail":    "v(cal_fail)",
+    "ready":       "v(ready)",
+    "health_fail": "v(health_fail)",
+    "idd":         "i(vdd)",
 }
 
 CODE_SIGNALS = ["v(code4)", "v(code3)", "v(code2)", "v(code1)", "v(code0)"]
@@ -100,6 +102,8 @@ def judge(table):
 
     figures["bits_delivered"] = len(valid_rise)
     figures["cal_fail"] = int(np.max(wave["cal_fail"][time > t_en]) > level)
+    figures["health_fail"] = int(np.max(wave["health_fail"][time > t_en]) > level)
+    figures["ready_seen"] = int(np.max(wave["ready"][time > t_en]) > level)
     figures["code"] = sum(1 << (4 - index) for index, name in enumerate(CODE_SIGNALS)
                           if table[name][-1] > level)
     if valid_rise.size == 0:

@@ -8,7 +8,7 @@ flow_dir := $(patsubst %/,%,$(dir $(DESIGN_CONFIG)))
 export DESIGN_NAME        = edern_ctrl
 export DESIGN_NICKNAME    = edern_ctrl
 export PLATFORM           = sky130hd
-export VERILOG_FILES      = $(flow_dir)/../rtl/edern_ctrl.sv
+export VERILOG_FILES      = $(flow_dir)/../rtl/edern_ctrl.sv $(flow_dir)/../rtl/edern_health.sv
 export SDC_FILE           = $(flow_dir)/edern_ctrl.sdc
 export SYNTH_HDL_FRONTEND = slang
 

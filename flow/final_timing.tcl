@@ -1,5 +1,5 @@
 # =============================================================================
-# final_timing.tcl    Slack and antenna check on the routed edern_ctrl
+# final_timing.tcl    Slack, antennas and power of the routed edern_ctrl
 # =============================================================================
 
 # Corners
@@ -27,3 +27,23 @@ report_checks -path_delay min -group_path_count 1 -format full_clock_expanded
 
 # Antennas
 puts "antenna_nets [check_antennas]"
+
+# Power
+# Every input but the clock is given 0.1 transitions a clock period, which
+# OpenSTA propagates through the logic. Each corner's report is preceded by
+# its Liberty supply, so that power converts to current.
+proc nominal_voltage {path} {
+    set file [open $path]
+    set text [read $file]
+    close $file
+    if {![regexp {nom_voltage\s*:\s*([0-9.]+)} $text -> volts]} {
+        error "no nom_voltage in $path"
+    }
+    return $volts
+}
+
+set_power_activity -input -activity 0.1 -duty 0.5
+foreach corner {slow fast} lib [list $::env(SLOW_LIB_FILES) $::env(FAST_LIB_FILES)] {
+    puts "power $corner supply [nominal_voltage $lib]"
+    report_power -corner $corner
+}

@@ -1,5 +1,5 @@
 // =============================================================================
-// edern_ctrl.sv    Edern start-up sequencer, SAR search and bit handshake
+// edern_ctrl.sv    Edern sequencer, SAR search, health tests and bit handshake
 // =============================================================================
 `timescale 1ns / 1ps
 
@@ -8,6 +8,7 @@ module edern_ctrl (
     input  logic       en,
     input  logic       slow,
     input  logic       sample,
+    input  logic       mode,
     output logic       bias_en,
     output logic       pre,
     output logic       cal,
@@ -16,7 +17,9 @@ module edern_ctrl (
     output logic       bit_out,
     output logic       valid,
     output logic       cal_done,
-    output logic       cal_fail
+    output logic       cal_fail,
+    output logic       ready,
+    output logic       health_fail
 );
 
     localparam int SETTLE_CYCLES = 320;
@@ -253,23 +256,74 @@ module edern_ctrl (
         end
 
     // -------------------------------------------------------------------------
+    // Output mode
+    // -------------------------------------------------------------------------
+
+    // MODE must hold still across EN release. It is read on the first
+    // CLK_REF edge after reset leaves and ignored from then on.
+    logic mode_xor;
+    logic mode_taken;
+
+    always_ff @(posedge clk_ref or negedge rst_n)
+        if (!rst_n) begin
+            mode_xor   <= 1'b0;
+            mode_taken <= 1'b0;
+        end else if (!mode_taken) begin
+            mode_xor   <= mode;
+            mode_taken <= 1'b1;
+        end
+
+    // -------------------------------------------------------------------------
+    // Health tests
+    // -------------------------------------------------------------------------
+
+    logic [BIT_DELAY-1:0] bit_delay;
+    logic                 raw_strobe;
+    logic                 alarm;
+
+    assign raw_strobe = bit_delay[BIT_DELAY-1] && state == RUN;
+
+    edern_health health (
+        .clk_ref     (clk_ref),
+        .rst_n       (rst_n),
+        .running     (state == RUN),
+        .slow_rise   (slow_rise),
+        .raw_strobe  (raw_strobe),
+        .raw_bit     (sample),
+        .alarm       (alarm),
+        .health_fail (health_fail),
+        .ready       (ready)
+    );
+
+    // -------------------------------------------------------------------------
     // Bit handshake
     // -------------------------------------------------------------------------
 
     // SAMPLE settles within nanoseconds of the SLOW edge and then holds for a
     // whole slow period, so it is read BIT_DELAY cycles after the synchronised
-    // edge without a synchroniser of its own.
-    logic [BIT_DELAY-1:0] bit_delay;
+    // edge without a synchroniser of its own. The bit that raises an alarm is
+    // not delivered.
+    logic pair_half;
+    logic pair_bit;
+    logic deliver;
+
+    assign deliver = raw_strobe && !health_fail && !alarm && (!mode_xor || pair_half);
 
     always_ff @(posedge clk_ref or negedge rst_n)
         if (!rst_n) begin
             bit_delay <= '0;
             bit_out   <= 1'b0;
             valid     <= 1'b0;
+            pair_half <= 1'b0;
+            pair_bit  <= 1'b0;
         end else begin
             bit_delay <= {bit_delay[BIT_DELAY-2:0], slow_rise && state == RUN};
-            valid     <= bit_delay[BIT_DELAY-1] && state == RUN;
-            if (bit_delay[BIT_DELAY-1] && state == RUN) bit_out <= sample;
+            valid     <= deliver;
+            if (raw_strobe) begin
+                pair_half <= mode_xor && !pair_half;
+                pair_bit  <= sample;
+            end
+            if (deliver) bit_out <= mode_xor ? pair_bit ^ sample : sample;
         end
 
 endmodule

@@ -10,7 +10,9 @@ from edern.flow_figures import (
     FigureError,
     antenna_nets,
     drc_errors,
+    corner_currents,
     figures,
+    logic_current_ua,
     main,
     read_slacks,
     unregistered_controls,
@@ -26,7 +28,33 @@ Startpoint: en (input port clocked by clk_ref)
           17.79   slack (MET)
 [INFO ANT-0002] Found 0 net violations.
 antenna_nets 0
+power slow supply 1.60
+Group                  Internal  Switching    Leakage      Total
+                          Power      Power      Power      Power (Watts)
+----------------------------------------------------------------
+Sequential             7.07e-05   2.84e-06   1.25e-06   7.48e-05  45.0%
+Combinational          5.28e-06   3.79e-06   8.84e-07   9.96e-06   6.0%
+Clock                  5.09e-05   3.01e-05   2.22e-07   8.13e-05  49.0%
+Macro                  0.00e+00   0.00e+00   0.00e+00   0.00e+00   0.0%
+Pad                    0.00e+00   0.00e+00   0.00e+00   0.00e+00   0.0%
+----------------------------------------------------------------
+Total                  1.27e-04   3.67e-05   2.35e-06   1.66e-04 100.0%
+                          76.5%      22.1%       1.4%
+power fast supply 1.95
+Group                  Internal  Switching    Leakage      Total
+                          Power      Power      Power      Power (Watts)
+----------------------------------------------------------------
+Sequential             1.07e-04   4.22e-06   1.20e-07   1.11e-04  46.3%
+Combinational          7.78e-06   5.63e-06   1.31e-09   1.34e-05   5.6%
+Clock                  7.09e-05   4.47e-05   7.43e-10   1.16e-04  48.1%
+Macro                  0.00e+00   0.00e+00   0.00e+00   0.00e+00   0.0%
+Pad                    0.00e+00   0.00e+00   0.00e+00   0.00e+00   0.0%
+----------------------------------------------------------------
+Total                  1.86e-04   5.46e-05   1.22e-07   2.40e-04 100.0%
+                          77.2%      22.7%       0.1%
 """
+
+POWER = TIMING[TIMING.index("power slow"):]
 
 ROUTE = json.dumps({
     "detailedroute__route__drc_errors__iter:0": 30,
@@ -35,8 +63,8 @@ ROUTE = json.dumps({
 })
 
 
-# Routed netlist in the form the flow writes: pre from a flop through two
-# buffers, code[4] from a set flop, the others from reset flops, and
+# Routed netlist in the form the flow writes: pre and health_fail from flops
+# through buffers, code[4] from a set flop, the others from reset flops, and
 # bias_en the one control behind a gate.
 NETLIST = """\
 module edern_ctrl (bias_en,
@@ -45,7 +73,9 @@ module edern_ctrl (bias_en,
     en,
     pre,
     ring_en,
-    code);
+    code,
+    ready,
+    health_fail);
  output bias_en;
  output cal;
  input clk_ref;
@@ -53,12 +83,15 @@ module edern_ctrl (bias_en,
  output pre;
  output ring_en;
  output [4:0] code;
+ output ready;
+ output health_fail;
 
  wire net5;
  wire net6;
  wire \\state[0] ;
  wire \\state[1] ;
  wire _012_;
+ wire net8;
 
  sky130_fd_sc_hd__dfrtp_1 \\state[0]$_DFF_PN0_  (.D(_012_),
     .Q(\\state[0] ),
@@ -107,6 +140,16 @@ module edern_ctrl (bias_en,
     .Q(code[0]),
     .RESET_B(en),
     .CLK(clk_ref));
+ sky130_fd_sc_hd__dfrtp_1 \\ready$_DFF_PN0_  (.D(_012_),
+    .Q(ready),
+    .RESET_B(en),
+    .CLK(clk_ref));
+ sky130_fd_sc_hd__dfrtp_1 \\health_fail$_DFF_PN0_  (.D(_012_),
+    .Q(net8),
+    .RESET_B(en),
+    .CLK(clk_ref));
+ sky130_fd_sc_hd__buf_2 output20 (.A(net8),
+    .X(health_fail));
  sky130_fd_sc_hd__tapvpwrvgnd_1 TAP_12 ();
 endmodule
 """
@@ -119,7 +162,7 @@ FLOPPED = ("sky130_fd_sc_hd__dfrtp_1 _300_ (.D(\\state[0] ),\n    .Q(bias_en),\n
 def timing(slow_max, slow_min, fast_max, fast_min, antennas=0):
     return (f"slack slow max {slow_max}\nslack slow min {slow_min}\n"
             f"slack fast max {fast_max}\nslack fast min {fast_min}\n"
-            f"antenna_nets {antennas}\n")
+            f"antenna_nets {antennas}\n" + POWER)
 
 
 # -----------------------------------------------------------------------------
@@ -244,6 +287,15 @@ def test_control_through_an_assign_is_followed():
     assert unregistered_controls(tied) == 2
 
 
+def test_health_outputs_are_checked():
+    flopped = NETLIST.replace(GATED, FLOPPED)
+    gated = flopped.replace("sky130_fd_sc_hd__buf_2 output20 (.A(net8),\n    .X(health_fail));",
+                            "sky130_fd_sc_hd__and2_1 output20 (.A(net8),\n    .B(en),\n    .X(health_fail));")
+    assert unregistered_controls(gated) == 1
+    with pytest.raises(FigureError, match="no output ready"):
+        unregistered_controls(flopped.replace(" output ready;\n", ""))
+
+
 def test_missing_output_fails():
     with pytest.raises(FigureError, match="no output code"):
         unregistered_controls(NETLIST.replace("output [4:0] code;", "output [3:0] code;"))
@@ -270,6 +322,49 @@ def test_garbled_netlist_fails():
 
 
 # -----------------------------------------------------------------------------
+# Power
+# -----------------------------------------------------------------------------
+
+def test_known_power_report():
+    currents = corner_currents(TIMING)
+    assert currents["slow"] == pytest.approx(1.66e-4 / 1.60)
+    assert currents["fast"] == pytest.approx(2.40e-4 / 1.95)
+    assert logic_current_ua(TIMING) == pytest.approx(123.08, abs=0.01)
+
+
+def test_larger_corner_current_kept():
+    report = POWER.replace("1.86e-04   5.46e-05   1.22e-07   2.40e-04", "1.00e-05   1.00e-05   1.00e-07   2.01e-05")
+    assert logic_current_ua(report) == pytest.approx(1.66e-4 / 1.60 * 1e6)
+
+
+def test_missing_power_report_fails():
+    with pytest.raises(FigureError, match="no power for slow, fast"):
+        corner_currents(TIMING[:TIMING.index("power slow")])
+    with pytest.raises(FigureError, match="no power for fast"):
+        corner_currents(TIMING[:TIMING.index("power fast")])
+
+
+def test_power_report_without_total_fails():
+    cut = TIMING.replace("Total                  1.27e-04   3.67e-05   2.35e-06   1.66e-04 100.0%\n", "")
+    with pytest.raises(FigureError, match="power slow has 0 Total lines"):
+        corner_currents(cut)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("2.35e-06   1.66e-04 100.0%", "2.35e-06   nan 100.0%", "not finite"),
+    ("2.35e-06   1.66e-04 100.0%", "2.35e-06   1.66e-O4 100.0%", "not a number"),
+    ("2.35e-06   1.66e-04 100.0%", "2.35e-06   -1.66e-04 100.0%", "negative"),
+    ("power slow supply 1.60", "power slow supply 0", "not positive"),
+    ("power slow supply 1.60", "power slow supply V", "not a number"),
+    ("power fast supply 1.95", "power nokit supply 1.95", "unknown power corner"),
+    ("power fast supply 1.95", "power slow supply 1.95", "twice"),
+])
+def test_garbled_power_report_fails(old, new, message):
+    with pytest.raises(FigureError, match=message):
+        corner_currents(TIMING.replace(old, new))
+
+
+# -----------------------------------------------------------------------------
 # Printed figures
 # -----------------------------------------------------------------------------
 
@@ -281,6 +376,7 @@ def test_figures_add_drc_and_antennas():
         "hold_slack_ns = 0.1500",
         "violations = 3",
         "unregistered_controls = 1",
+        "logic_current_ua = 123.08",
     ]
 
 
@@ -302,6 +398,7 @@ def test_main_prints_figures(tmp_path, capsys):
         "hold_slack_ns = 0.1281",
         "violations = 0",
         "unregistered_controls = 0",
+        "logic_current_ua = 123.08",
     ]
 
 
@@ -325,5 +422,11 @@ def test_main_garbled_netlist_fails(tmp_path, capsys):
 
 def test_main_garbled_report_fails(tmp_path, capsys):
     status = main(write_reports(tmp_path, timing_text="Error: read_db failed\n"))
+    assert status != 0
+    assert capsys.readouterr().out == ""
+
+
+def test_main_missing_power_fails(tmp_path, capsys):
+    status = main(write_reports(tmp_path, timing_text=TIMING[:TIMING.index("power slow")]))
     assert status != 0
     assert capsys.readouterr().out == ""

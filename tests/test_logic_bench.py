@@ -3,7 +3,8 @@
 # =============================================================================
 import pytest
 
-from edern.logic_bench import BENCHES, BenchError, parse_log, summarize
+from edern.logic_bench import BENCHES, RTL, BenchError, parse_log, summarize
+from edern.spice import ROOT
 
 CASES = ("search_t16_2p00", "code0_kept", "run_levels")
 
@@ -13,6 +14,15 @@ case code0_kept FAIL runs=40 wrong=2 cal_fail=0 ended_at_0=38 ended_at_1=2
 case run_levels PASS runs=8 bits=96 level_errors=0 first_valid_us=33.29
 end of bench
 edern_ctrl_tb.sv:451: $finish called at 91197765625 (1ps)
+"""
+
+HEALTH_CASES = ("rct_39", "silent_loop", "jitter_40ns")
+
+HEALTH_LOG = """\
+case rct_39 PASS run_first=1124 run_length=39 fail_bit=1162 test=rct ready_bit=1024 ready_fall_bit=1162 valids=1161
+case silent_loop FAIL fail_bit=none test=none first_block_hits=0 ready_bit=none valids=80
+case jitter_40ns PASS blocks=3124 hits_min=13 hits_median=28 fail_bit=none
+end of bench
 """
 
 RESET_LOG = """\
@@ -82,3 +92,22 @@ def test_reset_case_without_count_fails():
 def test_every_case_has_a_unique_name():
     names = [name for _, expected in BENCHES.values() for name in expected]
     assert len(names) == len(set(names))
+
+
+def test_health_log_gives_known_results():
+    results = parse_log(HEALTH_LOG, HEALTH_CASES)
+    assert results["rct_39"][1]["fail_bit"] == "1162"
+    assert results["silent_loop"] == (False, {
+        "fail_bit": "none", "test": "none", "first_block_hits": "0", "ready_bit": "none", "valids": "80"})
+    assert results["jitter_40ns"][0] is True
+
+
+def test_health_case_missing_fails():
+    log = HEALTH_LOG.replace("case jitter_40ns PASS", "case jitter_40ns_extra PASS")
+    with pytest.raises(BenchError, match="no result for jitter_40ns"):
+        parse_log(log, HEALTH_CASES)
+
+
+def test_every_source_exists():
+    for path in RTL + tuple(source for sources, _ in BENCHES.values() for source in sources):
+        assert (ROOT / path).is_file(), path

@@ -1,6 +1,9 @@
 # =============================================================================
 # test_model.py    model equations against known answers
 # =============================================================================
+import re
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -503,3 +506,13 @@ def test_min_entropy_rejects_garbled_bits():
         model.min_entropy([1, 1, 1, 1])
     with pytest.raises(ValueError):
         model.repetition_alarms([])
+
+
+def test_rtl_health_parameters_match_the_model():
+    text = (Path(__file__).resolve().parents[1] / "rtl/edern_health.sv").read_text()
+    expected = {"RCT_CUTOFF": model.RCT_CUTOFF, "APT_WINDOW": model.APT_WINDOW,
+                "APT_CUTOFF": model.APT_CUTOFF, "JITTER_BLOCK": model.JITTER_BLOCK,
+                "JITTER_STEP": model.JITTER_STEP, "JITTER_FLOOR": model.JITTER_FLOOR}
+    for name, value in expected.items():
+        found = re.findall(rf"parameter\s+int\s+{name}\s*=\s*(\d+)", text)
+        assert found == [str(value)], name

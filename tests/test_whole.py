@@ -26,6 +26,14 @@ def square(time, period, start, phase=0.0):
     return wave
 
 
+def step(time, at):
+    """Low, then high from at; at may be a (rise, fall) pair or None."""
+    if at is None:
+        return np.zeros_like(time)
+    rise, fall = at if isinstance(at, tuple) else (at, np.inf)
+    return ((time >= rise) & (time < fall)) * VDD
+
+
 def pulse(time, starts, width):
     wave = np.zeros_like(time)
     for start in starts:
@@ -34,7 +42,7 @@ def pulse(time, starts, width):
 
 
 def make_table(stuck_bit=None, cal_level=0.0, first_edge=T_RUN + 0.3e-6, stop=T_RUN + 11e-6,
-               glitch=None, fail_at=None, code=22):
+               glitch=None, fail_at=None, code=22, health_fail_at=None, ready_at=None):
     time = np.arange(0, stop, STEP)
     slow = square(time, T_S, first_edge)
     if glitch is not None:
@@ -64,6 +72,8 @@ def make_table(stuck_bit=None, cal_level=0.0, first_edge=T_RUN + 0.3e-6, stop=T_
         SIGNALS["ring_en"]: run,
         SIGNALS["cal_done"]: run,
         SIGNALS["cal_fail"]: np.zeros_like(time) if fail_at is None else (time >= fail_at) * VDD,
+        SIGNALS["ready"]: np.zeros_like(time) if ready_at is None else (time >= ready_at) * VDD,
+        SIGNALS["health_fail"]: step(time, health_fail_at),
         SIGNALS["idd"]: np.where(time >= T_RUN, -300e-6, np.where(time >= T_EN, -100e-6, -I_PD)),
     }
     for index, name in enumerate(CODE_SIGNALS):
@@ -195,3 +205,49 @@ def test_bit_at_a_tff_edge_is_skipped():
     figures = judge(moved)
     assert figures["bits_skipped"] >= 1
     assert figures["bits_false"] == 0
+
+
+# -----------------------------------------------------------------------------
+# Health status
+# -----------------------------------------------------------------------------
+
+def test_quiet_health_outputs_give_zero():
+    figures = judge(make_table())
+    assert figures["health_fail"] == 0
+    assert figures["ready_seen"] == 0
+    assert figures["bits"] == 5
+
+
+def test_health_fail_seen_late_or_briefly():
+    assert judge(make_table(health_fail_at=T_RUN + 10.5e-6))["health_fail"] == 1
+    assert judge(make_table(health_fail_at=(T_RUN + 3e-6, T_RUN + 3.2e-6)))["health_fail"] == 1
+
+
+def test_health_fail_before_enable_is_ignored():
+    figures = judge(make_table(health_fail_at=(0.2e-6, T_EN - 0.5e-6)))
+    assert figures["health_fail"] == 0
+
+
+def test_ready_seen():
+    assert judge(make_table(ready_at=T_RUN + 8e-6))["ready_seen"] == 1
+
+
+@pytest.mark.parametrize("key", ["health_fail", "ready"])
+def test_missing_health_column_fails(key):
+    table = make_table()
+    del table[SIGNALS[key]]
+    with pytest.raises(ValueError, match="table lacks"):
+        judge(table)
+
+
+def test_table_file_prints_health_figures(tmp_path, capsys):
+    table = make_table(health_fail_at=T_RUN + 4e-6)
+    names = list(table)
+    path = tmp_path / "whole.txt"
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        np.savetxt(handle, np.column_stack([table[name] for name in names]))
+    assert main(["whole", str(path)]) == 0
+    out = capsys.readouterr().out.splitlines()
+    assert "health_fail = 1" in out
+    assert "ready_seen = 0" in out

@@ -14,47 +14,51 @@ module edern_ctrl_reset_tb;
     logic        clock_on = 1'b0;
     logic        en;
     logic        slow, sample;
-    logic [12:0] outputs;
+    logic        mode = 1'b0;
+    logic [14:0] outputs;
 
     always #(CLK_NS / 2.0) if (clock_on) clk_ref = !clk_ref;
 
     edern_ctrl dut (
-        .clk_ref  (clk_ref),
-        .en       (en),
-        .slow     (slow),
-        .sample   (sample),
-        .bias_en  (outputs[12]),
-        .pre      (outputs[11]),
-        .cal      (outputs[10]),
-        .ring_en  (outputs[9]),
-        .code     (outputs[8:4]),
-        .bit_out  (outputs[3]),
-        .valid    (outputs[2]),
-        .cal_done (outputs[1]),
-        .cal_fail (outputs[0])
+        .clk_ref     (clk_ref),
+        .en          (en),
+        .slow        (slow),
+        .sample      (sample),
+        .mode        (mode),
+        .bias_en     (outputs[14]),
+        .pre         (outputs[13]),
+        .cal         (outputs[12]),
+        .ring_en     (outputs[11]),
+        .code        (outputs[10:6]),
+        .bit_out     (outputs[5]),
+        .valid       (outputs[4]),
+        .cal_done    (outputs[3]),
+        .cal_fail    (outputs[2]),
+        .ready       (outputs[1]),
+        .health_fail (outputs[0])
     );
 
     edern_slow_model loop (
-        .pre    (outputs[11]),
-        .cal    (outputs[10]),
-        .code   (outputs[8:4]),
+        .pre    (outputs[13]),
+        .cal    (outputs[12]),
+        .code   (outputs[10:6]),
         .slow   (slow),
         .sample (sample)
     );
 
-    function automatic logic [12:0] unknown_bits();
-        logic [12:0] bits;
-        for (int index = 0; index < 13; index++)
+    function automatic logic [14:0] unknown_bits();
+        logic [14:0] bits;
+        for (int index = 0; index < 15; index++)
             bits[index] = outputs[index] !== 1'b0 && outputs[index] !== 1'b1;
         return bits;
     endfunction
 
     // Counted by a loop, because this Icarus returns wrong $countones of a
     // function result.
-    function automatic int ones(input logic [12:0] bits);
+    function automatic int ones(input logic [14:0] bits);
         int count;
         count = 0;
-        for (int index = 0; index < 13; index++)
+        for (int index = 0; index < 15; index++)
             if (bits[index]) count++;
         return count;
     endfunction
@@ -69,7 +73,7 @@ module edern_ctrl_reset_tb;
     // bits, and every bit that is ever unknown counts.
     initial begin
         int          held, running, released, cycles, bits;
-        logic [12:0] seen;
+        logic [14:0] seen;
 
         loop.set_law(2000.0);
         loop.seed = RESET_SEED;
@@ -88,18 +92,18 @@ module edern_ctrl_reset_tb;
         seen   = unknown_bits();
         cycles = 0;
         bits   = 0;
-        while (!(outputs[1] === 1'b1 && bits >= BITS) && cycles < LIMIT_NS / CLK_NS) begin
+        while (!(outputs[3] === 1'b1 && bits >= BITS) && cycles < LIMIT_NS / CLK_NS) begin
             @(posedge clk_ref);
             #1;
             seen |= unknown_bits();
-            if (outputs[2] === 1'b1) bits++;
+            if (outputs[4] === 1'b1) bits++;
             cycles++;
         end
         released = ones(seen);
 
         $display("case reset_en_low %s unknowns=%0d", held + running == 0 ? "PASS" : "FAIL", held + running);
         $display("case reset_release %s unknowns=%0d cycles=%0d bits=%0d",
-                 released == 0 && outputs[1] === 1'b1 && bits >= BITS ? "PASS" : "FAIL", released, cycles, bits);
+                 released == 0 && outputs[3] === 1'b1 && bits >= BITS ? "PASS" : "FAIL", released, cycles, bits);
         $display("end of bench");
         $finish;
     end

@@ -39,25 +39,30 @@ module edern_ctrl_tb;
     logic       clk_ref = 1'b0;
     logic       en;
     logic       slow, sample;
+    logic       mode = 1'b0;
     logic       bias_en, pre, cal, ring_en, bit_out, valid, cal_done, cal_fail;
+    logic       ready, health_fail;
     logic [4:0] code;
 
     always #(CLK_NS / 2.0) clk_ref = !clk_ref;
 
     edern_ctrl dut (
-        .clk_ref  (clk_ref),
-        .en       (en),
-        .slow     (slow),
-        .sample   (sample),
-        .bias_en  (bias_en),
-        .pre      (pre),
-        .cal      (cal),
-        .ring_en  (ring_en),
-        .code     (code),
-        .bit_out  (bit_out),
-        .valid    (valid),
-        .cal_done (cal_done),
-        .cal_fail (cal_fail)
+        .clk_ref     (clk_ref),
+        .en          (en),
+        .slow        (slow),
+        .sample      (sample),
+        .mode        (mode),
+        .bias_en     (bias_en),
+        .pre         (pre),
+        .cal         (cal),
+        .ring_en     (ring_en),
+        .code        (code),
+        .bit_out     (bit_out),
+        .valid       (valid),
+        .cal_done    (cal_done),
+        .cal_fail    (cal_fail),
+        .ready       (ready),
+        .health_fail (health_fail)
     );
 
     edern_slow_model loop (
@@ -86,7 +91,7 @@ module edern_ctrl_tb;
     always @(posedge clk_ref) begin
         if (run_watch) begin
             if (cal !== 1'b0 || pre !== 1'b0 || ring_en !== 1'b1 || bias_en !== 1'b1 ||
-                cal_done !== 1'b1 || cal_fail !== 1'b0 || code !== run_code)
+                cal_done !== 1'b1 || cal_fail !== 1'b0 || health_fail !== 1'b0 || code !== run_code)
                 level_errors++;
             if (valid === 1'b1) begin
                 valid_count++;
@@ -108,7 +113,8 @@ module edern_ctrl_tb;
     int   fail_errors;
 
     always @(posedge clk_ref)
-        if (fail_watch && (cal_fail !== 1'b1 || valid !== 1'b0 || ring_en !== 1'b0 || cal_done !== 1'b0))
+        if (fail_watch && (cal_fail !== 1'b1 || valid !== 1'b0 || ring_en !== 1'b0 || cal_done !== 1'b0 ||
+                           ready !== 1'b0))
             fail_errors++;
 
     // -------------------------------------------------------------------------
@@ -143,7 +149,7 @@ module edern_ctrl_tb;
     always @(posedge clk_ref) last_clock = $realtime;
     always @(negedge en)      last_en_fall = $realtime;
 
-    always @(bias_en, pre, cal, ring_en, code, bit_out, valid, cal_done, cal_fail) begin
+    always @(bias_en, pre, cal, ring_en, code, bit_out, valid, cal_done, cal_fail, ready, health_fail) begin
         output_changes++;
         if ($realtime != last_clock && $realtime != last_en_fall) off_clock_changes++;
     end
@@ -155,15 +161,17 @@ module edern_ctrl_tb;
     function automatic int reset_mismatches();
         int count;
         count = 0;
-        if (bias_en  !== 1'b0)  count++;
-        if (pre      !== 1'b1)  count++;
-        if (cal      !== 1'b1)  count++;
-        if (ring_en  !== 1'b0)  count++;
-        if (code     !== 5'd16) count++;
-        if (bit_out  !== 1'b0)  count++;
-        if (valid    !== 1'b0)  count++;
-        if (cal_done !== 1'b0)  count++;
-        if (cal_fail !== 1'b0)  count++;
+        if (bias_en     !== 1'b0)  count++;
+        if (pre         !== 1'b1)  count++;
+        if (cal         !== 1'b1)  count++;
+        if (ring_en     !== 1'b0)  count++;
+        if (code        !== 5'd16) count++;
+        if (bit_out     !== 1'b0)  count++;
+        if (valid       !== 1'b0)  count++;
+        if (cal_done    !== 1'b0)  count++;
+        if (cal_fail    !== 1'b0)  count++;
+        if (ready       !== 1'b0)  count++;
+        if (health_fail !== 1'b0)  count++;
         return count;
     endfunction
 

@@ -152,6 +152,9 @@ Each failure met while designing Edern is listed below with its cause and its fi
 1.44 CI run far over its CPU budget
    The CI run of commit 225526e, the first with the drawn loop, took 89 minutes on 8 cores and about 350 CPU-minutes, against 22 minutes and 107 CPU-minutes for commit e57d69c and an aim of 150 CPU-minutes. Every bench now simulates the extracted cells, whose parasitic nodes slow each transient (the time of a clean extracted trim sample was not measured on its own; one on the schematics took 48 s at tt), and the drawn loop adds its own 20-sample trim row and a fault entry that reruns it. The OTA fault's entry on trim_code31, which is not caught (section 1.35), ran its 20 samples one after another, about 2.2 minutes each and 44 minutes in all (its run folders' times), because its loop stops and each sample runs code 31 again for 12 us. On a 2-core machine the run would pass CI's 120 minutes. The budget was not met in this release; the trim bench's time step and window, and the entries that rerun 20-sample rows, are the first places to look.
 
+1.45 Logic current three times its budget
+   With the health tests and the XOR mode, edern_ctrl grew from 319 to 686 cells (124 flip-flops) and 7,627 um2, and the flow's power report gives 349 uW at the slow corner (218 uA from 1.60 V) and 504 uW at the fast corner (258 uA from 1.95 V), against the 80 uA that the plan budgets (one run of the flow bench on the sources of commit 5e21853). About 85 % of it is the clock tree and the flip-flops' clock pins at 32 MHz, so the switching activity of the inputs hardly moves it (470 uW at the fast corner with realistic input activity). The analog circuit's 197 uA at tt and the logic's 258 uA still add to less than the specification's 0.6 mA, so the logic was left as it is. Gating the clock of the health-test registers, which change once a slow period, with the kit's clock-gate cell is the first place to cut it.
+
 2. Attempts at missed limits
 ----------------------------
 
@@ -535,3 +538,65 @@ The controls that reach analog pins (BIAS_EN, PRE, CAL, RING_EN and CODE) and CA
 Every mutant is caught, each by at least one case.
 
 The flow script (flow/run.sh) takes edern_ctrl through the stock OpenROAD flow for sky130_fd_sc_hd at 32 MHz with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty, a 0.95 and 1.05 derate and a fixed seed. One run on the registered RTL (signoff sim of the flow bench on two cores, before a rewrap of one line without a change of logic) gave a worst setup slack of 18.31 ns, a worst hold slack of 0.131 ns (fast corner), 0 routing and antenna violations and 0 unregistered controls, each control leaving a dfrtp or dfstp flip-flop through one output buffer. The flow's power report at its default switching activity gives 166 uW at the slow corner, about 104 uA from 1.60 V. That is an upper bound for a block whose counter and synchronisers are most of its toggling, and whole.idd_ua does not include it.
+
+9. Health tests
+---------------
+
+edern_health, a module of its own under edern_ctrl, watches the raw bits and the slow periods in RUN. It raises HEALTH_FAIL, which holds until EN falls, and while it is high VALID stays low and READY falls. READY rises when the first 1,024 raw bits after CAL_DONE have passed every test. Its three tests and their cutoffs are given in the table below, for a claimed min-entropy H = 0.8 bit a raw bit and a false alarm of alpha = 2^-30 a test. The cutoffs are parameters of the RTL, computed by edern/model.py from their definitions, and a pytest case checks the two against each other.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 45 35
+
+   * - Test
+     - Rule
+     - Cutoff
+   * - Repetition count (NIST SP 800-90B section 4.4.1)
+     - a run of C equal raw bits fails
+     - C = 1 + ceil(30/H) = 39
+   * - Adaptive proportion (section 4.4.2)
+     - in each window of 1,024 raw bits, the first bit's value seen C times or more fails
+     - C = 1 + CRITBINOM(1024, 2^-H, 1 - alpha) = 683
+   * - Jitter (source-specific, section 4.3)
+     - the CLK_REF count of every slow period in RUN is compared with the one before it, and a block of 64 comparisons with fewer than F counts that differ by 2 or more fails
+     - F = 3
+
+The jitter floor comes from the chain of the reference's phase at each rising SLOW edge. A period of mean T and Gaussian jitter sigma counts floor(phi + T/T_ref) cycles and moves the phase phi on, so the pair (phase, previous count) is a Markov chain, which edern.model.jitter_hits follows over a block on a grid of 60 phases. At sigma(T_S) = 2 T_F with T_F = 19.22 ns (the fastest ring of the three corners, jitter bench of the CI run of commit 225526e) and the worst mean period between 64 and 65 cycles, a block holds fewer than 3 hits with probability 4.4e-10, under 2^-30 (9.3e-10), and fewer than 4 with a probability above it, so F = 3. The median block then holds 27 hits, and 51 at the model's sigma(T_S) of about 130 ns. The chain's mean number of hits agrees within 2 % with a seeded draw of 200,000 periods (pytest), and a seeded scratch draw of 400,000 blocks at 40 ns and a mean of 64.25 cycles gave a median of 28 and 7.5e-6 of blocks under 10 hits, against 9.0e-6 from the chain. A silent loop, with only the quiet reference's 1.3 ns of jitter, never gives two counts 2 apart, so it fails its first block.
+
+The logic bench's health testbench (tests/logic/edern_health_tb.sv) calibrates edern_ctrl on the behavioural slow loop, then drives SAMPLE from a seeded or scripted bit source, and gives each run-mode period seeded Gaussian jitter of 40 ns unless a case sets another. A reference model in the testbench, written from the tests' definitions, predicts the raw bit on which HEALTH_FAIL must rise, and every case also checks each VALID against its raw bits or their XOR. The table below gives every case of one run of the logic bench (signoff sim on commit 5e21853, logic.failures 0, logic.reset_unknowns 0). Bits are numbered from the first raw bit after CAL_DONE.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Case
+     - Result
+   * - rct_38, rct_39: a run of 38, then 39 equal bits
+     - no alarm, and HEALTH_FAIL on bit 1,162, the run's 39th bit, with READY falling there
+   * - apt_682, apt_683: 682, then 683 ones in the second window
+     - no alarm, and HEALTH_FAIL on bit 2,048
+   * - stuck_stream
+     - HEALTH_FAIL on bit 39, READY never high, 38 bits delivered
+   * - biased_p75: p(1) = 0.75
+     - HEALTH_FAIL on bit 892 (adaptive proportion), READY never high
+   * - silent_loop: 1.3 ns of period jitter
+     - HEALTH_FAIL on bit 66, the end of the first jitter block, which held 0 hits
+   * - jitter_40ns: 3,124 blocks at 40 ns
+     - no alarm, fewest hits in a block 13, median 28
+   * - unbiased_stream: 200,000 bits
+     - no alarm, READY on bit 1,024 and high to the end, 200,000 VALIDs, longest run 16, largest window count 555
+   * - drop_in_startup: EN dropped at bit 600, and after a HEALTH_FAIL
+     - every output at its reset level while EN is low, READY on the new bit 1,024 after each release
+   * - health_fail_sticky: loop silenced after READY
+     - HEALTH_FAIL on bit 1,154, then 2,150 bits with no VALID and READY low, cleared when EN falls
+   * - mode_xor, mode_xor_stuck, mode_latched
+     - with MODE high, 562 VALIDs for 1,124 raw bits, each the XOR of its pair, and a stuck stream caught on raw bit 39; MODE raised after EN release changes nothing
+   * - the 26 earlier cases and the reset test, now with MODE, READY and HEALTH_FAIL
+     - all pass; no unknown on any of the 15 outputs after reset
+
+The bench ran 2 minutes 45 seconds of one thread, most of it the 200,000-bit case, so its time-out in signoff/edern.toml is now 10 minutes. With the planted fault rct_cutoff_high (the repetition-count cutoff at 40) the bench reported 4 failures, rct_39, stuck_stream, drop_in_startup and mode_xor_stuck, on a patched copy of the sources of commit 5e21853; CI's faults check runs it as an entry. `make logic-mutants` on the same sources caught every mutant of section 8 again; one_flop_slow is now also caught by silent_loop.
+
+The failing bit is not delivered, because VALID is gated by the alarm in the same cycle. With MODE high BIT carries the XOR of two consecutive raw bits and VALID comes every second slow period, while the tests still see every raw bit. MODE is read on the first CLK_REF edge after the reset synchroniser lets go. The whole bench holds MODE low and prints whole.health_fail, judged by the project's row whole_health. In its 44 us window only about six bits come, so no test completes and READY can't rise there.
+
+The model counts the alarms of the three tests over its 200,000 raw bits at each corner, the jitter test on the CLK_REF counts of the same seeded periods, and gives a min-entropy estimate per raw bit from the bits' p(1) and lag-one correlation rho, as a first-order Markov chain with P11 = p + rho (1 - p) and P00 = 1 - p + rho p, whose likeliest long path has the probability max(P00, P11, sqrt(P01 P10)) a bit. The project's rows health_alarms (0) and min_entropy (at least 0.8 bit) judge them at every corner. A model bench run at tt on commit 3119ef8 gave no alarm and 0.998 bit.
+

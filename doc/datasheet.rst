@@ -11,7 +11,7 @@ Edern true random bit source
 
 Edern is a true random bit source for the cryptographic processor of a SKY130 smart-card chip. A relaxation oscillator with a period T_S of 2.0 us samples a current-starved ring oscillator of period T_F (about 20 ns) through a T flip-flop, and every rising edge of the slow clock delivers one raw bit. The thermal noise of a matched res_high_po pair, amplified 40 dB by a two-stage Miller amplifier, moves the threshold of the relaxation oscillator's Schmitt comparator, so each slow period carries a timing error several fast periods wide. This is the noise-enhanced jitter of M. Bucci et al., "A high-speed oscillator-based truly random number source for cryptographic applications on a smart card IC", IEEE Transactions on Computers, vol. 52, April 2003.
 
-A 5-bit current DAC trims the charge pump of the relaxation loop. After enable, a successive-approximation search counts 32 MHz reference cycles over single slow periods and sets the code so that T_S is close to 2.0 us at every corner. The search, the start-up sequence and the bit handshake are synthesisable SystemVerilog (edern_ctrl); every other block is a transistor-level circuit on the SKY130 PDK.
+A 5-bit current DAC trims the charge pump of the relaxation loop. After enable, a successive-approximation search counts 32 MHz reference cycles over single slow periods and sets the code so that T_S is close to 2.0 us at every corner. The search, the start-up sequence, the health tests and the bit handshake are synthesisable SystemVerilog (edern_ctrl); every other block is a transistor-level circuit on the SKY130 PDK.
 
 The block diagram below shows the signal path.
 
@@ -25,7 +25,7 @@ The block diagram below shows the signal path.
                                 ^            |                      ^
                                 | SLOW       '--> ota (buffer) -----' VTRI
     RING_EN -> ring (T_F) --> tff --> sampler (clocked by SLOW) --> SAMPLE
-    edern_ctrl (CLK_REF 32 MHz): reset, search, CAL_FAIL, BIT and VALID
+    edern_ctrl (CLK_REF 32 MHz): reset, search, CAL_FAIL, health tests, BIT and VALID
 
 2. Ports
 --------
@@ -51,12 +51,21 @@ The ports of the top level, edern_trng, are listed in the table below.
    * - EN
      - in
      - High runs the IP. Low powers every block down and resets the logic asynchronously. EN must be held low while VDD ramps, because Edern has no power-on reset of its own
+   * - MODE
+     - in
+     - Read once, on the first CLK_REF edge after EN release. Low: BIT carries every raw bit. High: BIT carries the XOR of two consecutive raw bits and VALID comes every second slow period
    * - BIT
      - out
-     - Raw bit, held until the next VALID
+     - Output bit, held until the next VALID
    * - VALID
      - out
-     - One CLK_REF cycle for each new raw bit
+     - One CLK_REF cycle for each new output bit; low while HEALTH_FAIL or CAL_FAIL is high
+   * - READY
+     - out
+     - High once the first 1,024 raw bits after CAL_DONE have passed the health tests (section 9); falls with HEALTH_FAIL
+   * - HEALTH_FAIL
+     - out
+     - High when a health test fails (section 9); held until EN falls
    * - CAL_DONE
      - out
      - High once the code is frozen and the ring runs
@@ -243,6 +252,49 @@ The table below gives every row of the specification at each corner, with the so
      - 0
      - model, 20 sequences of 10,000 bits
 
+The supply current of each block is given in the table below. The analog figures are the design budgets at typical, because the blocks share VDD in every bench and no bench measures them one by one. The measured total of the analog circuit is whole.idd_ua (197.1 uA at tt, with the bench's 10 uA IBIAS and the standard-cell buffers, CI run of commit 225526e), and the logic's figure is the flow's power report at 32 MHz (258.5 uA at the fast corner and 218 uA at the slow one, flow bench on the sources of commit 5e21853). Together they stay under the specification's 0.6 mA at typical.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Block
+     - Current (uA)
+     - Source
+   * - bias
+     - 32
+     - budget
+   * - noise_amp
+     - 100
+     - budget
+   * - comparator
+     - 25
+     - budget
+   * - ota
+     - 10
+     - budget
+   * - charge_pump
+     - 1
+     - budget
+   * - idac
+     - 1.6
+     - budget
+   * - ring
+     - 30
+     - budget
+   * - tff
+     - 10
+     - budget
+   * - sampler
+     - 2
+     - budget
+   * - analog total, measured
+     - 197.1
+     - whole.idd_ua at tt, IBIAS included
+   * - edern_ctrl
+     - 258.5
+     - flow power report, fast corner (ff, -40 C, 1.95 V), default switching activity
+
 The plot below shows T_S against the DAC code at each corner, nominal, from the trim bench of `make datasheet-runs` on commit 225526e, on the drawn and extracted loop. The grey band is the calibrated-period limit of 1.84 to 2.16 us. Code 0 gives 2.760 / 2.798 / 2.621 us and code 31 1.412 / 1.427 / 1.360 us at tt / ss_cold / ff_hot, and the largest nominal step is 2.90 %, 2.86 % and 2.74 %. Over 20 mismatch samples at tt the largest step is 3.13 % (CI run). The 20-sample runs at ss_cold, ff_hot and the crossings, and the DC estimate on the kit's binned models (worst step of 40 samples at 4.03 % from the ramp alone, design notes 1.36), were made on the schematic loop and were not run again.
 
 .. image:: ts_vs_code.png
@@ -278,6 +330,9 @@ EN is Edern's reset. While EN is low every block is powered down, PRE holds the 
    * - 6
      - The first valid bit comes from the second rising SLOW edge after RING_EN, read three CLK_REF cycles after the synchronised edge; then one bit per slow period
      - about 2 T_S
+   * - 7
+     - READY rises on the 1,024th raw bit if no health test has failed
+     - 1,023 T_S (2.05 ms)
 
 In the CI run of commit 225526e the first valid bit came 32.66, 31.72 and 31.60 us after EN at tt, ss_cold and ff_hot, against the 40 us limit, and the search ended at codes 15, 17 and 12. A search that ends at code 0 or 31 adds about 1.5 T_S. The logic bench's worst first bit with T(16) = 2.84 us is 37.4 us, with its loop model lengthening the first period after PRE release and each period in which the code changes by a third (design notes, section 8).
 
@@ -399,8 +454,44 @@ The frequency (monobit) test, the frequency test within a block (M = 128) and th
 
 These tests run on model bits, not on bits from the transistor circuit, whose transient delivers about ten bits a run. They check the model's bit path (duty, phase and jitter) and are not a certification of the source's entropy.
 
-9. Layout
----------
+9. Health tests and output mode
+-------------------------------
+
+edern_ctrl runs three continuous health tests on the raw bits and the slow periods, from the first raw bit that VALID would mark, whatever the level of MODE. They are set for a claimed min-entropy of H = 0.8 bit a raw bit and a false alarm of alpha = 2^-30 a test, and their cutoffs, computed by the model from the definitions below, are parameters of the RTL. The table below gives each test, its rule, its cutoff, its false-alarm rate on a good source and what it detects.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 32 12 20 20
+
+   * - Test
+     - Rule
+     - Cutoff
+     - False alarm
+     - Detects
+   * - Repetition count (NIST SP 800-90B section 4.4.1)
+     - a run of C equal raw bits fails
+     - C = 39
+     - 2^-30 a run at H = 0.8; about once in 2^38 bits (six days at 500,000 bits a second) for an unbiased source
+     - a stuck BIT, a stopped ring, a sampler that no longer samples
+   * - Adaptive proportion (section 4.4.2)
+     - in each window of 1,024 raw bits, the first bit's value seen C times or more fails
+     - C = 683
+     - 7.8e-10 a window at H = 0.8; 2.7e-27 a window for an unbiased source
+     - a strong bias (p(1) = 0.75 fails most windows)
+   * - Jitter (source-specific, section 4.3)
+     - in RUN the CLK_REF count of every slow period is compared with the one before it; a block of 64 comparisons with fewer than F that differ by 2 or more fails
+     - F = 3
+     - 4.4e-10 a block at sigma(T_S) = 2 T_F, the specification's floor; far less at the model's 130 ns
+     - lost amplified noise: a dead amplifier, an open coupling capacitor, CAL stuck high (1.3 ns of jitter gives 0 hits)
+
+The first two tests can't see the loss of the amplified noise. With only the reference's 1.3 ns of jitter T_S is about 51 tff periods, the sampled phase drifts by a twentieth of a period a bit, and the raw bits come in runs of about ten, which pass both. The jitter test covers that case, and the watchdog's CAL_FAIL covers a stopped loop.
+
+READY rises when the first 1,024 raw bits after CAL_DONE have passed the tests, the start-up test of SP 800-90B section 4.3. That is 1,025 slow periods after CAL_DONE, about 2.05 ms, or 2.08 ms after EN with the first valid bit at 32.7 us. HEALTH_FAIL rises on any failure before or after READY, and holds until EN falls. While it is high VALID stays low and READY is low, and the bit that failed is not delivered. BIT and VALID flow from the first valid bit, so a consumer that needs bits that have passed the start-up test waits for READY.
+
+MODE is read once at EN release. With MODE low BIT carries every raw bit, which is how the rows of section 4 are judged. With MODE high BIT carries the XOR of two consecutive raw bits and VALID comes every second slow period, so a raw bias e becomes 2 e^2 at half the rate.
+
+10. Layout
+----------
 
 Six cells are drawn by Magic Tcl scripts (layout/CELL.tcl) from the PDK's own device generators, with the drawing primitives of layout/primitives.tcl. Each has zero DRC errors in KLayout's and Magic's decks and matches its schematic in LVS, and its extracted netlist, with capacitance only, replaces the schematic in every bench of every sign-off configuration. The table below gives each cell's size and area (signoff's area figure, CI run of commit 225526e).
 
@@ -457,15 +548,15 @@ The five cells of the relaxation loop take 26458 um2 together; they are not yet 
 .. image:: comparator_layout.png
    :width: 60 %
 
-10. Not covered
+11. Not covered
 ---------------
 
 The items below are not covered by a measured figure.
 
 - The jitter is an estimate from .noise (section 6). The model's first-order noise shift of the mean (-0.018 % to -0.020 % with the fitted comparator pole) is far smaller than the 1.5 % that the seeded-noise transient gave on an earlier comparator, and that transient was not repeated on the final comparator, OTA, DAC and the drawn loop.
-- The logic's supply current is not in the supply-current figure, because the logic runs in d_cosim. The flow's power report on the registered RTL at its default switching activity gives 166 uW at the slow corner (about 104 uA from 1.60 V), an upper bound.
+- The logic's supply current is not in the supply-current figure, because the logic runs in d_cosim. It comes from the flow's power report (section 4), in which about 85 % is the clock tree and the flip-flops' clock pins.
 - With EN low the whole circuit draws 0.022 uA beside IBIAS at tt and 0.013 uA at ss_cold but 2.8 uA at ff_hot, above the design aim of 1 uA. No row limits it.
 - The noise amplifier and the five cells of the relaxation loop are drawn, each on its own. The bias, threshold, ring, tff and sampler cells are simulated from their schematics with estimated wire capacitance, the wiring between cells is an estimate in edern_core and relax_loop, and the flow's layout of edern_ctrl was not checked by a DRC or LVS deck.
 - Mismatch is run on the trim rows (20 samples at tt in CI), and outside CI on amp_loop and jitter. The whole circuit is run without mismatch.
 - At the crossings (ss at 105 C, ff at 1.62 V and 105 C, and each process with the other passive corner) the trim bench over 20 samples and the start-up bench were run on the schematic loop (commit 963dacf), before the loop was drawn and its capacitor cut to 44 um, and not again since. The other benches were run there on the second release.
-- Edern has no power-on reset, no on-line health test and no post-processing.
+- Edern has no power-on reset. Its only post-processing is the XOR of raw-bit pairs selected by MODE.

@@ -218,8 +218,8 @@ The plan of Edern was read against the specification before design work, by read
    * - 40
      - The health tests can't see the loss of the amplified noise
      - serious
-     - Not built yet: a jitter test on the period counts comes with the health tests in a later release
-     - not built; listed in signoff/pending
+     - A jitter test in edern_health: in RUN each slow period's CLK_REF count is compared with the one before it, and a block of 64 comparisons with fewer than 3 that differ by 2 or more raises HEALTH_FAIL; the floor comes from the model's period chain at sigma(T_S) = 2 T_F (design notes, section 9)
+     - logic bench cases silent_loop (HEALTH_FAIL at the end of the first block, 0 hits) and jitter_40ns (3,124 blocks, no alarm, fewest hits 13), signoff sim on commit 5e21853; the model's health_alarms row at every corner (CI)
    * - 41
      - The CI budget still holds the first circuit's figures
      - minor
@@ -228,8 +228,8 @@ The plan of Edern was read against the specification before design work, by read
    * - 42
      - The supply table disagrees with its text
      - minor
-     - Not done yet: the datasheet gains a supply table with one figure a block, the logic's from the flow's power report, with the health tests in a later release
-     - not built
+     - The datasheet's supply table gives one figure a block: the analog budgets, the measured analog total and the logic's current from the flow's power report (258.5 uA at the fast corner with the health tests, design notes 1.45)
+     - datasheet section 4; flow bench on the sources of commit 5e21853
    * - 43
      - The largest nominal step at ss_cold lies between codes 28 and 29, where codes 29 and 30 give nearly the same period
      - minor

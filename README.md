@@ -11,7 +11,7 @@ Edern is a true random bit source for the cryptographic processor of a SKY130 sm
        |  PRE: held at VREF          ^ steered by SLOW               |                   |
        '--> ota (5T, unity buffer) ---------------------------------> VTRI            |
  ring (4 starved inverters + starved NAND, RING_EN) --> tff --> sampler (SLOW rising) --> SAMPLE
- edern_ctrl (SystemVerilog, CLK_REF 32 MHz): reset, SAR search of CODE, CAL_FAIL, BIT and VALID
+ edern_ctrl (SystemVerilog, CLK_REF 32 MHz): reset, SAR search of CODE, CAL_FAIL, health tests, BIT and VALID
 ```
 
 ## 1. Results
@@ -88,8 +88,11 @@ The IP's top level, edern_trng (spice/edern_trng.spice), has the ports below. ed
 | IBIAS     | in  | 10 uA from the chip, sunk by a diode-connected nfet |
 | CLK_REF   | in  | 32 MHz reference clock |
 | EN        | in  | high runs the IP; low powers every block down and resets the logic. It must be held low while VDD ramps, because Edern has no power-on reset of its own |
-| BIT       | out | raw bit, held until the next VALID |
-| VALID     | out | one CLK_REF cycle per new raw bit |
+| MODE      | in  | read at EN release: low gives every raw bit on BIT, high the XOR of two consecutive raw bits with VALID every second slow period |
+| BIT       | out | output bit, held until the next VALID |
+| VALID     | out | one CLK_REF cycle per new output bit; low while HEALTH_FAIL or CAL_FAIL is high |
+| READY     | out | high once the first 1,024 raw bits after CAL_DONE have passed the health tests; falls with HEALTH_FAIL |
+| HEALTH_FAIL | out | high when the repetition-count, adaptive-proportion or jitter test fails; held until EN falls |
 | CAL_DONE  | out | high once the code is frozen and the ring runs |
 | CAL_FAIL  | out | high when the search fails its range check at code 0 or 31, or SLOW stops for 512 CLK_REF cycles; VALID then stays low until EN falls |
 | CODE[4:0] | out | DAC code found by the search |

@@ -424,7 +424,7 @@ The amplifier's output spreads by 0.125 V (sigma) with its offset times 100, whi
 7. Review cases
 ---------------
 
-`make review-cases` applies each patch of tests/cases/review to a copy of the committed tree and runs one bench at tt. Each patch is a deliberate slip of the kind that review findings 15, 18 and 19 name, and each must leave the rows that it targets failing. The figures below come from one run of `make review-cases` on commit 19f463c, which predates the OTA of section 1.32, the DAC of section 1.36, the registered controls and the fitted pole, and was not run again; the runs of the sampler and CAL_DONE cases timed out under load in that run and were run again by hand in the same copies with `signoff sim signoff/edern.toml whole --corner tt`.
+`make review-cases` applies each patch of tests/cases/review to a copy of the committed tree and runs one bench at tt. Each patch is a deliberate slip of the kind that review findings 15, 18 and 19 name, and each must leave the rows that it targets failing. The figures below come from one run of `make review-cases` on commit 5e21853, the final design with the drawn loop and the health tests. Every case was judged as expected. In each whole run HEALTH_FAIL stayed low, because the window holds about six bits and no test completes in it.
 
 .. list-table::
    :header-rows: 1
@@ -435,19 +435,19 @@ The amplifier's output spreads by 0.125 V (sigma) with its offset times 100, whi
      - Expected
    * - RING_EN inverted at the ring
      - whole
-     - whole.bits 0 (12 bits delivered, none true)
+     - whole.bits 0 (6 bits delivered, none true)
      - 0 bits
    * - Sampler's data input tied low
      - whole
-     - whole.bits 0 (6 of 12 bits true, 6 false)
+     - whole.bits 0 (3 of 6 bits true, 3 false)
      - 0 bits
    * - CAL and CAL_DONE swapped at the logic's outputs
      - whole
-     - whole.bits 0 (CAL high at edern_core's pin through the bit window)
+     - whole.bits 0 (7 bits delivered and true, but CAL high at edern_core's pin through the bit window)
      - 0 bits
    * - CAL inverted by its control buffer
      - jitter
-     - sigma_ratio 0.064 (count jitter 155.6 ns)
+     - sigma_ratio 0.054 (count jitter 129.9 ns)
      - far below 2
 
 8. Calibration logic and flow

@@ -168,19 +168,30 @@ mismatch: venv netlists logic layout
 	$(SIGNOFF_SIM) signoff/edern.toml jitter --corner tt --samples 20 -j $(SIM_CORES) \
 	    --out build/mismatch/jitter; echo $$? >build/mismatch/jitter.status
 	$(PYTHON) -m edern.sweeps mismatch build/mismatch/amp_loop build/mismatch/jitter \
-	    --netlists build/netlist >build/mismatch/table.md; echo $$? >build/mismatch/table.status
+	    --netlists build/mismatch/jitter/netlists >build/mismatch/table.md; echo $$? >build/mismatch/table.status
 	cat build/mismatch/table.md
 	@! grep -qvx 0 build/mismatch/*.status || { echo "mismatch: a run failed or missed a row"; exit 1; }
 
 # -----------------------------------------------------------------------------
-# Seeded-noise check of the jitter estimate at typical, outside CI
+# Seeded-noise check of the jitter estimate at each corner, outside CI
 # -----------------------------------------------------------------------------
+
+# One folder a corner, one corner at a time, because each run already keeps
+# two ngspice busy.
+NOISE_CORNERS ?= tt ss_cold ff_hot
 
 .PHONY: noise-check
 
-noise-check: venv netlists
-	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim checks/noise_check.toml noise_check \
-	    --corner tt -j 1 --out build/noise_check/sim
+noise-check: venv netlists layout
+	@mkdir -p build/noise_check
+	@for corner in $(NOISE_CORNERS); do \
+	    echo "build/noise_check/$$corner"; \
+	    $(SIGNOFF_SIM) checks/noise_check.toml noise_check --corner $$corner -j 1 \
+	        --out build/noise_check/$$corner; echo $$? >build/noise_check/$$corner.status; \
+	done
+	@for corner in $(NOISE_CORNERS); do cat build/noise_check/$$corner/spec/table.md; done
+	@! grep -qvx 0 $(patsubst %,build/noise_check/%.status,$(NOISE_CORNERS)) || \
+	    { echo "noise-check: a run failed or missed a row"; exit 1; }
 
 # -----------------------------------------------------------------------------
 # Datasheet plots, outside CI

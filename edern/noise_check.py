@@ -44,6 +44,8 @@ SEEDS           = {"run": "edern-noise-check-run-1", "cal": "edern-noise-check-c
 WHITE_V_RTHZ    = 30e-9
 WHITE_BAND_HZ   = (3e6, 250e6)
 INCLUDES        = ("spice/relax_loop.spice",)
+WORKERS         = 2
+DECK_MINUTES    = 90
 
 # -----------------------------------------------------------------------------
 # Seeded noise waveform
@@ -229,7 +231,7 @@ def loop_run(paths, vdd, name, code, stop_s, wave, scale):
     body = LOOP.format(vdd=vdd, vref=0.28 * vdd, wave=wave, scale=scale, code_sources=code_sources(code, vdd),
                        stop=f"{stop_s:.6e}", max_step=f"{MAX_STEP_S:.3e}", name=name,
                        options=OPTIONS)
-    run_deck(folder, name, body, header, netlist, INCLUDES, minutes=30)
+    run_deck(folder, name, body, header, netlist, INCLUDES, minutes=DECK_MINUTES)
     return read_table(folder / f"{name}.txt")
 
 
@@ -252,6 +254,18 @@ def search_code(paths, vdd, wave):
 # -----------------------------------------------------------------------------
 # Check
 # -----------------------------------------------------------------------------
+
+
+def worker_count(environ=os.environ):
+    """Simulations run at once, from NOISE_CHECK_WORKERS (1 to 4)."""
+    text = environ.get("NOISE_CHECK_WORKERS", str(WORKERS))
+    try:
+        count = int(text)
+    except ValueError:
+        raise ValueError(f"NOISE_CHECK_WORKERS is {text!r}, not a count") from None
+    if not 1 <= count <= 4:
+        raise ValueError(f"NOISE_CHECK_WORKERS is {count}, outside 1 to 4")
+    return count
 
 
 def quiet_rms(table, node, level, start_s, guard_s=100e-9):
@@ -298,8 +312,8 @@ def main():
         write_waveform(folder / f"wave_{mode}.txt", time, values)
         print(f"{mode} seed: {SEEDS[mode]} ({seed_value(SEEDS[mode])})")
 
-    # two simulations at once
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    # long transients
+    with ThreadPoolExecutor(max_workers=worker_count()) as pool:
         jobs = {"silent": pool.submit(loop_run, paths, vdd, "silent", code, silent_stop, "wave_run.txt", 0)}
         for mode in MODES + ("white",):
             jobs[mode] = pool.submit(loop_run, paths, vdd, f"noisy_{mode}", code, stop, f"wave_{mode}.txt", 1)

@@ -196,6 +196,37 @@ def crossing_table(runs):
     return "\n".join(lines) + "\n", problems
 
 
+def step_table(runs):
+    """Markdown table of the largest trim step at each corner: the sample
+    that gives it, its lower code, and how often each code holds the
+    largest step over the samples.  Empty when there is no trim run."""
+    corners = runs.get("trim", {})
+    if not corners:
+        return ""
+    lines = ["| Corner | Samples | Largest step (%) | Sample | Code | Codes over samples |",
+             "|--------|---------|------------------|--------|------|--------------------|"]
+    for corner in sorted(corners):
+        found = []
+        for sample, figures in corners[corner]:
+            steps = figures.get("max_step_pct", [])
+            codes = figures.get("worst_step_code", [])
+            if len(steps) == 1 and len(codes) == 1 and None not in steps + codes:
+                found.append((steps[0], sample, int(codes[0])))
+        sampled = [entry for entry in found if entry[1] is not None]
+        found = sampled if sampled else found
+        if not found:
+            lines.append(f"| {corner} | 0 | missing | - | - | |")
+            continue
+        step, sample, code = max(found, key=lambda entry: entry[0])
+        counts = {}
+        for _, _, each in found:
+            counts[each] = counts.get(each, 0) + 1
+        spread_of_codes = ", ".join(f"{each} ({counts[each]})" for each in sorted(counts, key=lambda c: (-counts[c], c)))
+        lines.append(f"| {corner} | {len(found)} | {number(step)} | {'-' if sample is None else sample} | "
+                     f"{code} | {spread_of_codes} |")
+    return "\n".join(lines) + "\n"
+
+
 def mismatch_summary(runs):
     """Worst phase margin, the two DC levels' spread and the worst jitter ratio."""
     lines = ["| Figure | Corner | Samples | Least | Greatest | Sigma |",
@@ -273,6 +304,9 @@ def main(argv=None):
         if args.table == "crossings":
             table, problems = crossing_table(runs)
             print(table, end="")
+            steps = step_table(runs)
+            if steps:
+                print(f"\nLargest trim step, by its lower code\n\n{steps}", end="")
         else:
             print(mismatch_summary(runs), end="")
         if args.netlists:

@@ -6,7 +6,8 @@ import pytest
 from scipy.signal import welch
 
 from edern.jitter import sigma_ts
-from edern.noise_check import compare, fit_pole, noise_waveform, period_stats, quiet_rms, seed_value
+from edern.noise_check import (compare, fit_pole, noise_waveform, period_stats, quiet_rms, seed_value,
+                                worker_count)
 from edern.waves import crossings
 
 STEP = 5e-9
@@ -187,3 +188,14 @@ def test_quiet_rms_without_edges_fails():
     table = {"time": time, "v(slow)": np.zeros_like(time), "v(vth)": np.zeros_like(time)}
     with pytest.raises(ValueError):
         quiet_rms(table, "v(vth)", 0.9, 1e-6)
+
+
+def test_worker_count_defaults_to_two():
+    assert worker_count({}) == 2
+    assert worker_count({"NOISE_CHECK_WORKERS": "1"}) == 1
+
+
+@pytest.mark.parametrize("text", ["0", "5", "two", ""])
+def test_bad_worker_count_fails(text):
+    with pytest.raises(ValueError):
+        worker_count({"NOISE_CHECK_WORKERS": text})

@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from edern.sweeps import (collect, crossing_table, main, mismatch_summary, read_figures,
-                          shared_draws, spread, values_of, worst)
+                          shared_draws, spread, step_table, values_of, worst)
 
 CASES = Path(__file__).parent / "cases" / "sweeps"
 
@@ -126,6 +126,17 @@ def test_an_unlisted_bench_shows_every_figure():
     table, _ = crossing_table(collect([CASES / "crossings"]))
     assert table_line(table, "settling", "vref_settle_us", "ss_hot")[5] == "2.5"
     assert table_line(table, "settling", "bias_settle_us", "ss_hot")[5] == "1.5"
+
+
+def test_step_table_names_the_largest_step_and_its_code():
+    table = step_table(collect([CASES / "crossings"]))
+    # sample 3 at ss_hot prints no step and is left out
+    assert table_line(table, "ss_hot")[1:6] == ["2", "4.1", "2", "16", "0 (1), 16 (1)"]
+    assert table_line(table, "ff_lowv")[1:5] == ["2", "3.3", "1", "17"]
+
+
+def test_step_table_is_empty_without_trim():
+    assert step_table(collect([CASES / "mismatch"])) == ""
 
 
 def test_mismatch_summary():

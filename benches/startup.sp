@@ -58,7 +58,7 @@ let t_en = 2u
 
 * The sequencer holds PRE for SETTLE_CYCLES of CLK_REF after its reset
 * synchroniser and one idle cycle, three cycles after EN.
-let settle_cycles = 320
+let settle_cycles = 352
 let t_wait = (settle_cycles + 3)*31.25n
 
 meas tran vref_end   find v(xcore.vref)    at=20u

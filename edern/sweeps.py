@@ -2,7 +2,8 @@
 # sweeps.py    crossing and mismatch tables from signoff runs
 # =============================================================================
 """Tables of the crossing and mismatch sweeps, read from the folders that
-`signoff sim --out FOLDER` leaves (FOLDER/spec/BENCH/RUN/run.log).
+`signoff sim --out FOLDER` leaves (FOLDER/spec/BENCH/RUN/run.log, or
+command.log for a command bench).
 
     python3 -m edern.sweeps crossings FOLDER...
     python3 -m edern.sweeps mismatch FOLDER... [--netlists build/netlist]
@@ -98,7 +99,10 @@ def collect(folders):
             for run in sorted(entry for entry in bench.iterdir() if entry.is_dir()):
                 match = RUN_NAME.match(run.name)
                 sample = int(match.group("sample")) if match.group("sample") else None
-                figures = read_figures(run / "run.log", MAY_FAIL.get(bench.name, ()))
+                log = run / "run.log"
+                if not log.is_file() and (run / "command.log").is_file():
+                    log = run / "command.log"
+                figures = read_figures(log, MAY_FAIL.get(bench.name, ()))
                 corner_runs = runs.setdefault(bench.name, {}).setdefault(match.group("corner"), [])
                 corner_runs.append((sample, figures))
     return runs

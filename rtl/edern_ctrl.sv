@@ -22,7 +22,7 @@ module edern_ctrl (
     output logic       health_fail
 );
 
-    localparam int SETTLE_CYCLES = 320;
+    localparam int SETTLE_CYCLES = 352;
     localparam int BIT_DELAY     = 3;
 
     localparam logic [4:0] CODE_RESET    = 5'd16;

@@ -72,6 +72,15 @@ def test_missing_folder_and_log_fail(tmp_path):
         collect([tmp_path])
 
 
+def test_a_command_bench_is_read_from_its_command_log(tmp_path):
+    for run, ratio in (("tt", "6.5"), ("tt_sample_1", "7.4"), ("tt_sample_2", "5.9")):
+        folder = tmp_path / "spec" / "jitter" / run
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text(f"search: code 14\nsigma_ratio = {ratio}\n")
+    summary = mismatch_summary(collect([tmp_path]))
+    assert table_line(summary, "jitter.sigma_ratio", "tt")[2:5] == ["2", "5.9", "7.4"]
+
+
 def test_missing_figure_fails():
     runs = collect([CASES / "crossings"])
     with pytest.raises(ValueError):

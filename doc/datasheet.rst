@@ -314,7 +314,7 @@ EN is Edern's reset. While EN is low every block is powered down, PRE holds the 
      - Duration
    * - 1
      - EN passes two CLK_REF flip-flops; BIAS_EN rises and the references, the amplifier and the pump current settle
-     - 2 + 320 CLK_REF cycles (10.1 us)
+     - 3 + 352 CLK_REF cycles (11.1 us)
    * - 2
      - PRE is released; the first ramp from VREF ends on a rising SLOW edge, which is discarded, and the count of code 16 starts on the next one
      - about 1.3 us + T_S

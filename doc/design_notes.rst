@@ -155,6 +155,9 @@ Each failure met while designing Edern is listed below with its cause and its fi
 1.45 Logic current three times its budget
    With the health tests and the XOR mode, edern_ctrl grew from 319 to 686 cells (124 flip-flops) and 7,627 um2, and the flow's power report gives 349 uW at the slow corner (218 uA from 1.60 V) and 504 uW at the fast corner (258 uA from 1.95 V), against the 80 uA that the plan budgets (one run of the flow bench on the sources of commit 5e21853). About 85 % of it is the clock tree and the flip-flops' clock pins at 32 MHz, so the switching activity of the inputs hardly moves it (470 uW at the fast corner with realistic input activity). The analog circuit's 197 uA at tt and the logic's 258 uA still add to less than the specification's 0.6 mA, so the logic was left as it is. Gating the clock of the health-test registers, which change once a slow period, with the kit's clock-gate cell is the first place to cut it.
 
+1.46 Start-up margin fell to 17 % on the drawn loop
+   The start-up bench on the drawn loop (make crossings and signoff sim of the start-up bench on commit 6d88b67's circuit) gave the pump's down current settled 7.67, 8.66 and 6.80 us after EN at tt, ss_cold and ff_hot and 8.65 us at the ss, -40 C crossing, 0.9 to 1.3 us later than on the schematic loop, so the sequencer's wait of 323 cycles (10.09 us) kept only 17 % of margin where the design asks for 25 %. The drawn DAC and pump add wiring capacitance to the mirrors' gates, which the down current's 51 nA reference charges slowly. The wait was raised from 320 to 352 cycles of SETTLE (355 from EN, 11.09 us), which gives 28 % at ss_cold and the slowest crossing (start-up bench at the three corners on commit 312d513). The first valid bit moves about 1 us later, and the logic bench's worst case, with T(16) = 2.84 us, from 37.43 to 38.43 us, inside the 40 us limit.
+
 2. Attempts at missed limits
 ----------------------------
 
@@ -218,7 +221,7 @@ The table below records each attempt at a limit that a run missed, with the run 
 3. Start-up and power-down
 --------------------------
 
-The start-up bench runs edern_core with the control levels of the sequencer's SETTLE state and BIAS_EN rising 1.5 us after VDD. It prints the settling of each reference to 0.5 % and of both pump currents to 1 %, counted from EN, beside the sequencer's wait of 323 CLK_REF cycles from EN (10.09 us). The table below gives them in microseconds, from `signoff sim signoff/edern.toml startup` at the corners and `signoff sim crossings/crossings.toml startup` at the crossings, both on commit 963dacf, with the DAC of section 1.36. The slowest settling at every corner and crossing is the pump's down current, and the margin is at least 36 %, against 41 % with the DAC's earlier reference of 104 fingers.
+The start-up bench runs edern_core with the control levels of the sequencer's SETTLE state and BIAS_EN rising 1.5 us after VDD. It prints the settling of each reference to 0.5 % and of both pump currents to 1 %, counted from EN, beside the sequencer's wait of 355 CLK_REF cycles from EN (11.09 us, section 1.46), and the margin of that wait over the slowest of them. The table below gives them in microseconds. The corners come from `signoff sim signoff/edern.toml startup` on commit 312d513, the drawn loop with the longer wait. The crossings' settling comes from the start-up bench within `make crossings` on the same circuit (section 4), which then still printed the earlier wait, and their margins are worked out here against the 11.09 us wait. The pump's down current is the slowest at every corner and crossing, and the smallest margin is 28 %, at ss_cold and at the ss, -40 C crossing.
 
 .. list-table::
    :header-rows: 1
@@ -231,63 +234,63 @@ The start-up bench runs edern_core with the control levels of the sequencer's SE
      - Pump down
      - Margin of the wait
    * - tt
-     - 6.16
-     - 1.31
-     - 5.89
-     - 6.23
-     - 6.54
-     - 54 %
+     - 6.65
+     - 1.32
+     - 6.35
+     - 7.42
+     - 7.67
+     - 45 %
    * - ss_cold
-     - 7.20
-     - 1.57
-     - 6.92
-     - 6.99
-     - 7.40
-     - 36 %
+     - 7.96
+     - 1.58
+     - 7.67
+     - 8.33
+     - 8.66
+     - 28 %
    * - ff_hot
-     - 5.32
+     - 5.53
      - 1.07
-     - 5.04
-     - 5.60
-     - 5.90
-     - 71 %
-   * - ss, 105 C
-     - 6.28
+     - 5.19
+     - 6.57
+     - 6.80
+     - 63 %
+   * - ss, 1.62 V, 105 C, passives high
+     - 6.75
      - 1.70
-     - 5.95
-     - 6.34
-     - 6.68
-     - 51 %
-   * - ff, 1.62 V, 105 C
-     - 5.56
+     - 6.38
+     - 7.68
+     - 7.92
+     - 40 %
+   * - ff, 1.62 V, 105 C, passives low
+     - 5.98
      - 1.07
-     - 5.29
-     - 5.79
-     - 6.10
-     - 65 %
-   * - ss, passives low
-     - 6.99
+     - 5.66
+     - 7.03
+     - 7.26
+     - 53 %
+   * - ss, 1.62 V, -40 C, passives low
+     - 7.76
      - 0.93
-     - 6.73
-     - 6.99
-     - 7.40
-     - 36 %
-   * - ff, passives high
-     - 5.58
-     - 1.80
-     - 5.26
-     - 5.61
-     - 5.90
-     - 71 %
+     - 7.47
+     - 8.33
+     - 8.65
+     - 28 %
+   * - ff, 1.98 V, 105 C, passives high
+     - 5.80
+     - 1.81
+     - 5.42
+     - 6.58
+     - 6.81
+     - 63 %
 
 VREF settles late only because it moves by about 10 mV when the pump current comes on (section 1.19). Without that step it settles in about 3 us at tt.
 
-The whole bench prints the power-down current (the supply current with EN low and VDD settled, less the bench's 10 uA IBIAS, over the last 0.5 us before EN) and the SLOW edges seen while EN is low. The figures at each corner are in section 1 of README.md, from the run named there (0.014, 0.006 and 2.80 uA at tt, ss_cold and ff_hot, no SLOW edge). A first transient of the whole bench at tt, stopped at 10 us, gave 0.012 uA beside IBIAS and no SLOW edge before EN (scratch run on commit 18b48e6).
+The whole bench prints the power-down current (the supply current with EN low and VDD settled, less the bench's 10 uA IBIAS, over the last 0.5 us before EN) and the SLOW edges seen while EN is low. The figures at each corner are in section 1 of README.md, from the run named there.
 
 4. Crossings
 ------------
 
-`make crossings` runs each block's shortest bench once at the four crossings below, and trim over 20 fixed-seed samples at each, through crossings/crossings.toml, a configuration kept outside signoff/ so that CI does not run it. The noise amplifier is its extracted layout there too. The table gives the worst figure of each bench. The trim rows, and the settling row, come from the trim bench over 20 samples and the start-up bench at each crossing through crossings/crossings.toml on commit 963dacf, with the DAC of section 1.36 and the edges of section 1.33. The other rows come from one run of `make crossings` on the sources of commit 23e10f1, and predate the OTA change of section 1.32 and the DAC change of section 1.36 (only ota_loop was run again at the crossings on the final OTA, section 1.32). Every block works at every crossing, and every row and design margin is met there.
+`make crossings` runs each block's shortest bench once at the four crossings below, and the trim bench over 20 fixed-seed mismatch samples at each, through crossings/crossings.toml, a configuration kept outside signoff/ so that CI does not run it. It simulates the six drawn cells from their extracted layouts, as signoff/edern.toml does. The figures below come from one run of `make crossings SIM_CORES=3` on commit 6d88b67's configuration and circuit (started on 9a9fdf1 with the same circuit and configuration; 65 minutes on three cores, 189 CPU-minutes). The sequencer's longer wait of section 1.46 came later and moves none of these figures. Every row of crossings/crossings.limits.toml is met at every crossing, and so is every aim of the trim range (T(0) at least 2.10 us, T(31) at most 1.90 us). No row was missed. The table below gives the worst figure of each bench at each crossing.
 
 .. list-table::
    :header-rows: 1
@@ -299,24 +302,29 @@ The whole bench prints the power-down current (the supply current with EN low an
      - ff, 1.98 V, 105 C, passives high
    * - Amplifier phase margin (deg)
      - 82.06
-     - 82.02
-     - 80.19
+     - 82.01
+     - 80.18
      - 81.73
    * - OTA phase margin (deg)
-     - 85.35
-     - 84.55
-     - 83.80
-     - 85.60
+     - 62.75
+     - 61.61
+     - 61.48
+     - 62.44
+   * - OTA tail VSD (V)
+     - 0.533
+     - 0.677
+     - 0.325
+     - 0.939
    * - Comparator tail VSD (V)
      - 0.703
-     - 0.865
+     - 0.870
      - 0.458
-     - 1.137
+     - 1.139
    * - Loop T_S at code 16 (us) and swing (mV)
-     - 2.330, 86.2
-     - 1.701, 83.3
-     - 1.649, 71.8
-     - 2.123, 86.7
+     - 2.379, 101.5
+     - 1.701, 91.0
+     - 1.646, 82.8
+     - 2.200, 100.5
    * - T_F (ns)
      - 20.28
      - 19.10
@@ -327,33 +335,53 @@ The whole bench prints the power-down current (the supply current with EN low an
      - 0.058
      - 0.058
      - 0.047
-   * - Worst settling against the 10.09 us wait (us)
-     - 6.68
-     - 6.10
-     - 7.40
-     - 5.90
    * - T(0), lowest of 20 samples (us)
-     - 3.098
-     - 2.114
-     - 2.178
-     - 2.880
+     - 3.220
+     - 2.174
+     - 2.198
+     - 2.934
    * - T(31), highest of 20 samples (us)
-     - 1.794
-     - 1.285
-     - 1.318
-     - 1.620
+     - 1.833
+     - 1.372
+     - 1.308
+     - 1.708
    * - Largest step, worst of 20 samples (%)
-     - 3.19
-     - 3.37
-     - 3.19
-     - 3.52
+     - 3.00
+     - 3.02
+     - 3.50
+     - 3.17
+   * - Codes of that step (worst_step_code and the code above)
+     - 0 to 1 (sample 12)
+     - 17 to 18 (sample 15)
+     - 0 to 1 (sample 2)
+     - 1 to 2 (sample 6)
 
-Before the comparator of section 1.21, the ff, 1.62 V, 105 C crossing gave a loop swing of 30 mV and T(16) of 0.65 us, and T(0) of 0.80 us nominal (scratch runs of the same configuration).
+The lowest T(0) is sample 6 and the highest T(31) is sample 1 at every crossing. The rows' own figures are trim_code0 2.174 us (ff_lowv, sample 6), trim_code31 1.833 us (ss_hot, sample 1) and trim_step 3.50 % (ss_passive_low, sample 2), each met.
+
+The largest step of each sample lies mostly at the slow end of the range. The table below counts, for each crossing, the samples whose largest step starts at each code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Lower code of the largest step (samples)
+   * - ss, 1.62 V, 105 C, passives high
+     - 0 (10), 16 (4), 1 (3), 3, 18, 22 (1 each)
+   * - ff, 1.62 V, 105 C, passives low
+     - 0 (7), 1 (3), 2 (3), 3 (3), 16 (3), 17 (1)
+   * - ss, 1.62 V, -40 C, passives low
+     - 0 (6), 2 (3), 1, 3, 18 (2 each), 4, 5, 16, 17, 25 (1 each)
+   * - ff, 1.98 V, 105 C, passives high
+     - 0 (6), 16 (5), 1 (3), 3 (2), 2, 5, 17, 19 (1 each)
+
+No sample at any crossing has its largest step between codes 28 and 29 or 29 and 30, the place of review finding 43. Against the table of the schematic loop (commits 23e10f1 and 963dacf), the OTA phase margin fell from 84 to 86 deg to 61 to 63 deg with the OTA of section 1.43, the loop swing rose by 8 to 15 mV, T(0) rose by 0.02 to 0.12 us and T(31) moved by -0.01 to +0.09 us. The amplifier, ring and duty figures repeat the earlier ones, because those cells did not change.
 
 5. Seeded-noise check of the jitter estimate
 --------------------------------------------
 
-`make noise-check` drives the relaxation loop alone at tt, biased as in the loop bench, with an XSPICE filesource at VTH through 36 k. Its waveform is seeded white Gaussian noise, shaped in frequency to the .noise density at VTHC of edern_core (run mode, then CAL mode) from 10 kHz to 250 MHz and sampled every 1 ns. A search on the silent loop picks the code nearest 2.0 us (16, 2.026 us), and each run covers over 300 slow periods. A silent run of the same deck gives the reference mean, and a run with flat noise of 30 nV/rtHz over 3 to 250 MHz fits the comparator pole of section 1.24. The seeds are named and hashed with SHA-256: edern-noise-check-run-1, edern-noise-check-cal-1 and edern-noise-check-white-1. The figures below come from one run of `make noise-check` at tt on the sources of commit 42cd3dd, with the comparator of section 1.9 and the 5.08 pF timing capacitor. It was not run again on the comparator of section 1.21, the OTA of section 1.32, the DAC of section 1.36 or with the fitted pole of section 1.38.
+`make noise-check` drives the relaxation loop alone, biased as in the loop bench, with an XSPICE filesource at VTH through 36 k, at tt, ss_cold and ff_hot. Its waveform is seeded white Gaussian noise, shaped in frequency to the .noise density at VTHC of edern_core (run mode, then CAL mode) from 10 kHz to 250 MHz and sampled every 1 ns. A search on the silent loop picks the code nearest 2.0 us, and each run covers over 300 slow periods. A silent run of the same deck gives the reference mean, and a run with flat noise of 30 nV/rtHz over 3 to 250 MHz fits the comparator pole to compare with the block run's (section 1.24). The seeds are named and hashed with SHA-256: edern-noise-check-run-1, edern-noise-check-cal-1 and edern-noise-check-white-1. On the drawn loop one corner costs about 82 CPU-minutes. The figures below come from one run at tt, `make noise-check NOISE_CORNERS=tt NOISE_CHECK_WORKERS=1` on commit 6d88b67's circuit and configuration (started on 9a9fdf1, the same circuit).
+
+The search on the silent loop picked code 14 (2.0164 us), and the seeds were edern-noise-check-run-1, edern-noise-check-cal-1 and edern-noise-check-white-1. The table below gives the figures of that run.
 
 .. list-table::
    :header-rows: 1
@@ -362,33 +390,39 @@ Before the comparator of section 1.21, the ff, 1.62 V, 105 C crossing gave a loo
      - Run mode
      - CAL mode
    * - Periods
-     - 338
-     - 332
+     - 336
+     - 333
    * - sigma(T_S) in the transient
-     - 180.9 ns (+/- 7.2)
-     - 1.388 ns (+/- 0.055)
+     - 132.9 ns (+/- 5.3)
+     - 1.173 ns (+/- 0.046)
    * - Estimate of edern/jitter.py with the comparator pole
-     - 175.4 ns
-     - 1.339 ns
+     - 129.9 ns
+     - 1.073 ns
    * - Transient against estimate
-     - +3.1 %
-     - +3.7 %
+     - +2.3 %
+     - +9.3 %
    * - Estimate without the pole
-     - 183.1 ns
-     - 3.270 ns
-   * - Mean T_S (silent run 2.0261 us)
-     - 1.9960 us
-     - 2.0261 us
+     - 145.8 ns
+     - 2.809 ns
+   * - Mean T_S (silent run 2.0164 us)
+     - 1.9966 us
+     - 2.0164 us
    * - Shift of the mean
-     - -1.49 %
-     - +0.001 %
+     - -0.98 %
+     - -0.002 %
 
-Both sigma figures agree with the estimate within 10 %, and the noise shifts the mean by 1.49 %, inside 3 %, so the noise path was left as it is. The CAL-mode figure is the count jitter of the search, 1.39 ns per counted period.
+Both sigma figures agree with the estimate within 10 %, the CAL-mode figure by a margin of 0.7 points. The noise shifts the mean by -0.98 % in run mode, inside the 3 % of review finding 9, at tt only.
+
+The row comparator_pole is missed at tt with +21.9 % against its limit of +/-20 %. The block run of edern/comparator_pole.py gives 2.160 MHz, and the fit to the white-noise transient (30 nV/rtHz over 3 to 250 MHz, 333 periods, sigma(T_S) 0.790 ns +/- 0.032 against 12.84 ns unfiltered) gives 1.771 MHz.
+
+The check was not run at ss_cold or ff_hot, so the shift of the mean at those corners is not recorded.
+
+The runs at ss_cold and ff_hot were started on commit 312d513 (the same loop circuit) beside the CI run of that commit and had not ended when this section was written, so the shift of the mean at those corners is not recorded here.
 
 6. Mismatch at typical
 ----------------------
 
-`make mismatch` runs amp_loop and jitter over 20 fixed-seed mismatch samples at tt, on the extracted amplifier. The figures below come from one run of it on the sources of commit 23e10f1, which predates the search, the OTA of section 1.32, the DAC of section 1.36 and the fitted pole of section 1.38; it was not run again. The amp_loop sweep finished; the jitter sweep was stopped after 17 of its 20 samples, to free the machine for a CI run, so its figures cover samples 1 to 17. Every matched device is its own instance in the netlists of build/netlist and in the extracted amplifier; none carries m or MF above 1.
+`make mismatch` runs amp_loop and jitter at tt without mismatch and over 20 fixed-seed samples, on the extracted amplifier and the drawn loop. The figures below come from one run of `make mismatch SIM_CORES=3` started on commit 1ee50ce with the configuration of 6d88b67 (49 minutes on three cores, 147 CPU-minutes); the sequencer's wait of section 1.46 came later and does not enter these benches. Both benches finished every sample. The target's table step stopped because edern/sweeps.py read only run.log, and the jitter bench, a command bench, writes command.log. It was run again by hand with the same command line once sweeps read either log, on the same run folders. No netlist that these benches simulate has an instance with m or MF above 1 (the run's own netlists, build/mismatch/jitter/netlists). The table below gives the figures.
 
 .. list-table::
    :header-rows: 1
@@ -399,27 +433,29 @@ Both sigma figures agree with the estimate within 10 %, and the noise shifts the
      - Greatest
      - Sigma
    * - Amplifier phase margin (deg)
-     - 80.52
+     - 80.51
      - 79.53
-     - 81.80
-     - 0.49
+     - 81.79
+     - 0.50
    * - Amplifier output level (V)
      - 0.894
      - 0.758
      - 1.191
-     - 0.125
+     - 0.129
    * - VTH DC level (V)
      - 0.504
      - 0.491
      - 0.526
      - 0.010
-   * - sigma(T_S)/T_F, 17 samples
-     - 7.77
-     - 7.30
-     - 8.16
-     - 0.28
+   * - sigma(T_S)/T_F, 20 samples
+     - 6.49
+     - 5.90
+     - 7.45
+     - 0.36
 
-The amplifier's output spreads by 0.125 V (sigma) with its offset times 100, while VTH, behind the high-pass network, spreads by 10 mV, so the offset never reaches the loop (review finding 1).
+The worst phase margin is 79.53 deg and the worst sigma_ratio 5.90, both above their limits of 55 deg and 2 (and the stretch aim of 4). Over the samples the search ended between codes 9 and 18 (code 14 without mismatch), sigma(T_S) ran from 119.9 to 145.7 ns, the count jitter from 0.985 to 1.256 ns and the comparator pole from 2.08 to 2.20 MHz. The amplifier figures equal those of the earlier record, because the amplifier did not change. The drawn loop lowered sigma_ratio from 7.77 (17 samples, commit 23e10f1) to 6.49 at nominal.
+
+The amplifier's output spreads by 0.129 V (sigma) with its offset times 100, while VTH, behind the high-pass network, spreads by 10 mV, so the offset never reaches the loop (review finding 1).
 
 7. Review cases
 ---------------

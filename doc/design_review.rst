@@ -128,8 +128,8 @@ The plan of Edern was read against the specification before design work, by read
    * - 22
      - PRE is released 2.0 us after EN, before VREF (2.07 us at ss_cold) and the pump current settle, so the discarded period at ff_hot is 1.994 us against 1.496 us steady
      - serious
-     - The sequencer waits 320 CLK_REF cycles (10.1 us after EN); the worst settling, the down current of the pump at ss_cold and at ss with the passives low, is 7.12 us
-     - start-up bench at every corner and crossing on commit 963dacf, worst settling 7.40 us against the 10.09 us wait (design notes, section 3); whole bench prints pre_release_us, first_slow_us and discard_period_us at every corner (the CI run of commit e57d69c)
+     - The sequencer waits 352 CLK_REF cycles of SETTLE (11.09 us after EN, design notes 1.46); the worst settling, the down current of the pump at ss_cold and at ss, -40 C with the passives low, is 8.66 us on the drawn loop
+     - start-up bench at the corners on commit 312d513 and at the crossings within make crossings on the circuit of commit 6d88b67, worst settling 8.66 us against the 11.09 us wait, 28 % margin (design notes, section 3); whole bench prints pre_release_us, first_slow_us and discard_period_us at every corner (the CI run of commit e57d69c)
    * - 23
      - Nodes float in power-down: 14 to 38 uA with EN low and SLOW toggling
      - serious
@@ -189,7 +189,7 @@ The plan of Edern was read against the specification before design work, by read
      - Crossings, mismatch, seeded-noise and review-case records predate the final design
      - serious
      - Records rerun where the repair moves them, each naming its commit, and the rest marked as predating the change
-     - this table; trim and start-up records at every corner and crossing on commit 963dacf; the mismatch, seeded-noise and review-case records are not run again and say so
+     - design notes sections 3 to 7, each naming its run: make crossings (trim over 20 samples and start-up at every crossing) and make mismatch on the drawn loop (circuit and configuration of commit 6d88b67), make noise-check at tt on the same circuit (ss_cold and ff_hot not recorded), make review-cases on commit 5e21853, start-up at the corners on commit 312d513; the seeded-noise check misses its comparator_pole row at tt (+21.9 %), listed in signoff/pending
    * - 35
      - The OTA fault's trim entry can't be caught once the faulted loop stops
      - minor
@@ -234,4 +234,4 @@ The plan of Edern was read against the specification before design work, by read
      - The largest nominal step at ss_cold lies between codes 28 and 29, where codes 29 and 30 give nearly the same period
      - minor
      - Traced to the trim bench's false edge (design notes, 1.37)
-     - make datasheet-runs on commit 963dacf: steps of 1.78 and 2.06 % from code 28 to 30 at ss_cold; worst_step_code printed at every corner and crossing
+     - make datasheet-runs on commit 963dacf: steps of 1.78 and 2.06 % from code 28 to 30 at ss_cold; make crossings on the drawn loop prints worst_step_code of every sample at every crossing, and none lies at codes 28 to 30 (design notes, section 4)

@@ -97,7 +97,7 @@ The IP's top level, edern_trng (spice/edern_trng.spice), has the ports below. ed
 | CAL_FAIL  | out | high when the search fails its range check at code 0 or 31, or SLOW stops for 512 CLK_REF cycles; VALID then stays low until EN falls |
 | CODE[4:0] | out | DAC code found by the search |
 
-After EN rises the sequencer waits 320 CLK_REF cycles (10.1 us) for the references and the pump current, releases PRE and discards the first rising SLOW edge. A successive-approximation search then counts CLK_REF cycles over one full slow period for each of five trial codes, from bit 4 down to bit 0, and keeps a bit when its count is at least 64. A search that ends at code 0 or 31 counts one more period there and raises CAL_FAIL at code 0 under 62 counts or at code 31 over 66. The sequencer then freezes CODE, releases CAL, raises RING_EN and CAL_DONE, and from the second rising SLOW edge after that delivers one bit per slow period, read three cycles after the synchronised edge. The datasheet (doc/datasheet.rst) gives the sequence with its timing.
+After EN rises the sequencer waits 352 CLK_REF cycles (11.1 us) for the references and the pump current, releases PRE and discards the first rising SLOW edge. A successive-approximation search then counts CLK_REF cycles over one full slow period for each of five trial codes, from bit 4 down to bit 0, and keeps a bit when its count is at least 64. A search that ends at code 0 or 31 counts one more period there and raises CAL_FAIL at code 0 under 62 counts or at code 31 over 66. The sequencer then freezes CODE, releases CAL, raises RING_EN and CAL_DONE, and from the second rising SLOW edge after that delivers one bit per slow period, read three cycles after the synchronised edge. The datasheet (doc/datasheet.rst) gives the sequence with its timing.
 
 ## 3. Set-up and use
 

@@ -107,7 +107,7 @@ CLK_REF must be 32 MHz within the accuracy of the chip's reference, because the 
 4. Electrical characteristics
 -----------------------------
 
-The table below gives every row of the specification at each corner, with the source of its figure. The figures come from the CI run of commit 225526e with HOME empty on a clean clone. The five cells of the relaxation loop and the noise amplifier are drawn, and their extracted netlists replace their schematics in every bench; "mixed" marks a bench that also holds the schematic cells (bias, threshold, ring, tff, sampler). Trim rows give the worst of 20 fixed-seed mismatch samples at tt. The supply current includes the bench's 10 uA IBIAS source and excludes the logic, whose flow power report gives about 104 uA at the slow corner as an upper bound; the power-down current of section 10 has IBIAS subtracted. A figure in parentheses is printed where its row is not judged. The loop's own configuration (signoff/relax_loop.toml) judges trim_code31 again on the five extracted cells alone: 1.520 us at most over the 20 samples at tt.
+The table below gives every row of the specification at each corner, with the source of its figure. The figures come from the CI run of commit f926d1a with HOME empty on a clean clone. The five cells of the relaxation loop and the noise amplifier are drawn, and their extracted netlists replace their schematics in every bench; "mixed" marks a bench that also holds the schematic cells (bias, threshold, ring, tff, sampler). Trim rows give the worst of 20 fixed-seed mismatch samples at tt. The supply current includes the bench's 10 uA IBIAS source and excludes the logic, whose flow power report gives 242.1 uA at the fast corner (the supply table below); the power-down current of section 11 has IBIAS subtracted. A figure in parentheses is printed where its row is not judged. The loop's own configuration (signoff/relax_loop.toml) judges trim_code31 again on the five extracted cells alone: 1.520 us at most over the 20 samples at tt.
 
 .. list-table::
    :header-rows: 1
@@ -128,8 +128,8 @@ The table below gives every row of the specification at each corner, with the so
    * - function_corners
      - whole.bits >= 4
      - 6
-     - 7
-     - 7
+     - 6
+     - 6
      - mixed, logic in d_cosim
    * - jitter_ratio
      - sigma(T_S)/T_F >= 2
@@ -145,9 +145,9 @@ The table below gives every row of the specification at each corner, with the so
      - mixed, with the search (codes 15, 17, 12)
    * - first_bit
      - <= 40 us
-     - 32.66
-     - 31.72
-     - 31.60
+     - 33.66
+     - 32.72
+     - 32.60
      - mixed
    * - trim_code0
      - >= 2.0 us
@@ -181,9 +181,9 @@ The table below gives every row of the specification at each corner, with the so
      - extracted amplifier with a kit-device load
    * - supply_current
      - <= 600 uA
-     - 197.1
+     - 197.2
      - (180.2)
-     - (217.1)
+     - (217.0)
      - mixed, logic excluded, the bench's 10 uA IBIAS included
    * - bit_bias
      - <= 0.005
@@ -217,13 +217,13 @@ The table below gives every row of the specification at each corner, with the so
      - Icarus, RTL
    * - flow_setup
      - >= 0 ns
-     - 18.31
+     - 16.37
      - -
      - -
      - OpenROAD, slow and fast Liberty, 5 % derate
    * - flow_hold
      - >= 0 ns
-     - 0.131
+     - 0.135
      - -
      - -
      - OpenROAD, slow and fast Liberty, 5 % derate
@@ -251,8 +251,26 @@ The table below gives every row of the specification at each corner, with the so
      - 0
      - 0
      - model, 20 sequences of 10,000 bits
+   * - health_alarms (the project's own row)
+     - 0 alarms
+     - 0
+     - 0
+     - 0
+     - model, 200,000 bits, the three health tests
+   * - min_entropy (the project's own row)
+     - >= 0.8 bit
+     - 0.998
+     - 0.999
+     - 0.989
+     - model, 200,000 bits, Markov estimate
+   * - whole_health (the project's own row)
+     - HEALTH_FAIL low
+     - 0
+     - 0
+     - 0
+     - mixed, logic in d_cosim, MODE low
 
-The supply current of each block is given in the table below. The analog figures are the design budgets at typical, because the blocks share VDD in every bench and no bench measures them one by one. The measured total of the analog circuit is whole.idd_ua (197.1 uA at tt, with the bench's 10 uA IBIAS and the standard-cell buffers, CI run of commit 225526e), and the logic's figure is the flow's power report at 32 MHz (258.5 uA at the fast corner and 218 uA at the slow one, flow bench on the sources of commit 5e21853). Together they stay under the specification's 0.6 mA at typical.
+The supply current of each block is given in the table below. The analog figures are the design budgets at typical, because the blocks share VDD in every bench and no bench measures them one by one. The measured total of the analog circuit is whole.idd_ua (197.2 uA at tt, with the bench's 10 uA IBIAS and the standard-cell buffers), and the logic's figure is the flow's power report at 32 MHz at its fast corner, both from the CI run of commit f926d1a. An earlier flow run, on the sources of commit 5e21853 with the shorter wait, gave 258.5 uA at the fast corner and 218 uA at the slow one. Together they stay under the specification's 0.6 mA at typical.
 
 .. list-table::
    :header-rows: 1
@@ -289,13 +307,13 @@ The supply current of each block is given in the table below. The analog figures
      - 2
      - budget
    * - analog total, measured
-     - 197.1
+     - 197.2
      - whole.idd_ua at tt, IBIAS included
    * - edern_ctrl
-     - 258.5
+     - 242.1
      - flow power report, fast corner (ff, -40 C, 1.95 V), default switching activity
 
-The plot below shows T_S against the DAC code at each corner, nominal, from the trim bench of `make datasheet-runs` on commit 225526e, on the drawn and extracted loop. The grey band is the calibrated-period limit of 1.84 to 2.16 us. Code 0 gives 2.760 / 2.798 / 2.621 us and code 31 1.412 / 1.427 / 1.360 us at tt / ss_cold / ff_hot, and the largest nominal step is 2.90 %, 2.86 % and 2.74 %. Over 20 mismatch samples at tt the largest step is 3.13 % (CI run). The 20-sample runs at ss_cold, ff_hot and the crossings, and the DC estimate on the kit's binned models (worst step of 40 samples at 4.03 % from the ramp alone, design notes 1.36), were made on the schematic loop and were not run again.
+The plot below shows T_S against the DAC code at each corner, nominal, from the trim bench of `make datasheet-runs` on commit 225526e, on the drawn and extracted loop. The grey band is the calibrated-period limit of 1.84 to 2.16 us. Code 0 gives 2.760 / 2.798 / 2.621 us and code 31 1.412 / 1.427 / 1.360 us at tt / ss_cold / ff_hot, and the largest nominal step is 2.90 %, 2.86 % and 2.74 %. Over 20 mismatch samples at tt the largest step is 3.13 % (CI run of commit f926d1a). At the four crossings, over 20 samples each on the drawn loop, code 0 gives at least 2.174 us, code 31 at most 1.833 us and the largest step is 3.50 % (make crossings, design notes section 4). The 20-sample runs at ss_cold and ff_hot and the DC estimate on the kit's binned models (worst step of 40 samples at 4.03 % from the ramp alone, design notes 1.36) were made on the schematic loop and were not run again.
 
 .. image:: ts_vs_code.png
    :width: 80 %
@@ -334,11 +352,11 @@ EN is Edern's reset. While EN is low every block is powered down, PRE holds the 
      - READY rises on the 1,024th raw bit if no health test has failed
      - 1,023 T_S (2.05 ms)
 
-In the CI run of commit 225526e the first valid bit came 32.66, 31.72 and 31.60 us after EN at tt, ss_cold and ff_hot, against the 40 us limit, and the search ended at codes 15, 17 and 12. A search that ends at code 0 or 31 adds about 1.5 T_S. The logic bench's worst first bit with T(16) = 2.84 us is 37.4 us, with its loop model lengthening the first period after PRE release and each period in which the code changes by a third (design notes, section 8).
+In the CI run of commit f926d1a the first valid bit came 33.66, 32.72 and 32.60 us after EN at tt, ss_cold and ff_hot, against the 40 us limit, and the search ended at codes 15, 17 and 12. A search that ends at code 0 or 31 adds about 1.5 T_S. The logic bench's worst first bit with T(16) = 2.84 us is 38.4 us, with its loop model lengthening the first period after PRE release and each period in which the code changes by a third (design notes, section 8).
 
 The search ends on the largest code whose period counts at least 64, so the residual is one-sided, from -1.6 % to the largest step of the DAC. During calibration the comparator takes its threshold from VREFQ, which no amplifier drives, so the counts see only the loop's own noise. CAL_FAIL also rises when no SLOW edge comes within 512 CLK_REF cycles at any time after PRE is released.
 
-The plot below shows the capacitor voltage VTRI, the DAC code and the control levels of one start-up at tt, from the whole bench of the CI run of commit 225526e. The CODE trace is read from the five code lines, so a change of several bits can show a brief intermediate code where the lines' buffers differ by a few nanoseconds.
+The plot below shows the capacitor voltage VTRI, the DAC code and the control levels of one start-up at tt, from the whole bench of the CI run of commit f926d1a. The CODE trace is read from the five code lines, so a change of several bits can show a brief intermediate code where the lines' buffers differ by a few nanoseconds.
 
 .. image:: startup.png
    :width: 80 %
@@ -346,9 +364,9 @@ The plot below shows the capacitor voltage VTRI, the DAC code and the control le
 6. Jitter
 ---------
 
-The period jitter sigma(T_S) is the integral of the noise density at the comparator's threshold input VTHC, weighted by the period's response to threshold noise and by the comparator's own pole, which the bench fits at its corner from a threshold-step run of the comparator (edern/jitter.py, edern/comparator_pole.py), and divided by the triangle's slope. The density comes from ngspice's .noise analysis of edern_core with the control pins at their run-mode levels, and the slope from a transient of the loop. This is an estimate, because ngspice devices are silent in transient and ngspice has no periodic noise analysis, so no simulation of the running circuit shows the jitter itself. A seeded-noise transient of the relaxation loop, with a bench source that reproduces the .noise density at VTHC, agreed with the estimate within 3.7 % at tt on an earlier comparator, with a pole fitted from that run (design notes, section 5); it has not been run with the fitted pole.
+The period jitter sigma(T_S) is the integral of the noise density at the comparator's threshold input VTHC, weighted by the period's response to threshold noise and by the comparator's own pole, which the bench fits at its corner from a threshold-step run of the comparator (edern/jitter.py, edern/comparator_pole.py), and divided by the triangle's slope. The density comes from ngspice's .noise analysis of edern_core with the control pins at their run-mode levels, and the slope from a transient of the loop. This is an estimate, because ngspice devices are silent in transient and ngspice has no periodic noise analysis, so no simulation of the running circuit shows the jitter itself. A seeded-noise transient of the relaxation loop, with a bench source that reproduces the .noise density at VTHC, agreed with the estimate within 2.3 %, 5.7 % and 7.2 % in run mode and within 9.3 %, 1.2 % and 0.3 % in calibration mode at tt, ss_cold and ff_hot, on the drawn loop with the block run's pole (design notes, section 5). The same runs fit the comparator pole from a white-noise transient about a fifth lower than the block run at tt and ff_hot, outside that check's own 20 % bar.
 
-The plot below shows the noise density at VTHC in run mode and in calibration mode, with the envelope of the period weight for T_S = 2.0 us times the comparator's fitted response, from the jitter bench of the CI run of commit 225526e at tt. In calibration mode the comparator takes VREFQ, so the amplified noise stays out of the counts.
+The plot below shows the noise density at VTHC in run mode and in calibration mode, with the envelope of the period weight for T_S = 2.0 us times the comparator's fitted response, from the jitter bench of the CI run of commit f926d1a at tt. In calibration mode the comparator takes VREFQ, so the amplified noise stays out of the counts.
 
 .. image:: noise_density.png
    :width: 80 %
@@ -362,7 +380,7 @@ The model (edern/model.py) computes T_S from block figures without simulating th
 
 The comparator is characterised alone on slow triangles at three slopes, and its switching level is fitted as V0 + a s + k sqrt(s). The OTA is taken as an ideal unity buffer, so the model has no OTA term, and an OTA fault shows as a disagreement. The model then runs the search on its T(code) with the count quantisation of 31.25 ns, adds the first-order noise shift of the mean, takes sigma(T_S) from the jitter integral of section 6, and draws raw bits by sampling a tff wave of period 2 T_F and the measured sampled duty at a phase that advances by T_S plus Gaussian jitter every period.
 
-Every parameter comes from short block runs that the model bench (edern/model_bench.py) makes at the corner. The table below gives them from one run of the bench at each corner (the CI run of commit 225526e). The parameters down to the sampled duty are figures of transistor block runs, on the extracted netlists of the drawn cells (DAC, pump, capacitor, comparator) and the schematics of the others, the rows from the code onwards are the model's, and the transistor loop T_S is a transient of the relaxation loop, drawn and extracted, inside edern_core at the model's code.
+Every parameter comes from short block runs that the model bench (edern/model_bench.py) makes at the corner. The table below gives them from one run of the bench at each corner (the CI run of commit f926d1a, with the same figures as that of commit 225526e). The parameters down to the sampled duty are figures of transistor block runs, on the extracted netlists of the drawn cells (DAC, pump, capacitor, comparator) and the schematics of the others, the rows from the code onwards are the model's, and the transistor loop T_S is a transient of the relaxation loop, drawn and extracted, inside edern_core at the model's code.
 
 .. list-table::
    :header-rows: 1
@@ -493,7 +511,7 @@ MODE is read once at EN release. With MODE low BIT carries every raw bit, which 
 10. Layout
 ----------
 
-Six cells are drawn by Magic Tcl scripts (layout/CELL.tcl) from the PDK's own device generators, with the drawing primitives of layout/primitives.tcl. Each has zero DRC errors in KLayout's and Magic's decks and matches its schematic in LVS, and its extracted netlist, with capacitance only, replaces the schematic in every bench of every sign-off configuration. The table below gives each cell's size and area (signoff's area figure, CI run of commit 225526e).
+Six cells are drawn by Magic Tcl scripts (layout/CELL.tcl) from the PDK's own device generators, with the drawing primitives of layout/primitives.tcl. Each has zero DRC errors in KLayout's and Magic's decks and matches its schematic in LVS, and its extracted netlist, with capacitance only, replaces the schematic in every bench of every sign-off configuration. The table below gives each cell's size and area (signoff's area figure, CI run of commit f926d1a).
 
 .. list-table::
    :header-rows: 1
@@ -553,10 +571,10 @@ The five cells of the relaxation loop take 26458 um2 together; they are not yet 
 
 The items below are not covered by a measured figure.
 
-- The jitter is an estimate from .noise (section 6). The model's first-order noise shift of the mean (-0.018 % to -0.020 % with the fitted comparator pole) is far smaller than the 1.5 % that the seeded-noise transient gave on an earlier comparator, and that transient was not repeated on the final comparator, OTA, DAC and the drawn loop.
+- The jitter is an estimate from .noise (section 6). The model's first-order noise shift of the mean (-0.018 % to -0.020 % with the fitted comparator pole) is far smaller than the -0.98 % to -1.16 % that the seeded-noise transient gives on the drawn loop at the three corners (design notes, section 5), so the model's mean T_S carries about 1 % of error from the noise that it does not model.
 - The logic's supply current is not in the supply-current figure, because the logic runs in d_cosim. It comes from the flow's power report (section 4), in which about 85 % is the clock tree and the flip-flops' clock pins.
 - With EN low the whole circuit draws 0.022 uA beside IBIAS at tt and 0.013 uA at ss_cold but 2.8 uA at ff_hot, above the design aim of 1 uA. No row limits it.
 - The noise amplifier and the five cells of the relaxation loop are drawn, each on its own. The bias, threshold, ring, tff and sampler cells are simulated from their schematics with estimated wire capacitance, the wiring between cells is an estimate in edern_core and relax_loop, and the flow's layout of edern_ctrl was not checked by a DRC or LVS deck.
 - Mismatch is run on the trim rows (20 samples at tt in CI), and outside CI on amp_loop and jitter. The whole circuit is run without mismatch.
-- At the crossings (ss at 105 C, ff at 1.62 V and 105 C, and each process with the other passive corner) the trim bench over 20 samples and the start-up bench were run on the schematic loop (commit 963dacf), before the loop was drawn and its capacitor cut to 44 um, and not again since. The other benches were run there on the second release.
+- The crossings (ss at 105 C, ff at 1.62 V and 105 C, and each process with the other passive corner), with the trim bench over 20 samples, and the mismatch sweeps of amp_loop and jitter are run outside CI by make targets; their last runs, on the drawn loop, met every row (design notes, sections 4 and 6).
 - Edern has no power-on reset. Its only post-processing is the XOR of raw-bit pairs selected by MODE.

@@ -130,7 +130,7 @@ Each failure met while designing Edern is listed below with its cause and its fi
 
 
 1.38 Comparator pole typed in at every corner
-   The pole f_C of section 1.24 was fitted once at tt on an earlier comparator and weighted the jitter estimate, the count jitter and the model's noise shift and sigma at every corner. The jitter and model benches now fit it at their own corner from a block run of the comparator (edern/comparator_pole.py). The comparator runs alone, biased from the bias cell's mirror and loaded as in the loop, with a triangle at the bench's own ramp slope on its input. A 2 mV step on the threshold input at 28 lead times before each edge gives the edge's shift, and so the step response g of the crossing time to the threshold. The pole is the one-pole response with the same noise bandwidth, the integral of g' squared over pi A^2 with A the settled value of g, averaged over the rising and falling edges. At tt it gave 2.39 MHz (2.80 MHz on rising edges and 1.97 MHz on falling ones), and a 30-cycle seeded white-noise run of the same comparator gave 2.35 MHz. At ss_cold it gave 2.64 MHz, so this comparator is not slower there. With the fitted pole sigma(T_S)/T_F fell from 8.06 to 7.60 at tt and is 6.61 at ss_cold, and the count jitter is 1.25 ns at tt (signoff sim of the jitter bench at each corner while designing). The seeded-noise check of section 5 was not run again with the fitted pole.
+   The pole f_C of section 1.24 was fitted once at tt on an earlier comparator and weighted the jitter estimate, the count jitter and the model's noise shift and sigma at every corner. The jitter and model benches now fit it at their own corner from a block run of the comparator (edern/comparator_pole.py). The comparator runs alone, biased from the bias cell's mirror and loaded as in the loop, with a triangle at the bench's own ramp slope on its input. A 2 mV step on the threshold input at 28 lead times before each edge gives the edge's shift, and so the step response g of the crossing time to the threshold. The pole is the one-pole response with the same noise bandwidth, the integral of g' squared over pi A^2 with A the settled value of g, averaged over the rising and falling edges. At tt it gave 2.39 MHz (2.80 MHz on rising edges and 1.97 MHz on falling ones), and a 30-cycle seeded white-noise run of the same comparator gave 2.35 MHz. At ss_cold it gave 2.64 MHz, so this comparator is not slower there. With the fitted pole sigma(T_S)/T_F fell from 8.06 to 7.60 at tt and is 6.61 at ss_cold, and the count jitter is 1.25 ns at tt (signoff sim of the jitter bench at each corner while designing). The seeded-noise check of section 5 was later run with the fitted pole on the drawn loop.
 
 
 1.39 Drawn relaxation loop ran 17 % slow
@@ -150,7 +150,7 @@ Each failure met while designing Edern is listed below with its cause and its fi
    With the loop drawn the model bench gave 5.56 % at ff_hot (1.77 % at ss_cold and 2.33 % at tt), against 4.39 % on the schematics. A run with the OTA from its schematic and the other cells extracted gave 3.95 %, and one with the comparator from its schematic 5.78 %, so the drawn OTA carried the change. In the loop transient at code 10 the buffer's output moved 0.937 V for each volt of the capacitor's ramp across the window, and a DC sweep of the OTA as a follower with the comparator on its output gave the same secant gain of 0.937 at ff_hot (0.979 at tt, 0.986 at ss_cold): the pair's four 3 um fingers and the mirror's 2.65 um fingers, narrower than the schematic's, lowered the open-loop gain at 105 C. The model takes the buffer as a unity gain, so the window that the capacitor must cross was 6.7 % wider than the model's. The same sweep on the drawn sizes gave 0.965 with the pair at L = 4 um, 0.973 at L = 5 um, 0.966 with the mirror twice as wide and 0.980 with both (scratch decks on the extracted netlists of the model bench at ff_hot). The pair is now L = 5 um with its W/L kept (24 um, four fingers of 6 um), so the mirror pole and the phase margin barely move. A buffer term in the model was tried and set aside: with the planted mirror-diode slip the buffer's output never reaches the comparator's window, so the model bench stopped with an error in place of a failed row. With the new pair model_agreement is 1.83 / 1.58 / 3.19 % at tt / ss_cold / ff_hot, the OTA loop's phase margin 61.4 / 63.2 / 60.7 deg with a DC gain of 40.9 / 41.7 / 37.7 dB, and the patched copy with the slip still gives 48.3 % at tt (signoff sim of the model and ota_loop benches at each corner on the circuit of commit 70da608).
 
 1.44 CI run far over its CPU budget
-   The CI run of commit 225526e, the first with the drawn loop, took 89 minutes on 8 cores and about 350 CPU-minutes, against 22 minutes and 107 CPU-minutes for commit e57d69c and an aim of 150 CPU-minutes. Every bench now simulates the extracted cells, whose parasitic nodes slow each transient (the time of a clean extracted trim sample was not measured on its own; one on the schematics took 48 s at tt), and the drawn loop adds its own 20-sample trim row and a fault entry that reruns it. The OTA fault's entry on trim_code31, which is not caught (section 1.35), ran its 20 samples one after another, about 2.2 minutes each and 44 minutes in all (its run folders' times), because its loop stops and each sample runs code 31 again for 12 us. On a 2-core machine the run would pass CI's 120 minutes. The budget was not met in this release; the trim bench's time step and window, and the entries that rerun 20-sample rows, are the first places to look.
+   The CI run of commit 225526e, the first with the drawn loop, took 89 minutes on 8 cores and about 350 CPU-minutes, against 22 minutes and 107 CPU-minutes for commit e57d69c and an aim of 150 CPU-minutes. Every bench now simulates the extracted cells, whose parasitic nodes slow each transient (the time of a clean extracted trim sample was not measured on its own; one on the schematics took 48 s at tt), and the drawn loop adds its own 20-sample trim row and a fault entry that reruns it. The OTA fault's entry on trim_code31, which is not caught (section 1.35), ran its 20 samples one after another, about 2.2 minutes each and 44 minutes in all (its run folders' times), because its loop stops and each sample runs code 31 again for 12 us. On a 2-core machine the run would pass CI's 120 minutes. The budget was not met in this release; the trim bench's time step and window, and the entries that rerun 20-sample rows, are the first places to look. The CI run of commit f926d1a, with the health tests and their fault entry, took 90 minutes on 8 cores and 343 CPU-minutes of its own. A trim bench with its step cap raised from 4 to 10 ns ran 40 % faster at tt but moved the largest step from 2.90 to 3.49 % (scratch run on commit 9a9fdf1's loop), so the cap was kept.
 
 1.45 Logic current three times its budget
    With the health tests and the XOR mode, edern_ctrl grew from 319 to 686 cells (124 flip-flops) and 7,627 um2, and the flow's power report gives 349 uW at the slow corner (218 uA from 1.60 V) and 504 uW at the fast corner (258 uA from 1.95 V), against the 80 uA that the plan budgets (one run of the flow bench on the sources of commit 5e21853). About 85 % of it is the clock tree and the flip-flops' clock pins at 32 MHz, so the switching activity of the inputs hardly moves it (470 uW at the fast corner with realistic input activity). The analog circuit's 197 uA at tt and the logic's 258 uA still add to less than the specification's 0.6 mA, so the logic was left as it is. Gating the clock of the health-test registers, which change once a slow period, with the kit's clock-gate cell is the first place to cut it.
@@ -417,7 +417,37 @@ The row comparator_pole is missed at tt with +21.9 % against its limit of +/-20 
 
 The check was not run at ss_cold or ff_hot, so the shift of the mean at those corners is not recorded.
 
-The runs at ss_cold and ff_hot were started on commit 312d513 (the same loop circuit) beside the CI run of that commit and had not ended when this section was written, so the shift of the mean at those corners is not recorded here.
+The same check ran at ss_cold and ff_hot on commit 312d513, whose loop circuit is that of the tt run, by `signoff sim checks/noise_check.toml noise_check` at each corner with NOISE_CHECK_WORKERS=1 (the recipe of `make noise-check` for one corner), each about 100 minutes on a loaded machine. The table below gives their figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold
+     - ff_hot
+   * - Code of the silent search, silent T_S (us)
+     - 15, 2.0018
+     - 12, 2.0019
+   * - Run-mode sigma(T_S), transient and estimate (ns)
+     - 141.2 (+/- 5.7), 133.5
+     - 136.8 (+/- 5.5), 127.6
+   * - Run mode, transient against estimate
+     - +5.7 %
+     - +7.2 %
+   * - CAL-mode sigma(T_S), transient and estimate (ns)
+     - 1.092, 1.106
+     - 1.110, 1.113
+   * - CAL mode, transient against estimate
+     - -1.2 %
+     - -0.3 %
+   * - Shift of the mean, run mode and CAL mode
+     - -1.03 %, +0.005 %
+     - -1.16 %, -0.006 %
+   * - Comparator pole, block run and white-noise fit (MHz)
+     - 2.342, 2.119 (+10.5 %)
+     - 2.041, 1.678 (+21.6 %)
+
+At every corner the run-mode shift of the mean (-0.98 %, -1.03 % and -1.16 %) stays inside the 3 % of review finding 9, and both sigma figures agree with the estimate within 10 %. The comparator_pole row is missed at tt and ff_hot and met at ss_cold; the white-noise fit puts the pole lower than the block run, by about a fifth, and the run-mode estimate, which uses the block run's pole, still agrees with the transient within 7.2 %. No attempt was made at the row, which stands in signoff/pending.
 
 6. Mismatch at typical
 ----------------------

@@ -189,7 +189,7 @@ The plan of Edern was read against the specification before design work, by read
      - Crossings, mismatch, seeded-noise and review-case records predate the final design
      - serious
      - Records rerun where the repair moves them, each naming its commit, and the rest marked as predating the change
-     - design notes sections 3 to 7, each naming its run: make crossings (trim over 20 samples and start-up at every crossing) and make mismatch on the drawn loop (circuit and configuration of commit 6d88b67), make noise-check at tt on the same circuit (ss_cold and ff_hot not recorded), make review-cases on commit 5e21853, start-up at the corners on commit 312d513; the seeded-noise check misses its comparator_pole row at tt (+21.9 %), listed in signoff/pending
+     - design notes sections 3 to 7, each naming its run: make crossings (trim over 20 samples and start-up at every crossing) and make mismatch on the drawn loop (circuit and configuration of commit 6d88b67), make noise-check at tt, ss_cold and ff_hot on the same circuit (mean shift -0.98 to -1.16 %), make review-cases on commit 5e21853, start-up at the corners on commit 312d513; the seeded-noise check misses its comparator_pole row at tt and ff_hot (+21.9 and +21.6 %), listed in signoff/pending
    * - 35
      - The OTA fault's trim entry can't be caught once the faulted loop stops
      - minor
@@ -224,7 +224,7 @@ The plan of Edern was read against the specification before design work, by read
      - The CI budget still holds the first circuit's figures
      - minor
      - The CI time and busy CPU-minutes of the run that made the README's figures are recorded there, with the drawn loop's configuration and its extracted trim samples included
-     - CI run of commit 225526e: 89 minutes on 8 cores and about 350 CPU-minutes, over the 150 CPU-minute aim (design notes, 1.44); the budget is not yet met
+     - CI run of commit f926d1a: 90 minutes on 8 cores and 343 CPU-minutes, over the 150 CPU-minute aim (design notes, 1.44; README section 1); the budget is not yet met
    * - 42
      - The supply table disagrees with its text
      - minor

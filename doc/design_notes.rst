@@ -153,7 +153,7 @@ Each failure met while designing Edern is listed below with its cause and its fi
    The CI run of commit 225526e, the first with the drawn loop, took 89 minutes on 8 cores and about 350 CPU-minutes, against 22 minutes and 107 CPU-minutes for commit e57d69c and an aim of 150 CPU-minutes. Every bench now simulates the extracted cells, whose parasitic nodes slow each transient (the time of a clean extracted trim sample was not measured on its own; one on the schematics took 48 s at tt), and the drawn loop adds its own 20-sample trim row and a fault entry that reruns it. The OTA fault's entry on trim_code31, which is not caught (section 1.35), ran its 20 samples one after another, about 2.2 minutes each and 44 minutes in all (its run folders' times), because its loop stops and each sample runs code 31 again for 12 us. On a 2-core machine the run would pass CI's 120 minutes. The budget was not met in this release; the trim bench's time step and window, and the entries that rerun 20-sample rows, are the first places to look. The CI run of commit f926d1a, with the health tests and their fault entry, took 90 minutes on 8 cores and 343 CPU-minutes of its own. A trim bench with its step cap raised from 4 to 10 ns ran 40 % faster at tt but moved the largest step from 2.90 to 3.49 % (scratch run on commit 9a9fdf1's loop), so the cap was kept.
 
 1.45 Logic current three times its budget
-   With the health tests and the XOR mode, edern_ctrl grew from 319 to 686 cells (124 flip-flops) and 7,627 um2, and the flow's power report gives 349 uW at the slow corner (218 uA from 1.60 V) and 504 uW at the fast corner (258 uA from 1.95 V), against the 80 uA that the plan budgets (one run of the flow bench on the sources of commit 5e21853). About 85 % of it is the clock tree and the flip-flops' clock pins at 32 MHz, so the switching activity of the inputs hardly moves it (470 uW at the fast corner with realistic input activity). The analog circuit's 197 uA at tt and the logic's 258 uA still add to less than the specification's 0.6 mA, so the logic was left as it is. Gating the clock of the health-test registers, which change once a slow period, with the kit's clock-gate cell is the first place to cut it.
+   With the health tests and the XOR mode, edern_ctrl grew from 319 to 686 cells (124 flip-flops) and 7,627 um2, and the flow's power report gives 349 uW at the slow corner (218 uA from 1.60 V) and 504 uW at the fast corner (258 uA from 1.95 V), against the 80 uA that the plan budgets (one run of the flow bench on the sources of commit 5e21853). About 85 % of it is the clock tree and the flip-flops' clock pins at 32 MHz, so the switching activity of the inputs hardly moves it (470 uW at the fast corner with realistic input activity). The flow of the CI run of commit f926d1a, on the RTL with the longer wait of section 1.46, gave 242.1 uA at the fast corner. The analog circuit's 197 uA at tt and the logic's 242 to 258 uA still add to less than the specification's 0.6 mA, so the logic was left as it is. Gating the clock of the health-test registers, which change once a slow period, with the kit's clock-gate cell is the first place to cut it.
 
 1.46 Start-up margin fell to 17 % on the drawn loop
    The start-up bench on the drawn loop (make crossings and signoff sim of the start-up bench on commit 6d88b67's circuit) gave the pump's down current settled 7.67, 8.66 and 6.80 us after EN at tt, ss_cold and ff_hot and 8.65 us at the ss, -40 C crossing, 0.9 to 1.3 us later than on the schematic loop, so the sequencer's wait of 323 cycles (10.09 us) kept only 17 % of margin where the design asks for 25 %. The drawn DAC and pump add wiring capacitance to the mirrors' gates, which the down current's 51 nA reference charges slowly. The wait was raised from 320 to 352 cycles of SETTLE (355 from EN, 11.09 us), which gives 28 % at ss_cold and the slowest crossing (start-up bench at the three corners on commit 312d513). The first valid bit moves about 1 us later, and the logic bench's worst case, with T(16) = 2.84 us, from 37.43 to 38.43 us, inside the 40 us limit.
@@ -664,5 +664,5 @@ The bench ran 2 minutes 45 seconds of one thread, most of it the 200,000-bit cas
 
 The failing bit is not delivered, because VALID is gated by the alarm in the same cycle. With MODE high BIT carries the XOR of two consecutive raw bits and VALID comes every second slow period, while the tests still see every raw bit. MODE is read on the first CLK_REF edge after the reset synchroniser lets go. The whole bench holds MODE low and prints whole.health_fail, judged by the project's row whole_health. In its 44 us window only about six bits come, so no test completes and READY can't rise there.
 
-The model counts the alarms of the three tests over its 200,000 raw bits at each corner, the jitter test on the CLK_REF counts of the same seeded periods, and gives a min-entropy estimate per raw bit from the bits' p(1) and lag-one correlation rho, as a first-order Markov chain with P11 = p + rho (1 - p) and P00 = 1 - p + rho p, whose likeliest long path has the probability max(P00, P11, sqrt(P01 P10)) a bit. The project's rows health_alarms (0) and min_entropy (at least 0.8 bit) judge them at every corner. A model bench run at tt on commit 3119ef8 gave no alarm and 0.998 bit.
+The model counts the alarms of the three tests over its 200,000 raw bits at each corner, the jitter test on the CLK_REF counts of the same seeded periods, and gives a min-entropy estimate per raw bit from the bits' p(1) and lag-one correlation rho, as a first-order Markov chain with P11 = p + rho (1 - p) and P00 = 1 - p + rho p, whose likeliest long path has the probability max(P00, P11, sqrt(P01 P10)) a bit. The project's rows health_alarms (0) and min_entropy (at least 0.8 bit) judge them at every corner. In the CI run of commit f926d1a the model raised no alarm at any corner and gave 0.998, 0.999 and 0.989 bit at tt, ss_cold and ff_hot.
 

@@ -400,7 +400,16 @@ def raw_bits(ts, sigma, tf, duty, count, seed_name=BIT_SEED_NAME, start_phase=0.
         raise ValueError("period, ring period, jitter and duty are out of range")
     if int(count) != count or count < 1:
         raise ValueError("bit count must be a positive whole number")
-    steps = slow_periods(ts, sigma, count, seed_name) / (2 * tf)
+    return sampled_bits(slow_periods(ts, sigma, count, seed_name), tf, duty, start_phase)
+
+
+def sampled_bits(periods_s, tf, duty, start_phase=0.0):
+    """Raw bits of the slow periods periods_s (s), sampling a tff wave of
+    period 2 T_F whose phase fraction below duty reads 1."""
+    periods = np.asarray(periods_s, dtype=float)
+    if periods.ndim != 1 or periods.size == 0 or not (tf > 0 and 0 <= duty <= 1):
+        raise ValueError("periods, ring period and duty are out of range")
+    steps = periods / (2 * tf)
     phase = np.mod(start_phase + np.cumsum(np.mod(steps, 1.0)), 1.0)
     return (phase < duty).astype(np.uint8)
 

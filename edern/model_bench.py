@@ -546,8 +546,9 @@ def main():
     sigma = model.period_jitter(freq, density, slope, ts_run, pole)
 
     # bits and tests
-    bits = model.raw_bits(ts_run, sigma, tf, duty, BITS)
-    counts = model.period_counts(model.slow_periods(ts_run, sigma, BITS))
+    periods = model.slow_periods(ts_run, sigma, BITS)
+    bits = model.sampled_bits(periods, tf, duty)
+    counts = model.period_counts(periods)
     alarms = {"repetition": model.repetition_alarms(bits),
               "proportion": model.proportion_alarms(bits),
               "jitter": model.jitter_alarms(counts)}

@@ -516,3 +516,12 @@ def test_rtl_health_parameters_match_the_model():
     for name, value in expected.items():
         found = re.findall(rf"parameter\s+int\s+{name}\s*=\s*(\d+)", text)
         assert found == [str(value)], name
+
+
+def test_sampled_bits_of_the_seeded_periods_are_the_raw_bits():
+    periods = model.slow_periods(2.0e-6, 130e-9, 5000)
+    assert np.array_equal(model.sampled_bits(periods, 20e-9, 0.5), model.raw_bits(2.0e-6, 130e-9, 20e-9, 0.5, 5000))
+    with pytest.raises(ValueError):
+        model.sampled_bits([], 20e-9, 0.5)
+    with pytest.raises(ValueError):
+        model.sampled_bits(periods, 20e-9, 1.5)

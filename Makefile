@@ -158,6 +158,28 @@ crossings: venv netlists logic layout
 	@! grep -qvx 0 build/crossings/*.status || { echo "crossings: a run failed or missed a row"; exit 1; }
 
 # -----------------------------------------------------------------------------
+# Search range ends over mismatch at every corner and crossing, outside CI
+# -----------------------------------------------------------------------------
+
+# The loop at codes 0 and 31 in calibration mode over 20 samples at each
+# corner and crossing, and the whole circuit on two samples at ff, -40 C.
+CAL_CORNERS := tt,ss_cold,ff_hot,ss_hot,ff_lowv,ss_passive_low,ff_passive_high,ff_cold,ff_cold_lowv
+
+.PHONY: calibration
+
+calibration: venv netlists logic layout
+	@mkdir -p build/calibration
+	$(SIGNOFF_SIM) checks/calibration.toml cal --corner $(CAL_CORNERS) \
+	    --samples 20 -j $(SIM_CORES) --out build/calibration/cal; echo $$? >build/calibration/cal.status
+	$(SIGNOFF_SIM) checks/calibration.toml whole --corner ff_cold \
+	    --samples 2 -j $(SIM_CORES) --out build/calibration/whole; echo $$? >build/calibration/whole.status
+	$(PYTHON) -m edern.sweeps crossings build/calibration/cal build/calibration/whole \
+	    >build/calibration/table.md; echo $$? >build/calibration/table.status
+	cat build/calibration/cal/spec/table.md build/calibration/whole/spec/table.md >>build/calibration/table.md
+	cat build/calibration/table.md
+	@! grep -qvx 0 build/calibration/*.status || { echo "calibration: a run failed or missed a row"; exit 1; }
+
+# -----------------------------------------------------------------------------
 # Mismatch sweeps at typical, outside CI
 # -----------------------------------------------------------------------------
 

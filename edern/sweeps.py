@@ -5,7 +5,7 @@
 `signoff sim --out FOLDER` leaves (FOLDER/spec/BENCH/RUN/run.log, or
 command.log for a command bench).
 
-    python3 -m edern.sweeps crossings FOLDER...
+    python3 -m edern.sweeps crossings FOLDER...     (also the calibration check)
     python3 -m edern.sweeps mismatch FOLDER... [--netlists build/netlist]
 """
 
@@ -23,7 +23,8 @@ MEASURE_ERROR = re.compile(r"^\s*Error: measure\s+(\S+)\s")
 
 # Measures that a bench expects to fail, as in its may_fail list: the trim
 # bench counts rising edges past the end of its window.
-MAY_FAIL = {"trim": {f"rise{count}" for count in range(1, 7)}}
+MAY_FAIL = {"trim": {f"rise{count}" for count in range(1, 7)},
+            "cal":  {f"rise{count}" for count in range(4, 7)}}
 
 # Figures shown for each bench, with the direction that is worse ("spread"
 # has none).  A bench that is not listed shows the spread of every figure.
@@ -36,6 +37,8 @@ KEY_FIGURES = {
     "duty":     [("duty_err_pct", "max")],
     "startup":  [("settle_worst_us", "max"), ("settle_margin_pct", "min")],
     "jitter":   [("sigma_ratio", "min")],
+    "cal":      [("ts_code0_us", "min"), ("ts_code31_us", "max"), ("swing_code0_mv", "spread")],
+    "whole":    [("bits", "min"), ("first_bit_us", "max"), ("ts_mean_us", "spread"), ("code", "spread")],
 }
 
 # Design aim of the trim range, inside the specification's 2.0 us and 5 %

@@ -188,3 +188,23 @@ def test_expected_trim_misses_are_read():
 def test_a_miss_outside_may_fail_is_refused():
     with pytest.raises(ValueError):
         collect([CASES / "unexpected_miss"])
+
+
+def test_calibration_table_takes_the_shortest_code0_and_longest_code31():
+    # the shortest code 0 is the first sample at ff_cold and the second at
+    # ss_hot, the longest code 31 the other way round
+    table, problems = crossing_table(collect([CASES / "calibration"]))
+    assert problems == []
+    assert table_line(table, "cal", "ts_code0_us", "ff_cold")[3:5] == ["2", "1.9"]
+    assert table_line(table, "cal", "ts_code0_us", "ss_hot")[4] == "3.1"
+    assert table_line(table, "cal", "ts_code31_us", "ff_cold")[4] == "1.2"
+    assert table_line(table, "cal", "ts_code31_us", "ss_hot")[4] == "1.95"
+    assert table_line(table, "cal", "swing_code0_mv", "ss_hot")[5:7] == ["100", "104"]
+
+
+def test_calibration_run_with_an_unexpected_miss_is_refused(tmp_path):
+    run = tmp_path / "spec" / "cal" / "ff_cold_sample_1"
+    run.mkdir(parents=True)
+    (run / "run.log").write_text("Error: measure  rise2  : out of interval\nts_code0_us = 2.0\n")
+    with pytest.raises(ValueError):
+        collect([tmp_path])

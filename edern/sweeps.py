@@ -2,8 +2,8 @@
 # sweeps.py    crossing and mismatch tables from signoff runs
 # =============================================================================
 """Tables of the crossing and mismatch sweeps, read from the folders that
-`signoff sim --out FOLDER` leaves (FOLDER/spec/BENCH/RUN/run.log, or
-command.log for a command bench).
+`signoff sim --out FOLDER` leaves (FOLDER/spec/BENCH/RUN/run.log, post.log
+for a bench with a post script, or command.log for a command bench).
 
     python3 -m edern.sweeps crossings FOLDER...     (also the calibration check)
     python3 -m edern.sweeps mismatch FOLDER... [--netlists build/netlist]
@@ -102,8 +102,11 @@ def collect(folders):
             for run in sorted(entry for entry in bench.iterdir() if entry.is_dir()):
                 match = RUN_NAME.match(run.name)
                 sample = int(match.group("sample")) if match.group("sample") else None
+                # A bench with a post script prints its figures there.
                 log = run / "run.log"
-                if not log.is_file() and (run / "command.log").is_file():
+                if (run / "post.log").is_file():
+                    log = run / "post.log"
+                elif not log.is_file() and (run / "command.log").is_file():
                     log = run / "command.log"
                 figures = read_figures(log, MAY_FAIL.get(bench.name, ()))
                 corner_runs = runs.setdefault(bench.name, {}).setdefault(match.group("corner"), [])

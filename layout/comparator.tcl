@@ -236,27 +236,27 @@ set nfet sky130_fd_pr__nfet_01v8
 set pfet sky130_fd_pr__pfet_01v8
 set plvt sky130_fd_pr__pfet_01v8_lvt
 
-matched_row loads $nfet nfet 1.5 114 97 60 {
-    xld1 3    -  -
-    xm3a 3    NA NA
-    xm4a 4.65 NA NB
-    xm5a 4.65 NB NA
-    xm6a 3    NB NB
-    xm6b 3    NB NB
-    xm5b 4.65 NB NA
-    xm4b 4.65 NA NB
-    xm3b 3    NA NA
-    xld2 3    -  -
+matched_row loads $nfet nfet 2.25 114 97 60 {
+    xld1 4.5   -  -
+    xm3a 4.5   NA NA
+    xm4a 6.975 NA NB
+    xm5a 6.975 NB NA
+    xm6a 4.5   NB NB
+    xm6b 4.5   NB NB
+    xm5b 6.975 NB NA
+    xm4b 6.975 NA NB
+    xm3b 4.5   NA NA
+    xld2 4.5   -  -
 }
 
 set x [expr {[group_edge loads right] + 200 + 114}]
-matched_row copies $nfet nfet 1.5 $x 97 60 {
-    xcd1 3 -  -
-    xm7a 3 X  NA
-    xm8a 3 Y  NB
-    xm8b 3 Y  NB
-    xm7b 3 X  NA
-    xcd2 3 -  -
+matched_row copies $nfet nfet 2.25 $x 97 60 {
+    xcd1 4.5 -  -
+    xm7a 4.5 X  NA
+    xm8a 4.5 Y  NB
+    xm8b 4.5 Y  NB
+    xm7b 4.5 X  NA
+    xcd2 4.5 -  -
 }
 
 set x [expr {[group_edge copies right] + 140}]
@@ -353,7 +353,7 @@ rect metal1 VSS [group_edge loads left] -23 [fixed_edge xmnpd right] 23
 # Channel height and the pfet row's final place
 # -----------------------------------------------------------------------------
 
-set tracks {PD OUT X XB Y NA NB TAIL IB INP INM}
+set tracks {PD X OUT XB Y NA NB TAIL IB INP INM}
 set pitch  160
 set ntop   [tcl::mathfunc::max {*}[lmap s $shapes {lindex $s 5}]]
 set chan_y0 [expr {$ntop + 200}]

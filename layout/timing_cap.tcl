@@ -12,10 +12,10 @@ open_cell $cell
 # Capacitor
 # -----------------------------------------------------------------------------
 # The generator stops at 30 um a side by default, so its limits are raised to
-# the 44 um plate. The bottom plate (metal3) carries the larger parasitic to
+# the 45 um plate. The bottom plate (metal3) carries the larger parasitic to
 # the substrate and is the BOT pin, joined to VSS one level up.
 
-place xc sky130_fd_pr__cap_mim_m3_1 0 0 w 44 l 44 wmax 44 lmax 44
+place xc sky130_fd_pr__cap_mim_m3_1 0 0 w 45 l 45 wmax 45 lmax 45
 writeall force
 
 # top plate: metal4 over the contact, widest group; bottom strap: metal4

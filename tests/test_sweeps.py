@@ -208,3 +208,11 @@ def test_calibration_run_with_an_unexpected_miss_is_refused(tmp_path):
     (run / "run.log").write_text("Error: measure  rise2  : out of interval\nts_code0_us = 2.0\n")
     with pytest.raises(ValueError):
         collect([tmp_path])
+
+
+def test_a_post_script_log_is_read_in_place_of_the_deck_log():
+    # the whole bench's deck log prints no figure, its post script does
+    table, problems = crossing_table(collect([CASES / "calibration"]))
+    assert problems == []
+    assert table_line(table, "whole", "bits", "ff_cold")[3:5] == ["2", "6"]
+    assert table_line(table, "whole", "first_bit_us", "ff_cold")[4] == "32.16"

@@ -67,13 +67,13 @@ C {devices/lab_pin.sym} 1180 500 0 0 {name=l26 lab=IBIAS}
 C {devices/lab_pin.sym} 1220 530 0 0 {name=l27 lab=VSS}
 C {devices/lab_pin.sym} 1220 500 0 0 {name=l28 lab=VSS}
 T {2 uA to ota} 1240 545 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 500 0 0 {name=MNDAC L=4 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 500 0 0 {name=MNDAC L=7.5 W=3.75 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad=1.0875 as=1.0875 pd=8.08 ps=8.08 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1620 470 0 0 {name=l29 lab=IB_DAC}
 C {devices/lab_pin.sym} 1580 500 0 0 {name=l30 lab=IBIAS}
 C {devices/lab_pin.sym} 1620 530 0 0 {name=l31 lab=VSS}
 C {devices/lab_pin.sym} 1620 500 0 0 {name=l32 lab=VSS}
-T {1 uA to idac} 1640 545 0 0 0.2 0.2 {}
+T {about 1.2 uA to idac, long for matching; the search trims the ratio} 1640 545 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=MNRING L=4 W=10 nf=5 mult=1 model=nfet_01v8 spiceprefix=X
 ad=1.74 as=1.74 pd=13.74 ps=13.74 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 20 770 0 0 {name=l33 lab=IB_RING}

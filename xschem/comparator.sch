@@ -40,43 +40,43 @@ C {devices/lab_pin.sym} 1240 0 0 0 {name=l14 lab=INM}
 C {devices/lab_pin.sym} 1280 30 0 0 {name=l15 lab=NB}
 C {devices/lab_pin.sym} 1280 0 0 0 {name=l16 lab=TAIL}
 T {near weak inversion, VH ~ n UT ln(ratio)} 1300 -80 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 0 0 0 {name=M3 L=1.5 W=6 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
-ad=0.87 as=1.74 pd=6.58 ps=13.16 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 0 0 0 {name=M3 L=2.25 W=9 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+ad=1.305 as=2.61 pd=9.58 ps=19.16 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1700 -30 0 0 {name=l17 lab=NA}
 C {devices/lab_pin.sym} 1660 0 0 0 {name=l18 lab=NA}
 C {devices/lab_pin.sym} 1700 30 0 0 {name=l19 lab=VSS}
 C {devices/lab_pin.sym} 1700 0 0 0 {name=l20 lab=VSS}
-T {diode load, wide so that NA stays low and the pair saturated at ff, 1.62 V, 105 C} 1720 -80 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 0 0 0 {name=M4 L=1.5 W=9.3 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
-ad=1.3485 as=2.697 pd=9.88 ps=19.76 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+T {diode load, wide so that NA stays low and the pair saturated at ff, 1.62 V, 105 C; L=2.25 for hysteresis matching} 1720 -80 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 0 0 0 {name=M4 L=2.25 W=13.95 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+ad=2.0227 as=4.0455 pd=14.53 ps=29.06 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 2120 -30 0 0 {name=l21 lab=NA}
 C {devices/lab_pin.sym} 2080 0 0 0 {name=l22 lab=NB}
 C {devices/lab_pin.sym} 2120 30 0 0 {name=l23 lab=VSS}
 C {devices/lab_pin.sym} 2120 0 0 0 {name=l24 lab=VSS}
 T {cross load, ratio 1.55 to the diode sets VH} 2140 -80 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2520 0 0 0 {name=M5 L=1.5 W=9.3 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
-ad=1.3485 as=2.697 pd=9.88 ps=19.76 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 2520 0 0 0 {name=M5 L=2.25 W=13.95 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+ad=2.0227 as=4.0455 pd=14.53 ps=29.06 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 2540 -30 0 0 {name=l25 lab=NB}
 C {devices/lab_pin.sym} 2500 0 0 0 {name=l26 lab=NA}
 C {devices/lab_pin.sym} 2540 30 0 0 {name=l27 lab=VSS}
 C {devices/lab_pin.sym} 2540 0 0 0 {name=l28 lab=VSS}
 T {cross load, ratio 1.55 to the diode sets VH} 2560 -80 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2940 0 0 0 {name=M6 L=1.5 W=6 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
-ad=0.87 as=1.74 pd=6.58 ps=13.16 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 2940 0 0 0 {name=M6 L=2.25 W=9 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+ad=1.305 as=2.61 pd=9.58 ps=19.16 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 2960 -30 0 0 {name=l29 lab=NB}
 C {devices/lab_pin.sym} 2920 0 0 0 {name=l30 lab=NB}
 C {devices/lab_pin.sym} 2960 30 0 0 {name=l31 lab=VSS}
 C {devices/lab_pin.sym} 2960 0 0 0 {name=l32 lab=VSS}
 T {diode load} 2980 -80 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=M7 L=1.5 W=6 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
-ad=0.87 as=1.74 pd=6.58 ps=13.16 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=M7 L=2.25 W=9 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+ad=1.305 as=2.61 pd=9.58 ps=19.16 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 20 270 0 0 {name=l33 lab=X}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l34 lab=NA}
 C {devices/lab_pin.sym} 20 330 0 0 {name=l35 lab=VSS}
 C {devices/lab_pin.sym} 20 300 0 0 {name=l36 lab=VSS}
 T {copy of the NA diode} 40 220 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 300 0 0 {name=M8 L=1.5 W=6 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
-ad=0.87 as=1.74 pd=6.58 ps=13.16 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 420 300 0 0 {name=M8 L=2.25 W=9 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+ad=1.305 as=2.61 pd=9.58 ps=19.16 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 440 270 0 0 {name=l37 lab=Y}
 C {devices/lab_pin.sym} 400 300 0 0 {name=l38 lab=NB}
 C {devices/lab_pin.sym} 440 330 0 0 {name=l39 lab=VSS}

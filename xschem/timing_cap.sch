@@ -4,11 +4,11 @@ K {}
 V {}
 S {}
 E {}
-T {timing_cap.sch    3.9 pF MiM timing capacitor} -400 -800 0 0 0.4 0.4 {}
+T {timing_cap.sch    4.1 pF MiM timing capacitor} -400 -800 0 0 0.4 0.4 {}
 C {devices/iopin.sym} -400 -650 0 0 {name=p1 lab=TOP}
 C {devices/iopin.sym} -280 -650 0 0 {name=p2 lab=BOT}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C1 model=cap_mim_m3_1 W=44 L=44 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C1 model=cap_mim_m3_1 W=45 L=45 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 lab=TOP}
 C {devices/lab_pin.sym} 0 30 0 0 {name=l2 lab=BOT}
 T {one plate keeps the perimeter share, and so the corner spread, low} 40 -100 0 0 0.15 0.15 {}
-T {44 um square, 3.9 pF, with the drawn loop's parasitics the margins of T(0) at ff 1.62 V 105 C and T(31) at ss 105 C} 40 -80 0 0 0.15 0.15 {}
+T {45 um square, 4.1 pF, with the drawn loop's parasitics centres T(0) at ff, -40 C and T(31) at ss, 105 C between the search bounds} 40 -80 0 0 0.15 0.15 {}

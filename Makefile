@@ -136,7 +136,7 @@ clean:
 # Crossings, outside CI
 # -----------------------------------------------------------------------------
 
-CROSSINGS        := ss_hot,ff_lowv,ss_passive_low,ff_passive_high
+CROSSINGS        := ss_hot,ff_lowv,ss_passive_low,ff_passive_high,ff_cold,ff_cold_lowv
 CROSSING_BENCHES := amp_loop ota_loop loop ring duty startup
 SIGNOFF_SIM      := PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim
 SIM_CORES        ?= 3

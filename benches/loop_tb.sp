@@ -23,7 +23,7 @@ XMC4    IB_CMP NR 0 0 sky130_fd_pr__nfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.
 XMC5    IB_CMP NR 0 0 sky130_fd_pr__nfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMO1    IB_OTA NR 0 0 sky130_fd_pr__nfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMO2    IB_OTA NR 0 0 sky130_fd_pr__nfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* the DAC's copy is longer, as in the bias block, and gives about 1.2 uA
+* the DAC's copy is longer, as in the bias block, and gives about 1.3 uA
 XMD1    IB_DAC NR 0 0 sky130_fd_pr__nfet_01v8 L=7.5 W=3.75 nf=1 ad=1.0875 as=1.0875 pd=8.08 ps=8.08
 
 * -----------------------------------------------------------------------------

@@ -21,7 +21,7 @@ The block diagram below shows the signal path.
     R1-R2 tap --[Rn2]--                    CAL: VTH held at VREF, VTHC = VREFQ
                                            run: VTHC = VTH            |
     IBIAS -> bias --> currents, VREF, VREFQ, VCM                       v VTHC
-    CODE[4:0] -> idac -> charge_pump -> timing_cap (3.9 pF)    comparator --> SLOW
+    CODE[4:0] -> idac -> charge_pump -> timing_cap (4.1 pF)    comparator --> SLOW
                                 ^            |                      ^
                                 | SLOW       '--> ota (buffer) -----' VTRI
     RING_EN -> ring (T_F) --> tff --> sampler (clocked by SLOW) --> SAMPLE
@@ -313,7 +313,9 @@ The supply current of each block is given in the table below. The analog figures
      - 242.1
      - flow power report, fast corner (ff, -40 C, 1.95 V), default switching activity
 
-The plot below shows T_S against the DAC code at each corner, nominal, from the trim bench of `make datasheet-runs` on commit 225526e, on the drawn and extracted loop. The grey band is the calibrated-period limit of 1.84 to 2.16 us. Code 0 gives 2.760 / 2.798 / 2.621 us and code 31 1.412 / 1.427 / 1.360 us at tt / ss_cold / ff_hot, and the largest nominal step is 2.90 %, 2.86 % and 2.74 %. Over 20 mismatch samples at tt the largest step is 3.13 % (CI run of commit f926d1a). At the four crossings, over 20 samples each on the drawn loop, code 0 gives at least 2.174 us, code 31 at most 1.833 us and the largest step is 3.50 % (make crossings, design notes section 4). The 20-sample runs at ss_cold and ff_hot and the DC estimate on the kit's binned models (worst step of 40 samples at 4.03 % from the ramp alone, design notes 1.36) were made on the schematic loop and were not run again.
+The plot below shows T_S against the DAC code at each corner, nominal, from the trim bench of `make datasheet-runs` on commit 3e59496, on the drawn and extracted loop. The grey band is the calibrated-period limit of 1.84 to 2.16 us. Code 0 gives 2.790 / 2.738 / 2.712 us and code 31 1.508 / 1.472 / 1.482 us at tt / ss_cold / ff_hot, and the largest nominal step is 3.01 %, 2.62 % and 2.56 %. Over 20 mismatch samples at tt the largest step is 3.13 % (CI run of commit f926d1a, which predates the comparator and capacitor of design notes 1.47). The crossings over 20 samples each are in design notes section 4. The 20-sample runs at ss_cold and ff_hot and the DC estimate on the kit's binned models (worst step of 40 samples at 4.03 % from the ramp alone, design notes 1.36) were made on the schematic loop and were not run again.
+
+The search raises CAL_FAIL when code 0 counts fewer than 62 CLK_REF cycles or code 31 more than 66. Over 20 mismatch samples at each corner, at each crossing and at ff, -40 C with 1.98 and 1.62 V, the loop in calibration mode, with the bias cell and the threshold as placed in edern_core, gives code 0 at least 2.198 us (ff, 1.98 V, -40 C) and code 31 at most 1.814 us (ss, 1.62 V, 105 C), 13.4 % and 12.0 % inside those bounds, and the whole circuit at ff, 1.98 V, -40 C calibrates on both mismatch samples that were run (`make calibration` on commit 3e59496's circuit, design notes section 10).
 
 .. image:: ts_vs_code.png
    :width: 80 %
@@ -511,7 +513,7 @@ MODE is read once at EN release. With MODE low BIT carries every raw bit, which 
 10. Layout
 ----------
 
-Six cells are drawn by Magic Tcl scripts (layout/CELL.tcl) from the PDK's own device generators, with the drawing primitives of layout/primitives.tcl. Each has zero DRC errors in KLayout's and Magic's decks and matches its schematic in LVS, and its extracted netlist, with capacitance only, replaces the schematic in every bench of every sign-off configuration. The table below gives each cell's size and area (signoff's area figure, CI run of commit f926d1a).
+Six cells are drawn by Magic Tcl scripts (layout/CELL.tcl) from the PDK's own device generators, with the drawing primitives of layout/primitives.tcl. Each has zero DRC errors in KLayout's and Magic's decks and matches its schematic in LVS, and its extracted netlist, with capacitance only, replaces the schematic in every bench of every sign-off configuration. The table below gives each cell's size and area (signoff's area figure, signoff run of relax_loop.toml on commit 3e59496 for the loop's cells and the CI run of commit f926d1a for noise_amp).
 
 .. list-table::
    :header-rows: 1
@@ -534,19 +536,19 @@ Six cells are drawn by Magic Tcl scripts (layout/CELL.tcl) from the PDK's own de
      - 3559
      - up mirror (three devices) and down mirror (two devices) each as two rows of 1 um fingers mirrored about the centre, with dummies, in one ring each
    * - timing_cap
-     - 45.86 x 44.40
-     - 2036
-     - one 44 um cap_mim_m3_1 plate, bottom plate (metal3) on the BOT pin, joined to VSS
+     - 46.86 x 45.40
+     - 2127
+     - one 45 um cap_mim_m3_1 plate, bottom plate (metal3) on the BOT pin, joined to VSS
    * - ota
      - 97.77 x 21.99
      - 2149
      - pair ABBAABBA with dummies in its own TAIL well and ring, mirror interdigitated ABBA with dummies in one substrate ring
    * - comparator
-     - 49.75 x 26.99
-     - 1343
+     - 61.09 x 29.32
+     - 1791
      - pair ABBA with dummies in its own TAIL well, cross-coupled and diode loads common-centroid with dummies in one ring, output mirrors likewise
 
-The five cells of the relaxation loop take 26458 um2 together; they are not yet placed as one block. Their own configuration, signoff/relax_loop.toml, judges trim_code31 on the five extracted cells alone. The plots below are drawn by `make layout-png` from the built layouts.
+The five cells of the relaxation loop take 26997 um2 together; they are not yet placed as one block. Their own configuration, signoff/relax_loop.toml, judges trim_code31 on the five extracted cells alone. The plots below are drawn by `make layout-png` from the built layouts.
 
 .. image:: noise_amp_layout.png
    :width: 50 %

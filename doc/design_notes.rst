@@ -158,6 +158,12 @@ Each failure met while designing Edern is listed below with its cause and its fi
 1.46 Start-up margin fell to 17 % on the drawn loop
    The start-up bench on the drawn loop (make crossings and signoff sim of the start-up bench on commit 6d88b67's circuit) gave the pump's down current settled 7.67, 8.66 and 6.80 us after EN at tt, ss_cold and ff_hot and 8.65 us at the ss, -40 C crossing, 0.9 to 1.3 us later than on the schematic loop, so the sequencer's wait of 323 cycles (10.09 us) kept only 17 % of margin where the design asks for 25 %. The drawn DAC and pump add wiring capacitance to the mirrors' gates, which the down current's 51 nA reference charges slowly. The wait was raised from 320 to 352 cycles of SETTLE (355 from EN, 11.09 us), which gives 28 % at ss_cold and the slowest crossing (start-up bench at the three corners on commit 312d513). The first valid bit moves about 1 us later, and the logic bench's worst case, with T(16) = 2.84 us, from 37.43 to 38.43 us, inside the 40 us limit.
 
+1.47 Calibration failed at fast and cold on ordinary mismatch
+   At ff, 1.98 V, -40 C, resistors and capacitors low, the loop's code-0 period in calibration mode on edern_core (bias cell, threshold and control buffers as placed) was 2.089 us nominal, 7.8 % above the 1.9375 us of the search's 62-count bound, and over 20 fixed-seed samples it ran from 1.850 to 2.303 us with a sigma of 6.1 %. Four samples fell under the bound there and one at 1.62 V, and the whole circuit on mismatch sample 1 ended its search at code 0 with CAL_FAIL and delivered no bit (make calibration's benches on commit e9cbc49's circuit, section 10). The corners and crossings had never put fast transistors at -40 C, where the comparator's hysteresis is lowest, and the trim rows' mismatch ran at tt on bench mirrors rather than the bias cell.
+   Two things set the miss. The hysteresis rises with temperature while the pump current comes from the temperature-flat IBIAS, so T(0) is shortest at fast and cold (2.089 us there against 3.441 us at the ss, 105 C crossing). The spread was larger than the range allowed: splitting each sample's period into the swing of VTRI over the period and the time per millivolt of its ramps gave 5.0 % sigma on the swing (correlation 0.91 with T_S) and 2.5 % on the ramps. The swing is the comparator's hysteresis, set by the ratio of its weak-inversion cross-coupled and diode loads, and the ramps follow the pump current, whose largest mismatch term is the single 2/4 um copy that feeds the DAC from the bias block.
+   Scratch runs at ff, 1.98 V, -40 C over 20 samples, with the comparator from its schematic, split the terms. Loads of four times the area (L = 3 um, W/L kept) cut the swing's sigma from 2.9 to 1.2 % but doubled the comparator's share of the period (about 0.25 to 0.54 us), which narrows the range that the DAC spans. Loads of 2.25 times the area (L = 2.25 um) gave 1.7 %. A tail mirror of 2.5 times the area changed nothing. A DAC copy of 3.75/7.5 um cut the ramps' sigma from 2.4 to 1.4 %. The comparator's loads and copies are now L = 2.25 um with W/L kept (W = 9 and 13.95 um in two fingers), the DAC copy is 3.75/7.5 um, which gives 1.28 uA against 1.05 uA from the 2/4 um copy at tt (DC operating point of the bias cell with the copy's drain at VDD), and the timing capacitor is 45 um square (4.1 pF), which centres the range between T(0) at ff, 1.98 V, -40 C and T(31) at ss, 1.62 V, 105 C. The comparator's script redraws its rows at the new sizes (1343 to 1791 um2); the channel's X and OUT tracks were swapped to clear a metal3 riser conflict, and DRC and LVS are clean (signoff run of relax_loop.toml, DRC and LVS only). The trim, loop and seeded-noise benches copy the new DAC mirror.
+   On the mended circuit (commit 3e59496) code 0 is at least 2.198 us (ff, 1.98 V, -40 C, sigma 1.6 %) and code 31 at most 1.814 us (ss, 1.62 V, 105 C) over 20 samples at every corner and crossing, 13.4 % and 12.0 % inside the search's bounds, and the whole circuit on samples 1 and 2 at ff, 1.98 V, -40 C calibrates at codes 4 and 5 (section 10). The temperature behaviour itself was not changed: at a fixed code T_S is about 19 % longer at 105 C than at -40 C (ff, 1.98 V), so the calibrated T_S follows the temperature after the search (datasheet, section 5).
+
 2. Attempts at missed limits
 ----------------------------
 
@@ -666,3 +672,67 @@ The failing bit is not delivered, because VALID is gated by the alarm in the sam
 
 The model counts the alarms of the three tests over its 200,000 raw bits at each corner, the jitter test on the CLK_REF counts of the same seeded periods, and gives a min-entropy estimate per raw bit from the bits' p(1) and lag-one correlation rho, as a first-order Markov chain with P11 = p + rho (1 - p) and P00 = 1 - p + rho p, whose likeliest long path has the probability max(P00, P11, sqrt(P01 P10)) a bit. The project's rows health_alarms (0) and min_entropy (at least 0.8 bit) judge them at every corner. In the CI run of commit f926d1a the model raised no alarm at any corner and gave 0.998, 0.999 and 0.989 bit at tt, ss_cold and ff_hot.
 
+
+10. Calibration range over mismatch
+-----------------------------------
+
+`make calibration` runs the loop at codes 0 and 31 in calibration mode on edern_core, with the bias cell, the threshold and the control buffers as placed and the six drawn cells extracted, over 20 fixed-seed samples at the three corners, the four crossings of section 4 and two fast, cold ones (ff at 1.98 and 1.62 V, -40 C, resistors and capacitors low), through checks/calibration.toml. Its rows hold every sample inside the counts at which the search raises CAL_FAIL: code 0 at least 62 CLK_REF cycles (1.9375 us) and code 31 at most 66 (2.0625 us). The same configuration runs the whole bench at ff, 1.98 V, -40 C on mismatch samples 1 and 2, which must calibrate and deliver at least 4 bits, the first within 40 us of EN. The check is kept outside CI, because each sample of the whole bench takes about 25 CPU-minutes and the loop runs about two CPU-hours.
+
+The table below gives the worst sample of each row before and after the mend of section 1.47. The runs before it are on commit e9cbc49's circuit (the code-0 and code-31 runs at the two fast, cold corners only, samples 1 to 3 of the whole bench), and those after it on commit 3e59496's circuit (the loop at every corner and crossing, 112 CPU-minutes on four threads, and the whole bench on samples 1 and 2).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Before, worst of its samples
+     - After, worst of its samples
+   * - cal_code0 (at least 1.9375 us)
+     - 1.850 us at ff, 1.98 V, -40 C (sample 1, sigma 6.1 %), 4 of 20 samples under the bound; 1.876 us at 1.62 V, 1 of 20 under it
+     - 2.198 us at ff, 1.98 V, -40 C (sample 1, sigma 1.6 %)
+   * - cal_code31 (at most 2.0625 us)
+     - 1.211 us at the fast, cold corners (not run elsewhere)
+     - 1.814 us at ss, 1.62 V, 105 C (sample 9)
+   * - cold_bits (at least 4)
+     - 0 bits on sample 1 (search ended at code 0 with CAL_FAIL); 7 bits on samples 2 and 3 (codes 0 and 2)
+     - 6 bits on sample 2 (code 5); 7 on sample 1 (code 4)
+   * - cold_first_bit (at most 40 us)
+     - none on sample 1; 31.94 and 31.38 us on samples 2 and 3
+     - 32.16 us on sample 2; 31.75 us on sample 1
+
+The table below gives the range of each corner after the mend, over its 20 samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code 0 (us)
+     - Code 31 (us)
+   * - tt
+     - 2.730 to 2.904
+     - 1.480 to 1.553
+   * - ss_cold (ss, 1.62 V, -40 C, passives high)
+     - 2.731 to 2.919
+     - 1.469 to 1.552
+   * - ff_hot (ff, 1.98 V, 105 C, passives low)
+     - 2.630 to 2.766
+     - 1.442 to 1.500
+   * - ss, 1.62 V, 105 C, passives high
+     - 3.225 to 3.403
+     - 1.742 to 1.814
+   * - ff, 1.62 V, 105 C, passives low
+     - 2.500 to 2.675
+     - 1.407 to 1.488
+   * - ss, 1.62 V, -40 C, passives low
+     - 2.303 to 2.457
+     - 1.262 to 1.333
+   * - ff, 1.98 V, 105 C, passives high
+     - 3.105 to 3.266
+     - 1.676 to 1.749
+   * - ff, 1.98 V, -40 C, passives low
+     - 2.198 to 2.338
+     - 1.199 to 1.263
+   * - ff, 1.62 V, -40 C, passives low
+     - 2.255 to 2.414
+     - 1.227 to 1.299
+
+Without mismatch the same benches give T(0) of 2.231 us at ff, 1.98 V, -40 C and 2.660 us at ff_hot, and T(31) of 1.490 us at ss_cold and 1.764 us at the ss, 105 C crossing (signoff sim of the loop bench without mismatch on commit 3e59496's circuit), so at a fixed code T_S is 17 to 20 % longer at 105 C than at -40 C at one process corner and supply.

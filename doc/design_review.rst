@@ -9,7 +9,7 @@ Edern design review
 1. Findings
 -----------
 
-The plan of Edern was read against the specification before design work, by readers with no part in it, and again after its first fixes. Each finding below was a case worked through the plan that failed. The table gives the case, its severity, the fix now in the design and the bench or run that covers it. A "not built" entry names a part that stands in signoff/pending. Each run is named with the commit it ran on, and a run that predates a later change of the circuit it measures says so. The cases of the second reading of the plan (CAL_FAIL at codes 0 and 31, the whole-circuit rows passing with the ring stopped or the noise shorted, and noise in the calibration counts) are findings 14 to 16. Finding 20 came later, from the first run of the whole bench, and changed the DAC that the plan sized. Findings 21 to 25 came from the review of the first circuit, read as netlists and waveforms and run on a clean clone, findings 26 to 28 from a reading of the plan for the second and third releases, findings 29 to 37 from the review of the third release, and findings 38 to 43 from a reading of the plan for the fourth.
+The plan of Edern was read against the specification before design work, by readers with no part in it, and again after its first fixes. Each finding below was a case worked through the plan that failed. The table gives the case, its severity, the fix now in the design and the bench or run that covers it. A "not built" entry names a part that stands in signoff/pending. Each run is named with the commit it ran on, and a run that predates a later change of the circuit it measures says so. The cases of the second reading of the plan (CAL_FAIL at codes 0 and 31, the whole-circuit rows passing with the ring stopped or the noise shorted, and noise in the calibration counts) are findings 14 to 16. Finding 20 came later, from the first run of the whole bench, and changed the DAC that the plan sized. Findings 21 to 25 came from the review of the first circuit, read as netlists and waveforms and run on a clean clone, findings 26 to 28 from a reading of the plan for the second and third releases, findings 29 to 37 from the review of the third release, findings 38 to 43 from a reading of the plan for the fourth, and finding 44 from runs at fast transistors and -40 C.
 
 .. list-table::
    :header-rows: 1
@@ -235,3 +235,8 @@ The plan of Edern was read against the specification before design work, by read
      - minor
      - Traced to the trim bench's false edge (design notes, 1.37)
      - make datasheet-runs on commit 963dacf: steps of 1.78 and 2.06 % from code 28 to 30 at ss_cold; make crossings on the drawn loop prints worst_step_code of every sample at every crossing, and none lies at codes 28 to 30 (design notes, section 4)
+   * - 44
+     - Mismatch samples at ff, -40 C count code 0 under 62 cycles and end in CAL_FAIL
+     - blocking
+     - Longer comparator loads and DAC copy, 45 um capacitor (design notes, 1.47)
+     - make calibration on commit 3e59496 (design notes, section 10)

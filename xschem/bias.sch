@@ -73,7 +73,7 @@ C {devices/lab_pin.sym} 1620 470 0 0 {name=l29 lab=IB_DAC}
 C {devices/lab_pin.sym} 1580 500 0 0 {name=l30 lab=IBIAS}
 C {devices/lab_pin.sym} 1620 530 0 0 {name=l31 lab=VSS}
 C {devices/lab_pin.sym} 1620 500 0 0 {name=l32 lab=VSS}
-T {about 1.2 uA to idac, long for matching; the search trims the ratio} 1640 545 0 0 0.2 0.2 {}
+T {1.3 uA to idac, long for matching; the search trims the ratio} 1640 545 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=MNRING L=4 W=10 nf=5 mult=1 model=nfet_01v8 spiceprefix=X
 ad=1.74 as=1.74 pd=13.74 ps=13.74 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 20 770 0 0 {name=l33 lab=IB_RING}

@@ -7,7 +7,7 @@ Edern is a true random bit source for the cryptographic processor of a SKY130 sm
  R1-R2 tap --[Rn2]-- -                   CAL: VTH shorted to VREF,            |
                                          VTHC = VREFQ; run: VTHC = VTH        v VTHC
  IBIAS -> bias --> currents, VREF, VREFQ, VCM, power-down    comparator (Schmitt) --> SLOW
- timing_cap (3.9 pF)  <-- charge_pump <-- idac <-- CODE[4:0]          ^                   |
+ timing_cap (4.1 pF)  <-- charge_pump <-- idac <-- CODE[4:0]          ^                   |
        |  PRE: held at VREF          ^ steered by SLOW               |                   |
        '--> ota (5T, unity buffer) ---------------------------------> VTRI            |
  ring (4 starved inverters + starved NAND, RING_EN) --> tff --> sampler (SLOW rising) --> SAMPLE
@@ -123,7 +123,8 @@ These run longer checks outside CI, each writing its figures under build/:
 
 | Target | What it runs |
 |--------|--------------|
-| make crossings | each block's shortest bench at the four crossings, trim over 20 samples at each |
+| make crossings | each block's shortest bench at the six crossings, trim over 20 samples at each |
+| make calibration | the loop at codes 0 and 31 in calibration mode over 20 samples at every corner and crossing, and the whole circuit on two samples at ff, 1.98 V, -40 C |
 | make mismatch | amp_loop and jitter over 20 fixed-seed samples at tt |
 | make noise-check | the seeded-noise transient of the relaxation loop against the jitter estimate, at tt, ss_cold and ff_hot (about 82 CPU-minutes a corner) |
 | make review-cases | the whole bench at tt on copies patched with the review cases of tests/cases/review |

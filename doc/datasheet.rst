@@ -11,7 +11,7 @@ Edern true random bit source
 
 Edern is a true random bit source for the cryptographic processor of a SKY130 smart-card chip. A relaxation oscillator with a period T_S of 2.0 us samples a current-starved ring oscillator of period T_F (about 20 ns) through a T flip-flop, and every rising edge of the slow clock delivers one raw bit. The thermal noise of a matched res_high_po pair, amplified 40 dB by a two-stage Miller amplifier, moves the threshold of the relaxation oscillator's Schmitt comparator, so each slow period carries a timing error several fast periods wide. This is the noise-enhanced jitter of M. Bucci et al., "A high-speed oscillator-based truly random number source for cryptographic applications on a smart card IC", IEEE Transactions on Computers, vol. 52, April 2003.
 
-A 5-bit current DAC trims the charge pump of the relaxation loop. After enable, a successive-approximation search counts 32 MHz reference cycles over single slow periods and sets the code so that T_S is close to 2.0 us at every corner. The search, the start-up sequence, the health tests and the bit handshake are synthesisable SystemVerilog (edern_ctrl); every other block is a transistor-level circuit on the SKY130 PDK.
+A 5-bit current DAC trims the charge pump of the relaxation loop. After enable, a successive-approximation search counts 32 MHz reference cycles over single slow periods and sets the code so that T_S is close to 2.0 us at every corner. The code is trimmed at the supply and temperature at EN release and then held, so T_S follows later changes of either, and taking EN low and high again repeats the search. The search, the start-up sequence, the health tests and the bit handshake are synthesisable SystemVerilog (edern_ctrl); every other block is a transistor-level circuit on the SKY130 PDK.
 
 The block diagram below shows the signal path.
 
@@ -345,7 +345,7 @@ EN is Edern's reset. While EN is low every block is powered down, PRE holds the 
      - Only when the search ends at code 0 or 31: one more full period at that code. CAL_FAIL rises at code 0 under 62 counts and at code 31 over 66
      - 1.5 T_S
    * - 5
-     - CODE is frozen, CAL falls, RING_EN and CAL_DONE rise
+     - CODE is frozen and held until EN falls, CAL falls, RING_EN and CAL_DONE rise. From here T_S follows the supply and temperature, and only EN taken low and high again trims it anew
      - one CLK_REF cycle
    * - 6
      - The first valid bit comes from the second rising SLOW edge after RING_EN, read three CLK_REF cycles after the synchronised edge; then one bit per slow period
@@ -353,6 +353,8 @@ EN is Edern's reset. While EN is low every block is powered down, PRE holds the 
    * - 7
      - READY rises on the 1,024th raw bit if no health test has failed
      - 1,023 T_S (2.05 ms)
+
+With CODE held, T_S moves with temperature because the comparator's hysteresis rises with it while the pump current, taken from IBIAS, does not. At a fixed code T_S is 17 to 20 % longer at 105 C than at -40 C, and about 3 % longer at 1.62 V than at 1.98 V at ff, -40 C (the loop in calibration mode without mismatch on commit 3e59496, design notes section 10). A search made cold can therefore leave T_S above the 1.84 to 2.16 us of the calibrated period once the chip is hot, and the bit rate lower by about a sixth, so an application that needs the rate within 8 % should take EN low and high again after a large change of temperature.
 
 In the CI run of commit f926d1a the first valid bit came 33.66, 32.72 and 32.60 us after EN at tt, ss_cold and ff_hot, against the 40 us limit, and the search ended at codes 15, 17 and 12. A search that ends at code 0 or 31 adds about 1.5 T_S. The logic bench's worst first bit with T(16) = 2.84 us is 38.4 us, with its loop model lengthening the first period after PRE release and each period in which the code changes by a third (design notes, section 8).
 

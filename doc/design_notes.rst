@@ -735,4 +735,4 @@ The table below gives the range of each corner after the mend, over its 20 sampl
      - 2.255 to 2.414
      - 1.227 to 1.299
 
-Without mismatch the same benches give T(0) of 2.231 us at ff, 1.98 V, -40 C and 2.660 us at ff_hot, and T(31) of 1.490 us at ss_cold and 1.764 us at the ss, 105 C crossing (signoff sim of the loop bench without mismatch on commit 3e59496's circuit), so at a fixed code T_S is 17 to 20 % longer at 105 C than at -40 C at one process corner and supply.
+Without mismatch the same benches give T(0) of 2.231 us at ff, 1.98 V, -40 C and 2.660 us at ff_hot, and T(31) of 1.490 us at ss_cold and 1.764 us at the ss, 105 C crossing (signoff sim of the loop bench without mismatch on commit 3e59496's circuit), so at a fixed code T_S is 17 to 20 % longer at 105 C than at -40 C at one process corner and supply. At ff, -40 C the same runs give T(0) of 2.292 us and T(31) of 1.248 us at 1.62 V against 2.231 and 1.218 us at 1.98 V, 2.5 to 2.7 % longer at the low supply.

@@ -107,7 +107,7 @@ CLK_REF must be 32 MHz within the accuracy of the chip's reference, because the 
 4. Electrical characteristics
 -----------------------------
 
-The table below gives every row of the specification at each corner, with the source of its figure. The figures come from the CI run of commit f926d1a with HOME empty on a clean clone. The five cells of the relaxation loop and the noise amplifier are drawn, and their extracted netlists replace their schematics in every bench; "mixed" marks a bench that also holds the schematic cells (bias, threshold, ring, tff, sampler). Trim rows give the worst of 20 fixed-seed mismatch samples at tt. The supply current includes the bench's 10 uA IBIAS source and excludes the logic, whose flow power report gives 242.1 uA at the fast corner (the supply table below); the power-down current of section 11 has IBIAS subtracted. A figure in parentheses is printed where its row is not judged. The loop's own configuration (signoff/relax_loop.toml) judges trim_code31 again on the five extracted cells alone: 1.520 us at most over the 20 samples at tt.
+The table below gives every row of the specification at each corner, with the source of its figure. The figures come from the CI run of commit b5acbfc with HOME empty on a clean clone. The five cells of the relaxation loop and the noise amplifier are drawn, and their extracted netlists replace their schematics in every bench; "mixed" marks a bench that also holds the schematic cells (bias, threshold, ring, tff, sampler). Trim rows give the worst of 20 fixed-seed mismatch samples at tt. The supply current includes the bench's 10 uA IBIAS source and excludes the logic, whose flow power report gives 242.1 uA at the fast corner (the supply table below); the power-down current of section 11 has IBIAS subtracted. A figure in parentheses is printed where its row is not judged. The loop's own configuration (signoff/relax_loop.toml) judges trim_code31 again on the five extracted cells alone: 1.567 us at most over the 20 samples at tt.
 
 .. list-table::
    :header-rows: 1
@@ -133,37 +133,37 @@ The table below gives every row of the specification at each corner, with the so
      - mixed, logic in d_cosim
    * - jitter_ratio
      - sigma(T_S)/T_F >= 2
-     - 6.49
-     - 5.78
-     - 6.69
+     - 4.92
+     - 4.31
+     - 5.11
      - .noise estimate, mixed
    * - calibrated_period
      - 1.84 to 2.16 us
-     - 1.982
-     - 1.960
-     - 1.981
-     - mixed, with the search (codes 15, 17, 12)
+     - 1.973
+     - 2.017
+     - 1.988
+     - mixed, with the search (codes 17, 16, 15)
    * - first_bit
      - <= 40 us
-     - 33.66
-     - 32.72
-     - 32.60
+     - 32.53
+     - 32.66
+     - 33.44
      - mixed
    * - trim_code0
      - >= 2.0 us
-     - 2.604
+     - 2.661
      - -
      - -
      - extracted relaxation loop
    * - trim_code31
      - <= 2.0 us
-     - 1.520
+     - 1.567
      - -
      - -
      - extracted relaxation loop
    * - trim_step
      - <= 5 %
-     - 3.13
+     - 2.89
      - -
      - -
      - extracted relaxation loop
@@ -181,27 +181,27 @@ The table below gives every row of the specification at each corner, with the so
      - extracted amplifier with a kit-device load
    * - supply_current
      - <= 600 uA
-     - 197.2
-     - (180.2)
-     - (217.0)
+     - 198.0
+     - (181.3)
+     - (218.1)
      - mixed, logic excluded, the bench's 10 uA IBIAS included
    * - bit_bias
      - <= 0.005
-     - 0.00040
-     - 0.00047
-     - 0.00161
+     - 0.00063
+     - 0.00103
+     - 0.00074
      - model, 200,000 bits
    * - model_agreement
      - <= 5 %
-     - 1.83
-     - 1.58
-     - 3.19
+     - 1.66
+     - 1.50
+     - 3.16
      - model against the transistor loop (mixed)
    * - ota_phase_margin
      - >= 55 deg
      - 61.4
-     - 63.2
-     - 60.7
+     - 63.1
+     - 60.6
      - extracted OTA, comparator and capacitor
    * - logic_bench
      - 0 failures
@@ -241,16 +241,16 @@ The table below gives every row of the specification at each corner, with the so
      - OpenROAD, routed netlist
    * - jitter_ratio_stretch
      - >= 4 (stretch)
-     - 6.49
-     - 5.78
-     - 6.69
+     - 4.92
+     - 4.31
+     - 5.11
      - .noise estimate
    * - bit_tests
      - 0 misses (stretch)
      - 0
+     - 1
      - 0
-     - 0
-     - model, 20 sequences of 10,000 bits
+     - model, 20 sequences of 10,000 bits; missed at ss_cold, the runs test (section 8)
    * - health_alarms (the project's own row)
      - 0 alarms
      - 0
@@ -260,8 +260,8 @@ The table below gives every row of the specification at each corner, with the so
    * - min_entropy (the project's own row)
      - >= 0.8 bit
      - 0.998
-     - 0.999
-     - 0.989
+     - 0.996
+     - 0.995
      - model, 200,000 bits, Markov estimate
    * - whole_health (the project's own row)
      - HEALTH_FAIL low
@@ -270,7 +270,7 @@ The table below gives every row of the specification at each corner, with the so
      - 0
      - mixed, logic in d_cosim, MODE low
 
-The supply current of each block is given in the table below. The analog figures are the design budgets at typical, because the blocks share VDD in every bench and no bench measures them one by one. The measured total of the analog circuit is whole.idd_ua (197.2 uA at tt, with the bench's 10 uA IBIAS and the standard-cell buffers), and the logic's figure is the flow's power report at 32 MHz at its fast corner, both from the CI run of commit f926d1a. An earlier flow run, on the sources of commit 5e21853 with the shorter wait, gave 258.5 uA at the fast corner and 218 uA at the slow one. Together they stay under the specification's 0.6 mA at typical.
+The supply current of each block is given in the table below. The analog figures are the design budgets at typical, because the blocks share VDD in every bench and no bench measures them one by one. The measured total of the analog circuit is whole.idd_ua (198.0 uA at tt, with the bench's 10 uA IBIAS and the standard-cell buffers), and the logic's figure is the flow's power report at 32 MHz at its fast corner, both from the CI run of commit b5acbfc. An earlier flow run, on the sources of commit 5e21853 with the shorter wait, gave 258.5 uA at the fast corner and 218 uA at the slow one. Together they stay under the specification's 0.6 mA at typical.
 
 .. list-table::
    :header-rows: 1
@@ -307,13 +307,13 @@ The supply current of each block is given in the table below. The analog figures
      - 2
      - budget
    * - analog total, measured
-     - 197.2
+     - 198.0
      - whole.idd_ua at tt, IBIAS included
    * - edern_ctrl
      - 242.1
      - flow power report, fast corner (ff, -40 C, 1.95 V), default switching activity
 
-The plot below shows T_S against the DAC code at each corner, nominal, from the trim bench of `make datasheet-runs` on commit 3e59496, on the drawn and extracted loop. The grey band is the calibrated-period limit of 1.84 to 2.16 us. Code 0 gives 2.790 / 2.738 / 2.712 us and code 31 1.508 / 1.472 / 1.482 us at tt / ss_cold / ff_hot, and the largest nominal step is 3.01 %, 2.62 % and 2.56 %. Over 20 mismatch samples at tt the largest step is 3.13 % (CI run of commit f926d1a, which predates the comparator and capacitor of design notes 1.47). The crossings over 20 samples each are in design notes section 4. The 20-sample runs at ss_cold and ff_hot and the DC estimate on the kit's binned models (worst step of 40 samples at 4.03 % from the ramp alone, design notes 1.36) were made on the schematic loop and were not run again.
+The plot below shows T_S against the DAC code at each corner, nominal, from the trim bench of `make datasheet-runs` on commit 3e59496, on the drawn and extracted loop. The grey band is the calibrated-period limit of 1.84 to 2.16 us. Code 0 gives 2.790 / 2.738 / 2.712 us and code 31 1.508 / 1.472 / 1.482 us at tt / ss_cold / ff_hot, and the largest nominal step is 3.01 %, 2.62 % and 2.56 %. Over 20 mismatch samples at tt the largest step is 2.89 % (CI run of commit b5acbfc). The crossings over 20 samples each are in design notes section 4. The 20-sample runs at ss_cold and ff_hot and the DC estimate on the kit's binned models (worst step of 40 samples at 4.03 % from the ramp alone, design notes 1.36) were made on the schematic loop and were not run again.
 
 The search raises CAL_FAIL when code 0 counts fewer than 62 CLK_REF cycles or code 31 more than 66. Over 20 mismatch samples at each corner, at each crossing and at ff, -40 C with 1.98 and 1.62 V, the loop in calibration mode, with the bias cell and the threshold as placed in edern_core, gives code 0 at least 2.198 us (ff, 1.98 V, -40 C) and code 31 at most 1.814 us (ss, 1.62 V, 105 C), 13.4 % and 12.0 % inside those bounds, and the whole circuit at ff, 1.98 V, -40 C calibrates on both mismatch samples that were run (`make calibration` on commit 3e59496's circuit, design notes section 10).
 
@@ -356,11 +356,11 @@ EN is Edern's reset. While EN is low every block is powered down, PRE holds the 
 
 With CODE held, T_S moves with temperature because the comparator's hysteresis rises with it while the pump current, taken from IBIAS, does not. At a fixed code T_S is 17 to 20 % longer at 105 C than at -40 C, and about 3 % longer at 1.62 V than at 1.98 V at ff, -40 C (the loop in calibration mode without mismatch on commit 3e59496, design notes section 10). A search made cold can therefore leave T_S above the 1.84 to 2.16 us of the calibrated period once the chip is hot, and the bit rate lower by about a sixth, so an application that needs the rate within 8 % should take EN low and high again after a large change of temperature.
 
-In the CI run of commit f926d1a the first valid bit came 33.66, 32.72 and 32.60 us after EN at tt, ss_cold and ff_hot, against the 40 us limit, and the search ended at codes 15, 17 and 12. A search that ends at code 0 or 31 adds about 1.5 T_S. The logic bench's worst first bit with T(16) = 2.84 us is 38.4 us, with its loop model lengthening the first period after PRE release and each period in which the code changes by a third (design notes, section 8).
+In the CI run of commit b5acbfc the first valid bit came 32.53, 32.66 and 33.44 us after EN at tt, ss_cold and ff_hot, against the 40 us limit, and the search ended at codes 17, 16 and 15. A search that ends at code 0 or 31 adds about 1.5 T_S. The logic bench's worst first bit with T(16) = 2.84 us is 38.4 us, with its loop model lengthening the first period after PRE release and each period in which the code changes by a third (design notes, section 8).
 
 The search ends on the largest code whose period counts at least 64, so the residual is one-sided, from -1.6 % to the largest step of the DAC. During calibration the comparator takes its threshold from VREFQ, which no amplifier drives, so the counts see only the loop's own noise. CAL_FAIL also rises when no SLOW edge comes within 512 CLK_REF cycles at any time after PRE is released.
 
-The plot below shows the capacitor voltage VTRI, the DAC code and the control levels of one start-up at tt, from the whole bench of the CI run of commit f926d1a. The CODE trace is read from the five code lines, so a change of several bits can show a brief intermediate code where the lines' buffers differ by a few nanoseconds.
+The plot below shows the capacitor voltage VTRI, the DAC code and the control levels of one start-up at tt, from the whole bench of the CI run of commit b5acbfc. The CODE trace is read from the five code lines, so a change of several bits can show a brief intermediate code where the lines' buffers differ by a few nanoseconds.
 
 .. image:: startup.png
    :width: 80 %
@@ -368,9 +368,9 @@ The plot below shows the capacitor voltage VTRI, the DAC code and the control le
 6. Jitter
 ---------
 
-The period jitter sigma(T_S) is the integral of the noise density at the comparator's threshold input VTHC, weighted by the period's response to threshold noise and by the comparator's own pole, which the bench fits at its corner from a threshold-step run of the comparator (edern/jitter.py, edern/comparator_pole.py), and divided by the triangle's slope. The density comes from ngspice's .noise analysis of edern_core with the control pins at their run-mode levels, and the slope from a transient of the loop. This is an estimate, because ngspice devices are silent in transient and ngspice has no periodic noise analysis, so no simulation of the running circuit shows the jitter itself. A seeded-noise transient of the relaxation loop, with a bench source that reproduces the .noise density at VTHC, agreed with the estimate within 2.3 %, 5.7 % and 7.2 % in run mode and within 9.3 %, 1.2 % and 0.3 % in calibration mode at tt, ss_cold and ff_hot, on the drawn loop with the block run's pole (design notes, section 5). The same runs fit the comparator pole from a white-noise transient about a fifth lower than the block run at tt and ff_hot, outside that check's own 20 % bar.
+The period jitter sigma(T_S) is the integral of the noise density at the comparator's threshold input VTHC, weighted by the period's response to threshold noise and by the comparator's own pole, which the bench fits at its corner from a threshold-step run of the comparator (edern/jitter.py, edern/comparator_pole.py), and divided by the triangle's slope. The density comes from ngspice's .noise analysis of edern_core with the control pins at their run-mode levels, and the slope from a transient of the loop. This is an estimate, because ngspice devices are silent in transient and ngspice has no periodic noise analysis, so no simulation of the running circuit shows the jitter itself. A seeded-noise transient of the relaxation loop, with a bench source that reproduces the .noise density at VTHC, agreed with the estimate within 2.3 %, 5.7 % and 7.2 % in run mode and within 9.3 %, 1.2 % and 0.3 % in calibration mode at tt, ss_cold and ff_hot, on the drawn loop with the block run's pole (design notes, section 5). The same runs fit the comparator pole from a white-noise transient about a fifth lower than the block run at tt and ff_hot, outside that check's own 20 % bar. That check ran on the comparator of commit 312d513, before the longer loads of design notes 1.47 lowered the fitted pole to 1.40 to 1.52 MHz, and was not run again.
 
-The plot below shows the noise density at VTHC in run mode and in calibration mode, with the envelope of the period weight for T_S = 2.0 us times the comparator's fitted response, from the jitter bench of the CI run of commit f926d1a at tt. In calibration mode the comparator takes VREFQ, so the amplified noise stays out of the counts.
+The plot below shows the noise density at VTHC in run mode and in calibration mode, with the envelope of the period weight for T_S = 2.0 us times the comparator's fitted response, from the jitter bench of the CI run of commit b5acbfc at tt. In calibration mode the comparator takes VREFQ, so the amplified noise stays out of the counts.
 
 .. image:: noise_density.png
    :width: 80 %
@@ -384,7 +384,7 @@ The model (edern/model.py) computes T_S from block figures without simulating th
 
 The comparator is characterised alone on slow triangles at three slopes, and its switching level is fitted as V0 + a s + k sqrt(s). The OTA is taken as an ideal unity buffer, so the model has no OTA term, and an OTA fault shows as a disagreement. The model then runs the search on its T(code) with the count quantisation of 31.25 ns, adds the first-order noise shift of the mean, takes sigma(T_S) from the jitter integral of section 6, and draws raw bits by sampling a tff wave of period 2 T_F and the measured sampled duty at a phase that advances by T_S plus Gaussian jitter every period.
 
-Every parameter comes from short block runs that the model bench (edern/model_bench.py) makes at the corner. The table below gives them from one run of the bench at each corner (the CI run of commit f926d1a, with the same figures as that of commit 225526e). The parameters down to the sampled duty are figures of transistor block runs, on the extracted netlists of the drawn cells (DAC, pump, capacitor, comparator) and the schematics of the others, the rows from the code onwards are the model's, and the transistor loop T_S is a transient of the relaxation loop, drawn and extracted, inside edern_core at the model's code.
+Every parameter comes from short block runs that the model bench (edern/model_bench.py) makes at the corner. The table below gives them from one run of the bench at each corner (the CI run of commit b5acbfc). The parameters down to the sampled duty are figures of transistor block runs, on the extracted netlists of the drawn cells (DAC, pump, capacitor, comparator) and the schematics of the others, the rows from the code onwards are the model's, and the transistor loop T_S is a transient of the relaxation loop, drawn and extracted, inside edern_core at the model's code.
 
 .. list-table::
    :header-rows: 1
@@ -395,76 +395,76 @@ Every parameter comes from short block runs that the model bench (edern/model_be
      - ss_cold
      - ff_hot
    * - I0 (uA)
-     - 0.2546
-     - 0.2297
-     - 0.2718
+     - 0.3138
+     - 0.3017
+     - 0.3169
    * - ILSB (nA)
-     - 8.330
-     - 7.509
-     - 8.893
+     - 10.249
+     - 9.824
+     - 10.363
    * - C (pF)
-     - 4.126
-     - 4.594
-     - 3.682
+     - 4.314
+     - 4.803
+     - 3.849
    * - VH, static (mV)
-     - 59.5
-     - 52.6
-     - 60.9
+     - 60.4
+     - 55.8
+     - 58.9
    * - delay at the working slope (ns)
-     - 139.8
-     - 129.1
-     - 154.1
+     - 203.8
+     - 187.7
+     - 220.8
    * - comparator pole, fitted (MHz)
-     - 2.15
-     - 2.33
-     - 2.02
+     - 1.45
+     - 1.52
+     - 1.38
    * - q_top (fC)
-     - 27.73
-     - 21.48
-     - 34.13
+     - 27.53
+     - 21.32
+     - 33.99
    * - q_bottom (fC)
      - 10.25
-     - 9.08
-     - 12.27
+     - 9.15
+     - 12.30
    * - T_F (ns)
      - 20.03
-     - 23.24
+     - 23.23
      - 19.29
    * - sampled duty
      - 0.50080
-     - 0.50062
+     - 0.50054
      - 0.50058
    * - code picked by the model's search
+     - 16
+     - 16
      - 13
-     - 15
-     - 10
    * - model T_S (us)
-     - 2.0169
-     - 2.0167
-     - 1.9890
+     - 1.9850
+     - 1.9864
+     - 1.9895
    * - transistor loop T_S (us)
-     - 2.0545
-     - 2.0491
-     - 2.0547
+     - 2.0186
+     - 2.0167
+     - 2.0544
    * - ts_error_pct (%)
-     - 1.83
-     - 1.58
-     - 3.19
+     - 1.66
+     - 1.50
+     - 3.16
    * - noise shift of the mean (%)
-     - -0.018
-     - -0.020
-     - -0.019
+     - -0.00005
+     - -0.00004
+     - -0.00012
    * - sigma(T_S) (ns)
-     - 132.8
-     - 137.3
-     - 131.3
+     - 98.5
+     - 100.2
+     - 102.1
    * - p1_bias
-     - 0.00040
-     - 0.00047
-     - 0.00161
+     - 0.00063
+     - 0.00103
+     - 0.00073
    * - test_misses
      - 0
-     - 0
+     - 1
      - 0
 
 The model's T_S at the code that its search picks agrees with a transistor transient of the relaxation loop at that code within the specification's 5 %. 200,000 raw bits with a fixed seed give |p(1) - 0.5| of at most 0.00161 (at ff_hot), against 0.005, where the model's own sampling sigma is 0.0011.
@@ -472,7 +472,7 @@ The model's T_S at the code that its search picks agrees with a transistor trans
 8. Bit tests
 ------------
 
-The frequency (monobit) test, the frequency test within a block (M = 128) and the runs test of NIST SP 800-22, sections 2.1 to 2.3, are implemented in edern/bit_tests.py and checked against the worked examples of that document. At each corner the model bench runs them on 20 sequences of 10,000 model bits and prints every P-value. A test passes at a corner when at least 19 of the 20 sequences give a P-value of at least 0.01, the proportion rule of NIST SP 800-22 section 4.2.1, because an ideal source misses one of 180 single P-values at 0.01 five times in six. In the CI run of commit 28f9439 every test passed the proportion rule at every corner, so model.test_misses is 0 at tt, ss_cold and ff_hot.
+The frequency (monobit) test, the frequency test within a block (M = 128) and the runs test of NIST SP 800-22, sections 2.1 to 2.3, are implemented in edern/bit_tests.py and checked against the worked examples of that document. At each corner the model bench runs them on 20 sequences of 10,000 model bits and prints every P-value. A test passes at a corner when at least 19 of the 20 sequences give a P-value of at least 0.01, the proportion rule of NIST SP 800-22 section 4.2.1, because an ideal source misses one of 180 single P-values at 0.01 five times in six. In the CI run of commit b5acbfc every test passed the proportion rule at tt and ff_hot. At ss_cold the runs test gave P-values of 0.0046 and 0.0040 on 2 of the 20 sequences, so model.test_misses is 1 there, a miss of the stretch row that stands in signoff/pending. For independent bits, two or more of 20 P-values under 0.01 come with a probability of 1.7 %; the cause of this miss was not traced.
 
 These tests run on model bits, not on bits from the transistor circuit, whose transient delivers about ten bits a run. They check the model's bit path (duty, phase and jitter) and are not a certification of the source's entropy.
 
@@ -515,7 +515,7 @@ MODE is read once at EN release. With MODE low BIT carries every raw bit, which 
 10. Layout
 ----------
 
-Six cells are drawn by Magic Tcl scripts (layout/CELL.tcl) from the PDK's own device generators, with the drawing primitives of layout/primitives.tcl. Each has zero DRC errors in KLayout's and Magic's decks and matches its schematic in LVS, and its extracted netlist, with capacitance only, replaces the schematic in every bench of every sign-off configuration. The table below gives each cell's size and area (signoff's area figure, signoff run of relax_loop.toml on commit 3e59496 for the loop's cells and the CI run of commit f926d1a for noise_amp).
+Six cells are drawn by Magic Tcl scripts (layout/CELL.tcl) from the PDK's own device generators, with the drawing primitives of layout/primitives.tcl. Each has zero DRC errors in KLayout's and Magic's decks and matches its schematic in LVS, and its extracted netlist, with capacitance only, replaces the schematic in every bench of every sign-off configuration. The table below gives each cell's size and area (signoff's area figure, CI run of commit b5acbfc).
 
 .. list-table::
    :header-rows: 1
@@ -575,7 +575,7 @@ The five cells of the relaxation loop take 26997 um2 together; they are not yet 
 
 The items below are not covered by a measured figure.
 
-- The jitter is an estimate from .noise (section 6). The model's first-order noise shift of the mean (-0.018 % to -0.020 % with the fitted comparator pole) is far smaller than the -0.98 % to -1.16 % that the seeded-noise transient gives on the drawn loop at the three corners (design notes, section 5), so the model's mean T_S carries about 1 % of error from the noise that it does not model.
+- The jitter is an estimate from .noise (section 6). The model's first-order noise shift of the mean (-0.00004 % to -0.00012 % with the fitted comparator pole, CI run of commit b5acbfc) is far smaller than the -0.98 % to -1.16 % that the seeded-noise transient gives on the drawn loop at the three corners (design notes, section 5), so the model's mean T_S carries about 1 % of error from the noise that it does not model.
 - The logic's supply current is not in the supply-current figure, because the logic runs in d_cosim. It comes from the flow's power report (section 4), in which about 85 % is the clock tree and the flip-flops' clock pins.
 - With EN low the whole circuit draws 0.022 uA beside IBIAS at tt and 0.013 uA at ss_cold but 2.8 uA at ff_hot, above the design aim of 1 uA. No row limits it.
 - The noise amplifier and the five cells of the relaxation loop are drawn, each on its own. The bias, threshold, ring, tff and sampler cells are simulated from their schematics with estimated wire capacitance, the wiring between cells is an estimate in edern_core and relax_loop, and the flow's layout of edern_ctrl was not checked by a DRC or LVS deck.

@@ -150,7 +150,7 @@ Each failure met while designing Edern is listed below with its cause and its fi
    With the loop drawn the model bench gave 5.56 % at ff_hot (1.77 % at ss_cold and 2.33 % at tt), against 4.39 % on the schematics. A run with the OTA from its schematic and the other cells extracted gave 3.95 %, and one with the comparator from its schematic 5.78 %, so the drawn OTA carried the change. In the loop transient at code 10 the buffer's output moved 0.937 V for each volt of the capacitor's ramp across the window, and a DC sweep of the OTA as a follower with the comparator on its output gave the same secant gain of 0.937 at ff_hot (0.979 at tt, 0.986 at ss_cold): the pair's four 3 um fingers and the mirror's 2.65 um fingers, narrower than the schematic's, lowered the open-loop gain at 105 C. The model takes the buffer as a unity gain, so the window that the capacitor must cross was 6.7 % wider than the model's. The same sweep on the drawn sizes gave 0.965 with the pair at L = 4 um, 0.973 at L = 5 um, 0.966 with the mirror twice as wide and 0.980 with both (scratch decks on the extracted netlists of the model bench at ff_hot). The pair is now L = 5 um with its W/L kept (24 um, four fingers of 6 um), so the mirror pole and the phase margin barely move. A buffer term in the model was tried and set aside: with the planted mirror-diode slip the buffer's output never reaches the comparator's window, so the model bench stopped with an error in place of a failed row. With the new pair model_agreement is 1.83 / 1.58 / 3.19 % at tt / ss_cold / ff_hot, the OTA loop's phase margin 61.4 / 63.2 / 60.7 deg with a DC gain of 40.9 / 41.7 / 37.7 dB, and the patched copy with the slip still gives 48.3 % at tt (signoff sim of the model and ota_loop benches at each corner on the circuit of commit 70da608).
 
 1.44 CI run far over its CPU budget
-   The CI run of commit 225526e, the first with the drawn loop, took 89 minutes on 8 cores and about 350 CPU-minutes, against 22 minutes and 107 CPU-minutes for commit e57d69c and an aim of 150 CPU-minutes. Every bench now simulates the extracted cells, whose parasitic nodes slow each transient (the time of a clean extracted trim sample was not measured on its own; one on the schematics took 48 s at tt), and the drawn loop adds its own 20-sample trim row and a fault entry that reruns it. The OTA fault's entry on trim_code31, which is not caught (section 1.35), ran its 20 samples one after another, about 2.2 minutes each and 44 minutes in all (its run folders' times), because its loop stops and each sample runs code 31 again for 12 us. On a 2-core machine the run would pass CI's 120 minutes. The budget was not met in this release; the trim bench's time step and window, and the entries that rerun 20-sample rows, are the first places to look. The CI run of commit f926d1a, with the health tests and their fault entry, took 90 minutes on 8 cores and 343 CPU-minutes of its own. A trim bench with its step cap raised from 4 to 10 ns ran 40 % faster at tt but moved the largest step from 2.90 to 3.49 % (scratch run on commit 9a9fdf1's loop), so the cap was kept.
+   The CI run of commit 225526e, the first with the drawn loop, took 89 minutes on 8 cores and about 350 CPU-minutes, against 22 minutes and 107 CPU-minutes for commit e57d69c and an aim of 150 CPU-minutes. Every bench now simulates the extracted cells, whose parasitic nodes slow each transient (the time of a clean extracted trim sample was not measured on its own; one on the schematics took 48 s at tt), and the drawn loop adds its own 20-sample trim row and a fault entry that reruns it. The OTA fault's entry on trim_code31, which is not caught (section 1.35), ran its 20 samples one after another, about 2.2 minutes each and 44 minutes in all (its run folders' times), because its loop stops and each sample runs code 31 again for 12 us. On a 2-core machine the run would pass CI's 120 minutes. The budget was not met in this release; the trim bench's time step and window, and the entries that rerun 20-sample rows, are the first places to look. The CI run of commit f926d1a, with the health tests and their fault entry, took 90 minutes on 8 cores and 343 CPU-minutes of its own. A trim bench with its step cap raised from 4 to 10 ns ran 40 % faster at tt but moved the largest step from 2.90 to 3.49 % (scratch run on commit 9a9fdf1's loop), so the cap was kept. The CI run of commit b5acbfc, with the comparator of section 1.47, took 108 minutes on 8 cores and 425 CPU-minutes of its own, while crossing and trim sweeps of four threads shared the machine for most of its first 75 minutes.
 
 1.45 Logic current three times its budget
    With the health tests and the XOR mode, edern_ctrl grew from 319 to 686 cells (124 flip-flops) and 7,627 um2, and the flow's power report gives 349 uW at the slow corner (218 uA from 1.60 V) and 504 uW at the fast corner (258 uA from 1.95 V), against the 80 uA that the plan budgets (one run of the flow bench on the sources of commit 5e21853). About 85 % of it is the clock tree and the flip-flops' clock pins at 32 MHz, so the switching activity of the inputs hardly moves it (470 uW at the fast corner with realistic input activity). The flow of the CI run of commit f926d1a, on the RTL with the longer wait of section 1.46, gave 242.1 uA at the fast corner. The analog circuit's 197 uA at tt and the logic's 242 to 258 uA still add to less than the specification's 0.6 mA, so the logic was left as it is. Gating the clock of the health-test registers, which change once a slow period, with the kit's clock-gate cell is the first place to cut it.
@@ -162,7 +162,7 @@ Each failure met while designing Edern is listed below with its cause and its fi
    At ff, 1.98 V, -40 C, resistors and capacitors low, the loop's code-0 period in calibration mode on edern_core (bias cell, threshold and control buffers as placed) was 2.089 us nominal, 7.8 % above the 1.9375 us of the search's 62-count bound, and over 20 fixed-seed samples it ran from 1.850 to 2.303 us with a sigma of 6.1 %. Four samples fell under the bound there and one at 1.62 V, and the whole circuit on mismatch sample 1 ended its search at code 0 with CAL_FAIL and delivered no bit (make calibration's benches on commit e9cbc49's circuit, section 10). The corners and crossings had never put fast transistors at -40 C, where the comparator's hysteresis is lowest, and the trim rows' mismatch ran at tt on bench mirrors rather than the bias cell.
    Two things set the miss. The hysteresis rises with temperature while the pump current comes from the temperature-flat IBIAS, so T(0) is shortest at fast and cold (2.089 us there against 3.441 us at the ss, 105 C crossing). The spread was larger than the range allowed: splitting each sample's period into the swing of VTRI over the period and the time per millivolt of its ramps gave 5.0 % sigma on the swing (correlation 0.91 with T_S) and 2.5 % on the ramps. The swing is the comparator's hysteresis, set by the ratio of its weak-inversion cross-coupled and diode loads, and the ramps follow the pump current, whose largest mismatch term is the single 2/4 um copy that feeds the DAC from the bias block.
    Scratch runs at ff, 1.98 V, -40 C over 20 samples, with the comparator from its schematic, split the terms. Loads of four times the area (L = 3 um, W/L kept) cut the swing's sigma from 2.9 to 1.2 % but doubled the comparator's share of the period (about 0.25 to 0.54 us), which narrows the range that the DAC spans. Loads of 2.25 times the area (L = 2.25 um) gave 1.7 %. A tail mirror of 2.5 times the area changed nothing. A DAC copy of 3.75/7.5 um cut the ramps' sigma from 2.4 to 1.4 %. The comparator's loads and copies are now L = 2.25 um with W/L kept (W = 9 and 13.95 um in two fingers), the DAC copy is 3.75/7.5 um, which gives 1.28 uA against 1.05 uA from the 2/4 um copy at tt (DC operating point of the bias cell with the copy's drain at VDD), and the timing capacitor is 45 um square (4.1 pF), which centres the range between T(0) at ff, 1.98 V, -40 C and T(31) at ss, 1.62 V, 105 C. The comparator's script redraws its rows at the new sizes (1343 to 1791 um2); the channel's X and OUT tracks were swapped to clear a metal3 riser conflict, and DRC and LVS are clean (signoff run of relax_loop.toml, DRC and LVS only). The trim, loop and seeded-noise benches copy the new DAC mirror.
-   On the mended circuit (commit 3e59496) code 0 is at least 2.198 us (ff, 1.98 V, -40 C, sigma 1.6 %) and code 31 at most 1.814 us (ss, 1.62 V, 105 C) over 20 samples at every corner and crossing, 13.4 % and 12.0 % inside the search's bounds, and the whole circuit on samples 1 and 2 at ff, 1.98 V, -40 C calibrates at codes 4 and 5 (section 10). The temperature behaviour itself was not changed: at a fixed code T_S is about 19 % longer at 105 C than at -40 C (ff, 1.98 V), so the calibrated T_S follows the temperature after the search (datasheet, section 5).
+   On the mended circuit (commit 3e59496) code 0 is at least 2.198 us (ff, 1.98 V, -40 C, sigma 1.6 %) and code 31 at most 1.814 us (ss, 1.62 V, 105 C) over 20 samples at every corner and crossing, 13.4 % and 12.0 % inside the search's bounds, and the whole circuit on samples 1 and 2 at ff, 1.98 V, -40 C calibrates at codes 4 and 5 (section 10). The longer loads slow the comparator: its fitted pole fell from 2.16 / 2.34 / 2.04 MHz to 1.45 / 1.52 / 1.40 MHz at tt / ss_cold / ff_hot, and with it sigma(T_S)/T_F from 6.49 / 5.78 / 6.69 to 4.92 / 4.31 / 5.11, above both the binding 2 and the stretch 4 (CI run of commit b5acbfc). In the same run the stretch row bit_tests missed at ss_cold, where the runs test gave two of its 20 model sequences a P-value under 0.01; it stands in signoff/pending, and its cause was not traced. The temperature behaviour itself was not changed: at a fixed code T_S is about 19 % longer at 105 C than at -40 C (ff, 1.98 V), so the calibrated T_S follows the temperature after the search (datasheet, section 5).
 
 2. Attempts at missed limits
 ----------------------------
@@ -296,7 +296,101 @@ The whole bench prints the power-down current (the supply current with EN low an
 4. Crossings
 ------------
 
-`make crossings` runs each block's shortest bench once at the four crossings below, and the trim bench over 20 fixed-seed mismatch samples at each, through crossings/crossings.toml, a configuration kept outside signoff/ so that CI does not run it. It simulates the six drawn cells from their extracted layouts, as signoff/edern.toml does. The figures below come from one run of `make crossings SIM_CORES=3` on commit 6d88b67's configuration and circuit (started on 9a9fdf1 with the same circuit and configuration; 65 minutes on three cores, 189 CPU-minutes). The sequencer's longer wait of section 1.46 came later and moves none of these figures. Every row of crossings/crossings.limits.toml is met at every crossing, and so is every aim of the trim range (T(0) at least 2.10 us, T(31) at most 1.90 us). No row was missed. The table below gives the worst figure of each bench at each crossing.
+`make crossings` runs each block's shortest bench once at the six crossings of crossings/crossings.limits.toml, and the trim bench over 20 fixed-seed mismatch samples at each, through crossings/crossings.toml, a configuration kept outside signoff/ so that CI does not run it. It simulates the six drawn cells from their extracted layouts, as signoff/edern.toml does.
+
+After the mend of section 1.47 the crossings were run again on commit b5acbfc's configuration and commit 3e59496's circuit, with two fast, cold crossings added (ff at 1.98 and 1.62 V, -40 C, passives low). `make crossings SIM_CORES=4` ran every block's bench at the six crossings and the trim over 20 samples at the ss, 105 C crossing, and was then stopped so that the CI run sharing the machine could finish; the trim at ff, 1.98 V, -40 C and at ff, 1.62 V, 105 C over 20 samples each was run afterwards with `signoff sim crossings/crossings.toml trim` (32 minutes on four threads, 123 CPU-minutes). The trim at ss, 1.62 V, -40 C, passives low and at ff, 1.98 V, 105 C, passives high was not run again on the mended circuit. Every row and every aim of the trim range was met where it ran. The table below gives the worst figure of each bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss, 1.62 V, 105 C, passives high
+     - ff, 1.62 V, 105 C, passives low
+     - ss, 1.62 V, -40 C, passives low
+     - ff, 1.98 V, 105 C, passives high
+     - ff, 1.98 V, -40 C, passives low
+     - ff, 1.62 V, -40 C, passives low
+   * - Amplifier phase margin (deg)
+     - 82.06
+     - 82.01
+     - 80.18
+     - 81.73
+     - 79.08
+     - 79.86
+   * - OTA phase margin (deg)
+     - 62.72
+     - 61.64
+     - 61.34
+     - 62.41
+     - 60.23
+     - 60.62
+   * - OTA tail VSD (V)
+     - 0.533
+     - 0.678
+     - 0.325
+     - 0.939
+     - 0.732
+     - 0.474
+   * - Comparator tail VSD (V)
+     - 0.704
+     - 0.864
+     - 0.458
+     - 1.140
+     - 0.895
+     - 0.623
+   * - Loop T_S at code 16 (us) and swing (mV)
+     - 2.332, 116.7
+     - 1.897, 113.1
+     - 1.673, 104.8
+     - 2.299, 116.3
+     - 1.663, 108.9
+     - 1.698, 102.6
+   * - T_F (ns)
+     - 20.28
+     - 19.10
+     - 23.38
+     - 19.47
+     - 20.56
+     - 22.02
+   * - Sampled duty error (%)
+     - 0.107
+     - 0.058
+     - 0.058
+     - 0.047
+     - 0.084
+     - 0.045
+   * - Start-up, slowest settling (us) and margin on the wait (%)
+     - 6.86, 61.8
+     - 6.51, 70.5
+     - 7.01, 58.3
+     - 6.17, 79.9
+     - 6.22, 78.4
+     - 6.62, 67.6
+   * - T(0), lowest of 20 samples (us)
+     - 3.097
+     - 2.417
+     - not run
+     - not run
+     - 2.181
+     - not run
+   * - T(31), highest of 20 samples (us)
+     - 1.799
+     - 1.524
+     - not run
+     - not run
+     - 1.306
+     - not run
+   * - Largest step, worst of 20 samples (%), and its lower code
+     - 2.87 (code 0)
+     - 2.71 (code 3)
+     - not run
+     - not run
+     - 3.19 (code 3)
+     - not run
+
+The loop's code-0 and code-31 periods with the bias cell over 20 samples at every crossing are in section 10.
+
+The figures below come from one run of `make crossings SIM_CORES=3` at the first four crossings, on commit 6d88b67's configuration and circuit, before the mend of section 1.47 (started on 9a9fdf1 with the same circuit and configuration; 65 minutes on three cores, 189 CPU-minutes). The sequencer's longer wait of section 1.46 came later and moves none of these figures. Every row of crossings/crossings.limits.toml was met at every crossing, and so is every aim of the trim range (T(0) at least 2.10 us, T(31) at most 1.90 us). No row was missed. The table below gives the worst figure of each bench at each crossing.
 
 .. list-table::
    :header-rows: 1

@@ -224,7 +224,7 @@ The plan of Edern was read against the specification before design work, by read
      - The CI budget still holds the first circuit's figures
      - minor
      - The CI time and busy CPU-minutes of the run that made the README's figures are recorded there, with the drawn loop's configuration and its extracted trim samples included
-     - CI run of commit f926d1a: 90 minutes on 8 cores and 343 CPU-minutes, over the 150 CPU-minute aim (design notes, 1.44; README section 1); the budget is not yet met
+     - CI run of commit b5acbfc: 108 minutes on 8 cores and 425 CPU-minutes, with sweeps sharing the machine, over the 150 CPU-minute aim (design notes, 1.44; README section 1); the budget is not yet met
    * - 42
      - The supply table disagrees with its text
      - minor

@@ -472,7 +472,7 @@ The model's T_S at the code that its search picks agrees with a transistor trans
 8. Bit tests
 ------------
 
-The frequency (monobit) test, the frequency test within a block (M = 128) and the runs test of NIST SP 800-22, sections 2.1 to 2.3, are implemented in edern/bit_tests.py and checked against the worked examples of that document. At each corner the model bench runs them on 20 sequences of 10,000 model bits and prints every P-value. A test passes at a corner when at least 19 of the 20 sequences give a P-value of at least 0.01, the proportion rule of NIST SP 800-22 section 4.2.1, because an ideal source misses one of 180 single P-values at 0.01 five times in six. In the CI run of commit b5acbfc every test passed the proportion rule at tt and ff_hot. At ss_cold the runs test gave P-values of 0.0046 and 0.0040 on 2 of the 20 sequences, so model.test_misses is 1 there, a miss of the stretch row that stands in signoff/pending. For independent bits, two or more of 20 P-values under 0.01 come with a probability of 1.7 %; the cause of this miss was not traced.
+The frequency (monobit) test, the frequency test within a block (M = 128) and the runs test of NIST SP 800-22, sections 2.1 to 2.3, are implemented in edern/bit_tests.py and checked against the worked examples of that document. At each corner the model bench runs them on 20 sequences of 10,000 model bits and prints every P-value. A test passes at a corner when at least 19 of the 20 sequences give a P-value of at least 0.01, the proportion rule of NIST SP 800-22 section 4.2.1, because an ideal source misses one of 180 single P-values at 0.01 five times in six. In the CI run of commit b5acbfc every test passed the proportion rule at tt and ff_hot. At ss_cold the runs test gave P-values of 0.0046 and 0.0040 on 2 of the 20 sequences, so model.test_misses is 1 there, a miss of the stretch row that stands in signoff/pending. For independent bits, two or more of 20 P-values under 0.01 come with a probability of 1.7 % (computed from the binomial law with n = 20 and p = 0.01, not simulated); the cause of this miss was not traced.
 
 These tests run on model bits, not on bits from the transistor circuit, whose transient delivers about ten bits a run. They check the model's bit path (duty, phase and jitter) and are not a certification of the source's entropy.
 
